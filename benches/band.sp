@@ -1,0 +1,38 @@
+VCO band: 16 codes at both tuning ends, kicked core with buffer and detector loads
+.include core_fixture.inc
+ven ens 0 {vdd}
+ren ens en 1k
+
+* kick near the settled amplitude
+.ic v(vp)=0.88 v(vn)=0.08
+
+.control
+set num_threads=1
+save vp vn
+foreach b3 0 1
+ foreach b2 0 1
+  foreach b1 0 1
+   foreach b0 0 1
+    foreach t 0 1
+     alterparam code0=$b0
+     alterparam code1=$b1
+     alterparam code2=$b2
+     alterparam code3=$b3
+     alterparam tune=$t
+     reset
+     tran 5p 20n
+     let vd = v(vp) - v(vn)
+     meas tran tfirst when vd=0 rise=1 from=12n
+     meas tran tlast when vd=0 rise=15 from=12n
+     meas tran apre pp vd from=9n to=12n
+     meas tran awin pp vd from=12n to=20n
+     let fghz = 14/(tlast - tfirst)/1e9
+     echo "band_point code $b3$b2$b1$b0 tune $t f_ghz $&fghz pre_vpp $&apre win_vpp $&awin"
+     destroy all
+    end
+   end
+  end
+ end
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+* Core fixture: supply, reference, pins, inductor and the loads of the next stages
+.param code0=0 code1=0 code2=0 code3=0 tune=0
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 50u
+rirefout iref 0 1meg
+
+* control pins through source resistance
+vc0 c0s 0 {code0*vdd}
+rc0 c0s code0 1k
+vc1 c1s 0 {code1*vdd}
+rc1 c1s code1 1k
+vc2 c2s 0 {code2*vdd}
+rc2 c2s code2 1k
+vc3 c3s 0 {code3*vdd}
+rc3 c3s code3 1k
+vtune vts 0 {tune*vdd}
+rtune vts vtune 1k
+vtm tms 0 0
+rtm tms tm 1k
+
+* core and inductor
+xcore vp vn en iref code0 code1 code2 code3 vtune vdd 0 vco_core
+xind vp vn 0 tank_inductor
+
+* next stages: both buffers into dummy loads, detector in normal mode
+.include ../spice/vco_load.spice
+xbufp vp clkp vdd 0 vco_buffer
+xbufn vn clkn vdd 0 vco_buffer
+xloadp clkp vdd 0 vco_load
+xloadn clkn vdd 0 vco_load
+xdetector vp vn tm det dref vdd 0 vco_detector
+cdet det 0 10p
+cdref dref 0 10p

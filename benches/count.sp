@@ -1,0 +1,171 @@
+VCO counting run: whole circuit on transistors with the counter RTL in Icarus
+.include ../spice/vco_top.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 50u
+rirefout iref 0 1meg
+
+* enable at 5 ns, highest-frequency setting, test mode on
+ven ens 0 pwl(0 0 5n 0 5.2n {vdd})
+ren ens en 1k
+vc0 c0s 0 0
+rc0 c0s code0 1k
+vc1 c1s 0 0
+rc1 c1s code1 1k
+vc2 c2s 0 0
+rc2 c2s code2 1k
+vc3 c3s 0 0
+rc3 c3s code3 1k
+vtune vts 0 {vdd}
+rtune vts vtune 1k
+vtm tms 0 pwl(0 0 5n 0 5.2n {vdd})
+rtm tms tm 1k
+
+* circuit, inductor and tester loads
+xtop vp vn en iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
+xl vp vn 0 tank_inductor
+cdet det 0 10p
+cdref dref 0 10p
+cdiv div 0 10f
+
+* tank thermal noise
+* 4kT/Rp at 300 K and Rp = 460 ohm, held for 20 ps, so the band is 25 GHz and sigma is 0.95 uA.
+.param noise_step=20p
+.param noise_sigma={sqrt(4*1.380649e-23*300/460/(2*noise_step))}
+inoise vp vn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
+* reference clock, 40 MHz with rising edges at 12.5 ns + k x 25 ns
+vclk clks 0 pulse(0 {vdd} 12.4n 0.2n 0.2n 12.3n 25n)
+rclk clks clk_ref 50
+cclk clk_ref 0 10f
+
+* RST_N falls at 1 ns so that Icarus sees an edge, and is released at 10 ns
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 10n 0 10.2n {vdd})
+rrst rsts rst_n 1k
+crst rst_n 0 10f
+
+* one START pulse at 60 ns, WIN = 3
+vstart starts 0 pwl(0 0 60n 0 60.2n {vdd} 85n {vdd} 85.2n 0)
+rstart starts start 1k
+cstart start 0 10f
+vwinhi winhis 0 0
+rwin3 winhis win3 1k
+rwin2 winhis win2 1k
+vwinlo winlos 0 {vdd}
+rwin1 winlos win1 1k
+rwin0 winlos win0 1k
+cwin3 win3 0 10f
+cwin2 win2 0 10f
+cwin1 win1 0 10f
+cwin0 win0 0 10f
+
+* counter in Icarus, all bridge and model delays 10 ps
+* The input thresholds are equal so that no edge passes through x, which Verilog takes as a second edge.
+ain [clk_ref rst_n start win3 win2 win1 win0 div] [dclk drst dstart dwin3 dwin2 dwin1 dwin0 ddiv] bridge_in
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+acount [dclk drst dstart dwin3 dwin2 dwin1 dwin0 ddiv]
++ [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddone dovf] counter
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/vco_counter.vvp"] delay=10p
+aout [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddone dovf]
++ [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done ovf] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+.control
+set num_threads=1
+save vp vn vdd clk_ref start done ovf q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+tran 10p 445n
+
+* levels
+let supply = mean(v(vdd))
+let half = supply / 2
+let vd = v(vp) - v(vn)
+let good = 1
+
+* window from the reference clock
+* The gate opens on the fifth CLK_REF rising edge after START rises and stays open for 8 periods.
+let tstart = -1
+let topen = -1
+let tclose = -1
+meas tran tstart when v(start)=$&half rise=1
+meas tran topen when v(clk_ref)=$&half rise=5 td=$&tstart
+meas tran tclose when v(clk_ref)=$&half rise=13 td=$&tstart
+if tstart lt 0 or topen lt 0 or tclose lt 0
+  echo "count bench: the reference window was not found"
+  let good = 0
+end
+
+* oscillator frequency over the window from rising zero crossings of VP - VN
+let tfirst = -1
+let ttenth = -1
+let tlast = -1
+meas tran tfirst when vd=0 rise=1 td=$&topen
+meas tran ttenth when vd=0 rise=11 td=$&topen
+if tfirst lt 0 or ttenth lt 0
+  echo "count bench: no oscillation in the window"
+  let good = 0
+  let ttenth = tfirst + 1
+end
+let cycles = floor((tclose - tfirst) * 10 / (ttenth - tfirst))
+if good eq 1 and cycles lt 20
+  echo "count bench: too few oscillator cycles in the window"
+  let good = 0
+end
+meas tran tlast when vd=0 rise=$&cycles td=$&topen
+if tlast lt 0 or tlast gt tclose
+  echo "count bench: the last zero crossing of the window was not found"
+  let good = 0
+end
+let fosc = (cycles - 1) / (tlast - tfirst)
+
+* settled amplitude over the last 100 ns of the window, and its 90% point before the window
+let tsettle = tclose - 100n
+let swing = -1
+meas tran swing pp vd from=$&tsettle to=$&tclose
+let threshold = 0.45 * swing
+let t90 = -1
+meas tran t90 when vd=$&threshold rise=1
+if swing le 0 or t90 lt 0 or t90 ge topen
+  echo "count bench: the amplitude had not reached 90% of its settled value when the window opened"
+  let good = 0
+end
+
+* DONE after the window, then COUNT and OVERFLOW
+let tdone = -1
+meas tran tdone when v(done)=$&half rise=1
+if tdone lt tclose
+  echo "count bench: DONE never rose after the window"
+  let good = 0
+  let tdone = tclose
+end
+let tread = tdone + 2n
+let count = 0
+let weight = 1
+let unknown = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level$bit = -1
+  meas tran level$bit find v(q$bit) at=$&tread
+  let unknown = unknown + (level$bit gt 0.25 * supply and level$bit lt 0.75 * supply) + (level$bit lt 0)
+  let count = count + weight * (level$bit ge 0.75 * supply)
+  let weight = 2 * weight
+end
+let levelovf = -1
+meas tran levelovf find v(ovf) at=$&tread
+if unknown gt 0 or levelovf lt 0 or levelovf gt 0.25 * supply
+  echo "count bench: COUNT has unknown bits or OVERFLOW is not low"
+  let good = 0
+end
+
+* figures
+if good eq 1
+  let fghz = fosc / 1e9
+  let expected = fosc * 200n / 16
+  let err = abs(count - expected)
+  echo "count = $&count"
+  echo "f_ghz = $&fghz"
+  echo "error_counts = $&err"
+else
+  echo "count bench: failed, no figure printed"
+end
+.endc
+.end

@@ -1,0 +1,69 @@
+VCO start-up from the enable edge, seeded tank noise, core with loads
+.include core_fixture.inc
+.param nsigma=0 rshort=1e12
+
+* EN held low for 1 us, then raised
+ven ens 0 pulse(0 {vdd} 1u 200p 200p 1 2)
+ren ens en 1k
+
+* tank thermal noise, seeded by the run
+inoise vp vn dc 0 trrandom(2 10p 0.99u {nsigma} 0)
+
+* noiseless shorts, closed only for the noise sizing run
+rshortp vp mid {rshort} noisy=0
+rshortn vn mid {rshort} noisy=0
+* noise input reference, unconnected
+vnoiseref nref 0 dc 0 ac 1
+rnoiseref nref 0 1k noisy=0
+
+vmid mid 0 0
+
+.control
+set num_threads=1
+let kelvin = 0
+foreach setting 0 1
+ if $setting = 0
+  alterparam code0=0
+  alterparam code1=0
+  alterparam code2=0
+  alterparam code3=0
+  alterparam tune=1
+ else
+  alterparam code0=1
+  alterparam code1=1
+  alterparam code2=1
+  alterparam code3=1
+  alterparam tune=0
+ end
+
+ * size the noise current from the disabled tank's own noise
+ alterparam rshort=1
+ alterparam nsigma=0
+ reset
+ noise v(vp,vn) vnoiseref lin 1 2.44e9 2.44e9
+ let density = onoise_spectrum^2/4
+ let sigma = sqrt(density/(2*10e-12))
+ echo "startup_noise setting $setting density_a2hz $&density sigma_a $&sigma"
+
+ * grow from noise after the enable edge
+ alterparam rshort=1e12
+ alterparam nsigma=$&sigma
+ reset
+ save vp vn en i(vdd)
+ tran 10p 1.12u 0 1n
+ let vd = v(vp) - v(vn)
+ let supply = -i(vdd)
+ meas tran awin pp vd from=1.11u to=1.12u
+ meas tran ifinal avg supply from=1.11u to=1.12u
+ meas tran tedge when v(en)=0.6 rise=1
+ let target = 0.45*awin
+ let itarget = 0.9*ifinal
+ meas tran tgrown when vd=target rise=1 from=1u
+ meas tran ttail when supply=itarget rise=1 from=1u
+ let t90 = (tgrown - tedge)*1e9
+ let tail90 = (ttail - tedge)*1e9
+ echo "startup_point setting $setting t90_ns $&t90 tail90_ns $&tail90 win_vpp $&awin window_ns 110"
+ destroy all
+end
+.endc
+.end

@@ -1,0 +1,50 @@
+* VCO peak detector with replica
+.subckt vco_detector VP VN TM DET DREF VDD VSS
+
+* input coupling, bottom plates on the tank side
+xccp GP VP cap_cmim w=28u l=28u ; 1.18 pF, about 25 times the gate, so the gate gets 0.96 of the swing
+xccn GN VN cap_cmim w=28u l=28u ; matches xccp
+
+* gate bias at 2/3 VDD
+xrdt VDD VB VSS rhigh w=0.5u l=25u b=0 ; divider unit, about 75 kohm
+xrdb1 VB DIV VSS rhigh w=0.5u l=25u b=0 ; divider unit
+xrdb2 DIV VSS VSS rhigh w=0.5u l=25u b=0 ; divider unit, 5 uA in the divider
+xcvb VB VSS cap_cmim w=10u l=10u ; 150 fF, holds VB against gate kickback
+xrbp GP VB VSS rhigh w=0.5u l=10u b=0 ; about 30 kohm, keeps the gate recovery near 35 ns
+xrbn GN VB VSS rhigh w=0.5u l=10u b=0 ; matches xrbp
+
+* detector followers on a shared hold node
+xfp VDD GP HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; gm/ID 24 at L 0.13 (nmos_tt), 37.5 uA, weak inversion for a sharp peak
+xfn VDD GN HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; matches xfp
+xch HOLD VSS cap_cmim w=26u l=26u ; 1 pF, ripple about 6 mV pp at 0.9 Vpp
+xsd HOLD NB VSS VSS sg13_lv_nmos w=50u l=1u ng=8 as=11.38p ad=9.5p ps=66.14u pd=53.04u ; 8 bias units, 75 uA, gm/ID 16 at L 1.0 (nmos_tt)
+
+* replica follower, same gate network without signal
+xccr GR VSS cap_cmim w=28u l=28u ; matches xccp
+xrbr GR VB VSS rhigh w=0.5u l=10u b=0 ; matches xrbp
+xfr VDD GR REP VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; one follower at the detector's current density
+xchr REP VSS cap_cmim w=18.5u l=18.5u ; 0.5 pF, half of xch for half the current
+xsr REP NB VSS VSS sg13_lv_nmos w=25u l=1u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; 4 bias units, 37.5 uA
+
+* sink bias
+xrref VDD NB VSS rhigh w=0.5u l=31u b=0 ; about 9 uA at 1.2 V
+xnb NB NB VSS VSS sg13_lv_nmos w=6.25u l=1u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u ; bias unit, gm/ID 16 at L 1.0 (nmos_tt)
+
+* test-mode gates
+xtip TMB TM VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static
+xtin TMB TM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the PMOS width
+xtdn HOLD TM DET VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 1 kohm with xtdp into the 10 pF pin
+xtdp HOLD TMB DET VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; passes the high end of HOLD
+xtrn REP TM DREF VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xtdn
+xtrp REP TMB DREF VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xtdp
+
+* wiring
+xwirep VP VSS cparasitic c=5f ; tank tap, 50 um
+xwiren VN VSS cparasitic c=5f ; tank tap, 50 um
+xwiregp GP VSS cparasitic c=3f ; coupling cap to gate, 30 um
+xwiregn GN VSS cparasitic c=3f ; coupling cap to gate, 30 um
+xwiregr GR VSS cparasitic c=3f ; matches xwiregp
+xwirehold HOLD VSS cparasitic c=5f ; followers to hold cap and gate, 50 um
+xwiredet DET VSS cparasitic c=10f ; to pin, 100 um
+xwiredref DREF VSS cparasitic c=10f ; to pin, 100 um
+.ends vco_detector

@@ -1,0 +1,37 @@
+# Hand sizing case for the ideal 1 nH: 10 pF at 1e10 rad/s, 15.625 pF at 0.8e10 rad/s
+
+[band]
+f_low_ghz = 1.2732395447351628
+f_high_ghz = 1.5915494309189535
+ratio_min = 1.28
+
+[fixed]
+pair_pf = 1.0
+loads_pf = 1.0
+bank_off_pf = 1.0
+varactor_min_pf = 1.0
+wiring_pf = 1.0
+
+[bank]
+bits = 4
+varactor_steps = 2.0
+
+[mim_factor]
+tt = 1.0
+slow = 1.1
+fast = 0.9
+
+[varactor]
+min_steps = 1.5
+
+[varactor.tt]
+cmin_pf = 1.0
+cmax_pf = 1.6
+
+[varactor.slow]
+cmin_pf = 1.0
+cmax_pf = 1.6
+
+[varactor.fast]
+cmin_pf = 1.0
+cmax_pf = 1.6
