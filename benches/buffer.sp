@@ -68,6 +68,13 @@ if phase_unity > 999
   echo "buffer: no loop phase at the crossover"
   quit 1
 end
+
+* A second crossing would leave the margin meaningless
+let beyond = vecmax(loop_mag * (real(frequency) gt 2 * f_unity))
+if beyond > 1
+  echo "buffer: loop gain rises above 1 again past the crossover"
+  quit 1
+end
 let pm = 180 + phase_unity
 let unity_mhz = f_unity / 1e6
 set pm_text = "$&pm"

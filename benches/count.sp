@@ -30,8 +30,8 @@ cdref dref 0 10p
 cdiv div 0 10f
 
 * tank thermal noise
-* 4kT/Rp at 300 K and Rp = 460 ohm, held for 20 ps, so the band is 25 GHz and sigma is 0.95 uA.
-.param noise_step=20p
+* 4kT/Rp at 300 K and Rp = 460 ohm, held for 50 ps, so the band is 10 GHz and sigma is 0.60 uA.
+.param noise_step=50p
 .param noise_sigma={sqrt(4*1.380649e-23*300/460/(2*noise_step))}
 inoise vp vn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
@@ -66,7 +66,7 @@ ain [clk_ref rst_n start win3 win2 win1 win0 div] [dclk drst dstart dwin3 dwin2 
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 acount [dclk drst dstart dwin3 dwin2 dwin1 dwin0 ddiv]
 + [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddone dovf] counter
-.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/vco_counter.vvp"] delay=10p
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco_counter.vvp"] delay=10p
 aout [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddone dovf]
 + [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done ovf] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
@@ -74,6 +74,10 @@ aout [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddon
 .control
 set num_threads=1
 save vp vn vdd clk_ref start done ovf q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+
+* Keep trtol at ngspice's default of 7. XSPICE lowers it to 1 when the deck has A devices,
+* which triples the time points of the analog part.
+set xtrtol=7
 tran 10p 445n
 
 * levels

@@ -1,13 +1,15 @@
-"""MOS table generator"""
+"""Sizing table generators"""
 
 import csv
 import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import delay_table  # noqa: E402
 import mos_table  # noqa: E402
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -130,3 +132,94 @@ def test_known_points_at_typical(tmp_path):
     # Longer channel: lower fT, higher gm/ID at the same Vgs
     long_nmos = row_at(load(tmp_path / "mos_nmos_tt.csv"), 1.0, 0.8)
     assert float(long_nmos["ft_ghz"]) < float(nmos["ft_ghz"]) / 5
+
+
+# Delay table measurements on synthetic waveforms
+
+
+def square(time, period, delay, vdd, invert=False):
+    phase = ((time - delay) % period) < period / 2
+    wave = np.where(phase, vdd, 0.0)
+    return vdd - wave if invert else wave
+
+
+def ramp_edges(time, edges, vdd, rise_time):
+    """Piecewise-linear wave toggling at each edge time, starting low."""
+    wave = np.zeros_like(time)
+    level = 0.0
+    for edge in edges:
+        target = vdd - level
+        fraction = np.clip((time - edge) / rise_time, 0, 1)
+        wave = np.where(time >= edge, level + (target - level) * fraction, wave)
+        level = target
+    return wave
+
+
+def test_crossings_interpolate():
+    time = np.linspace(0, 1e-9, 101)
+    wave = time / 1e-9
+    assert delay_table.crossings(time, wave, 0.25, True) == pytest.approx([0.25e-9])
+    assert delay_table.crossings(time, wave, 0.25, False).size == 0
+
+
+def test_edge_delays_keep_rise_and_fall_apart():
+    # Output falls 30 ps after the input rises and rises 50 ps after it falls
+    time = np.linspace(0, 4e-9, 40001)
+    vin = ramp_edges(time, [1e-9, 2e-9], 1.2, 20e-12)
+    vout = 1.2 - ramp_edges(time, [1.03e-9, 2.05e-9], 1.2, 20e-12)
+    tphl, tplh, slew = delay_table.edge_delays(time, vin, vout, 1.2, 0.5e-9)
+    assert tphl == pytest.approx(30e-12, abs=0.5e-12)
+    assert tplh == pytest.approx(50e-12, abs=0.5e-12)
+    assert slew == pytest.approx(12e-12, abs=0.5e-12)
+
+    # The same edges the other way round
+    vout = 1.2 - ramp_edges(time, [1.05e-9, 2.03e-9], 1.2, 20e-12)
+    tphl, tplh, _ = delay_table.edge_delays(time, vin, vout, 1.2, 0.5e-9)
+    assert tphl == pytest.approx(50e-12, abs=0.5e-12)
+    assert tplh == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_edge_delays_fail_without_output_edge():
+    time = np.linspace(0, 4e-9, 4001)
+    vin = ramp_edges(time, [1e-9, 2e-9], 1.2, 20e-12)
+    with pytest.raises(mos_table.TableError):
+        delay_table.edge_delays(time, vin, np.full_like(time, 1.2), 1.2, 0.5e-9)
+
+
+def toggle_data(ratio, period=0.5e-9, cycles=24, vdd=1.2):
+    time = np.linspace(0, cycles * period, cycles * 200 + 1)
+    clk = square(time, period, 0, vdd)
+    out = square(time, ratio * period, 0.1 * period, vdd)
+    return np.column_stack([time, clk, out, np.zeros_like(time)])
+
+
+def test_divide_by_two_is_recognised():
+    assert delay_table.divides_by_two(toggle_data(2), 1.2, 0.5e-9)
+
+
+@pytest.mark.parametrize("ratio", [1, 3, 4])
+def test_other_ratios_are_rejected(ratio):
+    assert not delay_table.divides_by_two(toggle_data(ratio), 1.2, 0.5e-9)
+
+
+def test_stuck_or_weak_output_is_rejected():
+    data = toggle_data(2)
+    data[:, 2] = 0.6 + 0.2 * (data[:, 2] / 1.2 - 0.5)
+    assert not delay_table.divides_by_two(data, 1.2, 0.5e-9)
+    data[:, 2] = 1.2
+    assert not delay_table.divides_by_two(data, 1.2, 0.5e-9)
+
+
+def test_failed_simulation_fails():
+    with pytest.raises(mos_table.TableError, match="ngspice failed"):
+        delay_table.run_deck(["broken deck", "x1 a b nosuchcell", ".end"], "none.dat", "broken deck")
+
+
+@needs_ngspice
+def test_inverter_delay_at_typical():
+    corner = mos_table.read_corners()["tt"]
+    rows = delay_table.inverter_rows("tt", corner)
+    delays = {(row[2], row[4]): row[7] for row in rows}
+    # FO4 delay near the 360 ps per um of drawn length rule, and growing with fan-out
+    assert delays[(1.0, 4)] == pytest.approx(360 * 0.13, rel=0.25)
+    assert delays[(1.0, 1)] < delays[(1.0, 2)] < delays[(1.0, 4)] < delays[(1.0, 8)]
