@@ -35,7 +35,7 @@ tables:
 rtl: $(BUILD)/rtl/vco_counter.vvp
 $(BUILD)/rtl/vco_counter.vvp: rtl/vco_counter.sv
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s vco_counter -o $@ $<
 
 test:
 	$(PYTHON) -m pytest -q tests

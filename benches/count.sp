@@ -30,10 +30,15 @@ cdref dref 0 10p
 cdiv div 0 10f
 
 * tank thermal noise
-* 4kT/Rp at 300 K and Rp = 460 ohm, held for 50 ps, so the band is 10 GHz and sigma is 0.60 uA.
+* The density is the .noise figure of the disabled tank at tt in the startup bench
+* (3.5e-23 A2/Hz, 4kT over about 470 ohm). Held for 50 ps, the band is 10 GHz and sigma
+* is 0.59 uA. The deck carries d_cosim, so it takes the density from that bench. A current source with trrandom
+* gives a wrong rms in ngspice, so a unit Gaussian voltage drives a transconductance.
 .param noise_step=50p
-.param noise_sigma={sqrt(4*1.380649e-23*300/460/(2*noise_step))}
-inoise vp vn dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+.param noise_density=3.5e-23
+.param noise_sigma={sqrt(noise_density/(2*noise_step))}
+vnoise unit 0 dc 0 trrandom(2 {noise_step} 0 1 0)
+gnoise vp vn unit 0 {noise_sigma}
 
 * reference clock, 40 MHz with rising edges at 12.5 ns + k x 25 ns
 vclk clks 0 pulse(0 {vdd} 12.4n 0.2n 0.2n 12.3n 25n)
@@ -62,6 +67,7 @@ cwin0 win0 0 10f
 
 * counter in Icarus, all bridge and model delays 10 ps
 * The input thresholds are equal so that no edge passes through x, which Verilog takes as a second edge.
+* Ports follow the RTL's declaration order, each bus MSB first.
 ain [clk_ref rst_n start win3 win2 win1 win0 div] [dclk drst dstart dwin3 dwin2 dwin1 dwin0 ddiv] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 acount [dclk drst dstart dwin3 dwin2 dwin1 dwin0 ddiv]
@@ -73,10 +79,10 @@ aout [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddon
 
 .control
 set num_threads=1
-save vp vn vdd clk_ref start done ovf q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save vp vn vdd unit clk_ref start done ovf q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 * Keep trtol at ngspice's default of 7. XSPICE lowers it to 1 when the deck has A devices,
-* which triples the time points of the analog part.
+* which costs the analog part about 1.5 times the time points.
 set xtrtol=7
 tran 10p 445n
 
@@ -85,6 +91,13 @@ let supply = mean(v(vdd))
 let half = supply / 2
 let vd = v(vp) - v(vn)
 let good = 1
+
+* noise drive present at its sized level
+meas tran unitrms rms v(unit) from=1n to=445n
+if unitrms lt 0.9 or unitrms gt 1.1
+  echo "count bench: the noise source is missing or off its sized level"
+  let good = 0
+end
 
 * window from the reference clock
 * The gate opens on the fifth CLK_REF rising edge after START rises and stays open for 8 periods.
@@ -115,6 +128,9 @@ if good eq 1 and cycles lt 20
   echo "count bench: too few oscillator cycles in the window"
   let good = 0
 end
+if good eq 0
+  let cycles = 2
+end
 meas tran tlast when vd=0 rise=$&cycles td=$&topen
 if tlast lt 0 or tlast gt tclose
   echo "count bench: the last zero crossing of the window was not found"
@@ -129,7 +145,11 @@ meas tran swing pp vd from=$&tsettle to=$&tclose
 let threshold = 0.45 * swing
 let t90 = -1
 meas tran t90 when vd=$&threshold rise=1
-if swing le 0 or t90 lt 0 or t90 ge topen
+if swing lt 0.3
+  echo "count bench: the oscillator is not running"
+  let good = 0
+end
+if t90 lt 0 or t90 ge topen
   echo "count bench: the amplitude had not reached 90% of its settled value when the window opened"
   let good = 0
 end
@@ -140,22 +160,19 @@ meas tran tdone when v(done)=$&half rise=1
 if tdone lt tclose
   echo "count bench: DONE never rose after the window"
   let good = 0
-  let tdone = tclose
 end
-let tread = tdone + 2n
+let last = length(time) - 1
 let count = 0
 let weight = 1
 let unknown = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level$bit = -1
-  meas tran level$bit find v(q$bit) at=$&tread
-  let unknown = unknown + (level$bit gt 0.25 * supply and level$bit lt 0.75 * supply) + (level$bit lt 0)
-  let count = count + weight * (level$bit ge 0.75 * supply)
+  let level = v(q$bit)[last]
+  let unknown = unknown + (level gt 0.25 * supply and level lt 0.75 * supply)
+  let count = count + weight * (level ge 0.75 * supply)
   let weight = 2 * weight
 end
-let levelovf = -1
-meas tran levelovf find v(ovf) at=$&tread
-if unknown gt 0 or levelovf lt 0 or levelovf gt 0.25 * supply
+let level = v(ovf)[last]
+if unknown gt 0 or level gt 0.25 * supply
   echo "count bench: COUNT has unknown bits or OVERFLOW is not low"
   let good = 0
 end

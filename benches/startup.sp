@@ -7,7 +7,10 @@ ven ens 0 pulse(0 {vdd} 1u 200p 200p 1 2)
 ren ens en 1k
 
 * tank thermal noise, seeded by the run
-inoise vp vn dc 0 trrandom(2 10p 0.99u {nsigma} 0)
+* A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
+* voltage drives a transconductance instead.
+vnoise unit 0 dc 0 trrandom(2 10p 0.99u 1 0)
+gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run
 rshortp vp mid {rshort} noisy=0
@@ -47,9 +50,10 @@ foreach setting 0 1
 
  * grow from noise after the enable edge
  alterparam rshort=1e12
- alterparam nsigma=$&sigma
+ set sigma = "$&sigma"
+ alterparam nsigma=$sigma
  reset
- save vp vn en i(vdd)
+ save vp vn en i(vdd) unit
  tran 10p 1.12u 0 1n
  let vd = v(vp) - v(vn)
  let supply = -i(vdd)
@@ -60,9 +64,10 @@ foreach setting 0 1
  let itarget = 0.9*ifinal
  meas tran tgrown when vd=target rise=1 from=1u
  meas tran ttail when supply=itarget rise=1 from=1u
+ meas tran unitrms rms v(unit) from=1u to=1.12u
  let t90 = (tgrown - tedge)*1e9
  let tail90 = (ttail - tedge)*1e9
- echo "startup_point setting $setting t90_ns $&t90 tail90_ns $&tail90 win_vpp $&awin window_ns 110"
+ echo "startup_point setting $setting noise_rms $&unitrms t90_ns $&t90 tail90_ns $&tail90 win_vpp $&awin window_ns 110"
  destroy all
 end
 .endc

@@ -26,12 +26,15 @@ rtm tms tm 1k
 * macro, inductor and pin loads
 xtop vp vn en iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
 xind vp vn 0 tank_inductor
-cdiv div 0 20f
+cdiv div 0 10f
 cdet det 0 10p
 cdref dref 0 10p
 
 * tank thermal noise, seeded by the run
-inoise vp vn dc 0 trrandom(2 10p 4n {nsigma} 0)
+* A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
+* voltage drives a transconductance instead.
+vnoise unit 0 dc 0 trrandom(2 10p 4n 1 0)
+gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run
 rshortp vp mid {rshort} noisy=0
@@ -71,7 +74,7 @@ foreach setting 0 1
  alterparam rshort=1e12
  alterparam nsigma=$sigma
  reset
- save vp vn div i(vdd)
+ save vp vn div i(vdd) unit
  tran 5p 150n 0 5p
  let vd = v(vp) - v(vn)
  let supply = -i(vdd)
@@ -82,12 +85,14 @@ foreach setting 0 1
  meas tran oscfirst when vd=0 rise=1 from=divfirst
  meas tran osclast when vd=0 rise=161 from=divfirst
  meas tran idd avg supply from=70n to=150n
+ meas tran unitrms rms v(unit) from=10n to=150n
  let fdiv = 10/(divlast - divfirst)
  let fosc = 160/(osclast - oscfirst)
  let ratio = fosc/fdiv
  let iddma = idd*1e3
  let foscghz = fosc/1e9
- echo "top_point setting $setting f_ghz $&foscghz div_ratio $&ratio idd_ma $&iddma pre_vpp $&apre win_vpp $&awin"
+ echo "top_noise setting $setting sigma_a $sigma unit_rms $&unitrms"
+ echo "top_point setting $setting noise_rms $&unitrms f_ghz $&foscghz div_ratio $&ratio idd_ma $&iddma pre_vpp $&apre win_vpp $&awin"
  destroy all
 end
 .endc

@@ -1,5 +1,7 @@
 // Divided-clock window counter
 
+// The co-simulation with ngspice steps Icarus in units of the time precision,
+// so keep it at 1 ps to place DIV edges finely.
 `timescale 1ns / 1ps
 
 module vco_counter (

@@ -9,7 +9,7 @@ xrf B FB VSS rhigh w=0.5u l=40u b=0 ; about 120 kohm, self-bias pole near 5 MHz,
 xp1 B GATE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; twice xn1, 1.08 vs 2.26 uA/um at 0.54 V (pmos_slow, nmos_slow)
 xn1 B GATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 22 uA/um at 0.6 V (nmos_tt), 90 uA, gm/ID 22 at 0.54 V (nmos_slow)
 
-* gain stages, tapered to keep each load near fan-out 1
+* gain stages, each half the width of the one before so that the slow corner keeps some gain
 xp2 C B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; ratio as xp1
 xn2 C B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of xn1, FO1 delay 38 ps at Wn 2 (delay_slow)
 xp3 D C VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ratio as xp1

@@ -131,3 +131,104 @@ def test_command_line_missing_log(tmp_path):
                            str(tmp_path / "absent.log")], capture_output=True, text=True, check=False)
     assert done.returncode == 1
     assert "not found" in done.stderr
+
+
+def top_log(ratios=(16.0, 15.9995), currents=(2.1, 2.0), noise=(1.0, 1.0)):
+    return "\n".join(
+        f"top_point setting {setting} noise_rms {noise[setting]} f_ghz 2.5 div_ratio {ratios[setting]} "
+        f"idd_ma {currents[setting]} pre_vpp 1.5 win_vpp 1.5" for setting in (0, 1))
+
+
+@pytest.mark.parametrize("order", [(16.0, 15.9995), (15.9995, 16.0)])
+def test_top_picks_ratio_farther_from_16(order):
+    figures = vcomeas.top_figures(vcomeas.read_points(top_log(ratios=order), "top_point"))
+    assert figures["div_ratio"] == pytest.approx(15.9995, abs=1e-9)
+
+
+@pytest.mark.parametrize("currents", [(2.1, 2.0), (2.0, 2.1)])
+def test_top_picks_larger_current(currents):
+    figures = vcomeas.top_figures(vcomeas.read_points(top_log(currents=currents), "top_point"))
+    assert figures["idd_ma"] == pytest.approx(2.1, abs=1e-9)
+
+
+def test_top_ratio_above_and_below():
+    figures = vcomeas.top_figures(vcomeas.read_points(top_log(ratios=(16.004, 15.998)), "top_point"))
+    assert figures["div_ratio"] == pytest.approx(16.004, abs=1e-9)
+
+
+@pytest.mark.parametrize("noise", [(0.0, 1.0), (1.0, 0.5), (1.0, 2.0)])
+def test_top_fails_without_its_noise(noise):
+    print(f"top: noise drive rms {noise} must fail")
+    with pytest.raises(vcomeas.MeasureError, match="noise source"):
+        vcomeas.top_figures(vcomeas.read_points(top_log(noise=noise), "top_point"))
+
+
+def test_top_missing_setting():
+    text = top_log().splitlines()[0]
+    with pytest.raises(vcomeas.MeasureError, match="settings 0 and 1"):
+        vcomeas.top_figures(vcomeas.read_points(text, "top_point"))
+
+
+def startup_log(t90=(14.0, 30.0), window=110):
+    return "\n".join(
+        f"startup_point setting {setting} noise_rms 1.0 t90_ns {t90[setting]} tail90_ns 0.5 "
+        f"win_vpp 1.6 window_ns {window}" for setting in (0, 1))
+
+
+@pytest.mark.parametrize("t90", [(14.0, 30.0), (30.0, 14.0)])
+def test_startup_picks_slower_end(t90):
+    figures = vcomeas.startup_figures(vcomeas.read_points(startup_log(t90), "startup_point"))
+    assert figures["t90_ns"] == pytest.approx(30.0, abs=1e-9)
+
+
+def test_startup_late_growth_fails():
+    with pytest.raises(vcomeas.MeasureError, match="not before the window"):
+        vcomeas.startup_figures(vcomeas.read_points(startup_log((14.0, 115.0)), "startup_point"))
+
+
+def test_startup_negative_time_fails():
+    with pytest.raises(vcomeas.MeasureError, match="not before the window"):
+        vcomeas.startup_figures(vcomeas.read_points(startup_log((-3.0, 20.0)), "startup_point"))
+
+
+def swing_log(vpp=(1.9, 1.6), vds=(0.17, 0.2)):
+    return "\n".join(
+        f"swing_point setting {setting} f_ghz 2.5 pre_vpp {vpp[setting]} win_vpp {vpp[setting]} "
+        f"tail_vds {vds[setting]}" for setting in (0, 1))
+
+
+@pytest.mark.parametrize("vpp", [(1.9, 1.6), (1.6, 1.9)])
+def test_swing_picks_smaller(vpp):
+    figures = vcomeas.swing_figures(vcomeas.read_points(swing_log(vpp=vpp), "swing_point"))
+    assert figures["vpp_min"] == pytest.approx(1.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("vds", [(0.17, 0.2), (0.2, 0.17)])
+def test_swing_tail_vds_smaller(vds):
+    figures = vcomeas.swing_figures(vcomeas.read_points(swing_log(vds=vds), "swing_point"))
+    assert figures["tail_vds_min_v"] == pytest.approx(0.17, abs=1e-9)
+
+
+def pnoise_log(density=(1.33e-22, 1.41e-22), freq=(2.68e9, 2.21e9)):
+    return "\n".join(
+        f"pnoise_point setting {setting} f_hz {freq[setting]} pre_vpp 1.6 win_vpp 1.6 vcm 0.47 "
+        f"density_a2hz {density[setting]} loop_gain 3.0" for setting in (0, 1))
+
+
+def test_pnoise_known_answer_and_worse_end():
+    import tank
+
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    points = vcomeas.read_points(pnoise_log(), "pnoise_point")
+    figures = vcomeas.pnoise_figures(points, model, 27)
+    expected = []
+    for point in points:
+        rp = tank.parallel_rlc(model, point["f_hz"])["r"]
+        factor = vcomeas.noise_factor(point["density_a2hz"], rp, 27)
+        qd = tank.differential_q(model, point["f_hz"])
+        expected.append(vcomeas.leeson_dbc(point["f_hz"], 1e6, qd, factor, 1.6, rp, 27))
+    assert figures["pn_1mhz_dbc"] == pytest.approx(max(expected), abs=1e-9)
+    swapped = vcomeas.read_points(pnoise_log(density=(1.41e-22, 1.33e-22), freq=(2.21e9, 2.68e9)),
+                                  "pnoise_point")
+    assert vcomeas.pnoise_figures(swapped, model, 27)["pn_1mhz_dbc"] == pytest.approx(
+        max(expected), abs=1e-9)

@@ -50,6 +50,13 @@ def check_settled(point, share=SETTLED_SHARE):
             f"not settled before the window: {pre:.4g} Vpp before, {win:.4g} Vpp in it ({point})")
 
 
+def check_noise(point, low=0.9, high=1.1):
+    """Fail a run from EN whose unit noise drive was missing or off its level."""
+    rms = point.get("noise_rms")
+    if rms is None or not low <= rms <= high:
+        raise MeasureError(f"noise source rms {rms} is outside {low} to {high} of its sized level")
+
+
 def tuning_table(points, codes=range(CODES)):
     """Map (code, tune) to frequency in GHz, with every run settled and present."""
     table = {}
@@ -115,6 +122,7 @@ def startup_figures(points):
     if settings != [0, 1]:
         raise MeasureError(f"startup needs settings 0 and 1, got {settings}")
     for point in points:
+        check_noise(point)
         if point["win_vpp"] <= 0:
             raise MeasureError(f"setting {point['setting']:g}: no oscillation")
         if not 0 < point["t90_ns"] < point["window_ns"]:
@@ -132,6 +140,7 @@ def top_figures(points):
     if settings != [0, 1]:
         raise MeasureError(f"top needs settings 0 and 1, got {settings}")
     for point in points:
+        check_noise(point)
         check_settled(point)
     worst = max(points, key=lambda point: abs(point["div_ratio"] - 16))
     return {
