@@ -71,6 +71,7 @@ foreach setting 0 1
  destroy all
 
  * run from the enable edge
+ * Eight DIV periods from 65 ns end by 131 ns at the lowest frequency (2.2 GHz).
  alterparam rshort=1e12
  alterparam nsigma=$sigma
  reset
@@ -80,14 +81,14 @@ foreach setting 0 1
  let supply = -i(vdd)
  meas tran apre pp vd from=60n to=70n
  meas tran awin pp vd from=140n to=150n
- meas tran divfirst when v(div)=0.6 rise=2 from=70n
- meas tran divlast when v(div)=0.6 rise=12 from=70n
+ meas tran divfirst when v(div)=0.6 rise=1 from=65n
+ meas tran divlast when v(div)=0.6 rise=9 from=65n
  meas tran oscfirst when vd=0 rise=1 from=divfirst
- meas tran osclast when vd=0 rise=161 from=divfirst
+ meas tran osclast when vd=0 rise=129 from=divfirst
  meas tran idd avg supply from=70n to=150n
  meas tran unitrms rms v(unit) from=10n to=150n
- let fdiv = 10/(divlast - divfirst)
- let fosc = 160/(osclast - oscfirst)
+ let fdiv = 8/(divlast - divfirst)
+ let fosc = 128/(osclast - oscfirst)
  let ratio = fosc/fdiv
  let iddma = idd*1e3
  let foscghz = fosc/1e9

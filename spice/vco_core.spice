@@ -11,7 +11,7 @@ xbank VP VN CODE0 CODE1 CODE2 CODE3 VDD VSS vco_bank
 xvar VP VN VTUNE VDD VSS vco_varactor
 
 * fixed tank capacitance
-xcfix VP VN cap_cmim w=22.8u l=22.8u ; 0.78 pF, tops the band at 2.70 GHz
+xcfix VP VN cap_cmim w=22.8u l=22.8u ; 0.78 pF, tank tool asks 0.62 pF, trimmed by the band run to top out at 2.68 GHz
 
 * wiring
 xwirep VP VSS cparasitic c=20f ; tank rail to the pads, 80 um
