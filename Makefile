@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tank bank tables rtl generated test main signoff clean
+.PHONY: all tank bank tables rtl generated test main signoff times clean
 
 all: generated tables rtl
 
@@ -46,6 +46,10 @@ main: all
 
 signoff: all
 	$(SIGNOFF) run signoff/vco.toml
+
+# run time of each bench in the last sign-off run
+times:
+	$(PYTHON) tools/bench_times.py $(BUILD)/signoff/vco/spec
 
 clean:
 	rm -rf $(BUILD)

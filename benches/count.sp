@@ -34,11 +34,14 @@ cdiv div 0 10f
 * (3.5e-23 A2/Hz, 4kT over about 470 ohm). Held for 50 ps, the band is 10 GHz and sigma
 * is 0.59 uA. The deck carries d_cosim, so it takes the density from that bench. A current source with trrandom
 * gives a wrong rms in ngspice, so a unit Gaussian voltage drives a transconductance.
+* The run reads the transconductance's own current, and vsigma carries the sized level
+* to the check.
 .param noise_step=50p
 .param noise_density=3.5e-23
 .param noise_sigma={sqrt(noise_density/(2*noise_step))}
 vnoise unit 0 dc 0 trrandom(2 {noise_step} 0 1 0)
 gnoise vp vn unit 0 {noise_sigma}
+vsigma sigma 0 {noise_sigma}
 
 * reference clock, 40 MHz with rising edges at 12.5 ns + k x 25 ns
 vclk clks 0 pulse(0 {vdd} 12.4n 0.2n 0.2n 12.3n 25n)
@@ -79,7 +82,7 @@ aout [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 ddon
 
 .control
 set num_threads=1
-save vp vn vdd unit clk_ref start done ovf q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save vp vn vdd @gnoise[i] sigma clk_ref start done ovf q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 * Keep trtol at ngspice's default of 7. XSPICE lowers it to 1 when the deck has A devices,
 * which costs the analog part about 1.5 times the time points.
@@ -93,8 +96,9 @@ let vd = v(vp) - v(vn)
 let good = 1
 
 * noise drive present at its sized level
-meas tran unitrms rms v(unit) from=1n to=445n
-if unitrms lt 0.9 or unitrms gt 1.1
+meas tran driverms rms @gnoise[i] from=1n to=445n
+let noiserms = driverms/v(sigma)[0]
+if noiserms lt 0.9 or noiserms gt 1.1
   echo "count bench: the noise source is missing or off its sized level"
   let good = 0
 end

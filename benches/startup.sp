@@ -8,7 +8,8 @@ ren ens en 1k
 
 * tank thermal noise, seeded by the run
 * A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
-* voltage drives a transconductance instead.
+* voltage drives a transconductance instead. The run reads the transconductance's own
+* current, so a missing drive fails it.
 vnoise unit 0 dc 0 trrandom(2 10p 0.99u 1 0)
 gnoise vp vn unit 0 {nsigma}
 
@@ -53,7 +54,7 @@ foreach setting 0 1
  set sigma = "$&sigma"
  alterparam nsigma=$sigma
  reset
- save vp vn en i(vdd) unit
+ save vp vn en i(vdd) @gnoise[i]
  tran 10p 1.12u 0 1n
  let vd = v(vp) - v(vn)
  let supply = -i(vdd)
@@ -64,10 +65,11 @@ foreach setting 0 1
  let itarget = 0.9*ifinal
  meas tran tgrown when vd=target rise=1 from=1u
  meas tran ttail when supply=itarget rise=1 from=1u
- meas tran unitrms rms v(unit) from=1u to=1.12u
+ meas tran driverms rms @gnoise[i] from=1u to=1.12u
+ let noiserms = driverms/$sigma
  let t90 = (tgrown - tedge)*1e9
  let tail90 = (ttail - tedge)*1e9
- echo "startup_point setting $setting noise_rms $&unitrms t90_ns $&t90 tail90_ns $&tail90 win_vpp $&awin window_ns 110"
+ echo "startup_point setting $setting noise_rms $&noiserms t90_ns $&t90 tail90_ns $&tail90 win_vpp $&awin window_ns 110"
  destroy all
 end
 .endc

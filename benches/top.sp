@@ -32,7 +32,8 @@ cdref dref 0 10p
 
 * tank thermal noise, seeded by the run
 * A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
-* voltage drives a transconductance instead.
+* voltage drives a transconductance instead. The run reads the transconductance's own
+* current, so a missing drive fails it.
 vnoise unit 0 dc 0 trrandom(2 10p 4n 1 0)
 gnoise vp vn unit 0 {nsigma}
 
@@ -75,7 +76,7 @@ foreach setting 0 1
  alterparam rshort=1e12
  alterparam nsigma=$sigma
  reset
- save vp vn div i(vdd) unit
+ save vp vn div i(vdd) @gnoise[i]
  tran 5p 150n 0 5p
  let vd = v(vp) - v(vn)
  let supply = -i(vdd)
@@ -86,14 +87,15 @@ foreach setting 0 1
  meas tran oscfirst when vd=0 rise=1 from=divfirst
  meas tran osclast when vd=0 rise=129 from=divfirst
  meas tran idd avg supply from=70n to=150n
- meas tran unitrms rms v(unit) from=10n to=150n
+ meas tran driverms rms @gnoise[i] from=10n to=150n
+ let noiserms = driverms/$sigma
  let fdiv = 8/(divlast - divfirst)
  let fosc = 128/(osclast - oscfirst)
  let ratio = fosc/fdiv
  let iddma = idd*1e3
  let foscghz = fosc/1e9
- echo "top_noise setting $setting sigma_a $sigma unit_rms $&unitrms"
- echo "top_point setting $setting noise_rms $&unitrms f_ghz $&foscghz div_ratio $&ratio idd_ma $&iddma pre_vpp $&apre win_vpp $&awin"
+ echo "top_noise setting $setting sigma_a $sigma drive_rms $&noiserms"
+ echo "top_point setting $setting noise_rms $&noiserms f_ghz $&foscghz div_ratio $&ratio idd_ma $&iddma pre_vpp $&apre win_vpp $&awin"
  destroy all
 end
 .endc

@@ -84,3 +84,98 @@ Tank tool
 Tests blind at femtofarad scale
    pytest's ``approx`` has a default absolute margin of 1e-12, which hides errors in
    femtofarads. The tank tests give ``abs=0``.
+
+Noise drive
+-----------
+
+Wrong rms from a trrandom current source
+   A current source with a trrandom value, sized from .noise, drove the tank with
+   an rms that did not follow its sigma, so the start-up time did not follow the
+   tank's thermal noise. A unit Gaussian trrandom voltage feeding a
+   transconductance of the .noise-sized value gives the expected rms. Each bench
+   that starts from EN reads the transconductance's own current
+   (``@gnoise[i]``) and fails when its rms is outside 0.9 to 1.1 of the sized
+   level. A zero-volt source in series with the drive, tried first, stopped the
+   counting run at 1 ns with "timestep too small" on its branch.
+
+Whole circuit
+-------------
+
+DIV window past the end of the run
+   A run of the top bench with a second seed failed at the lowest-frequency
+   setting: ten DIV periods after the second DIV edge from 70 ns end after
+   150 ns at 2.2 GHz, so the last crossing was not found. The window now takes
+   eight DIV periods from the first edge after 65 ns, which end by 131 ns, and
+   counts 128 oscillator periods over the same span.
+
+Counting run length
+   With the 200 ns window opened on the fifth reference edge after START, DONE
+   comes about 8 reference cycles later; the counting run lasts 445 ns so that
+   DONE is seen with margin.
+
+Buffer and prescaler
+--------------------
+
+Three inverter stages too few at the slow corner
+   A buffer of three inverters had too little gain for 0.3 Vpp per node at ss,
+   1.08 V and -40 C. Five tapered stages give rail-level output there.
+
+Bias drift after the self-biased stage
+   A DC-coupled chain after the self-biased inverter drifted with the stage's
+   offset, and at ss, -40 C a 3.1 GHz input of 0.25 Vpp failed to toggle the
+   output. The margin at 0.3 Vpp is thin; it stays to be checked in the crossing
+   runs.
+
+TSPC toggle rate at the slow corner
+   The first TSPC stage toggled only to 3.4 GHz at slow, against 3.1 GHz needed
+   with little margin. Doubling the width of its clocked PMOS (xmp7) raised it to
+   4.56 GHz.
+
+No operating point at -40 C
+   The buffer's operating point gave NaN at -40 C, with floating gates between
+   capacitors. The option rshunt=1e12 gives every node a path to ground without
+   loading the circuit.
+
+Counter
+-------
+
+Inputs at time zero in Icarus
+   Icarus saw the inputs from d_cosim at t = 0 without an event, so an RST_N that
+   was low from the start did not act as an asynchronous reset. The count bench
+   holds RST_N high at first and pulls it low at 1 ns.
+
+Bridge time step
+   XSPICE lowers trtol to 1 when a deck has A devices, which cost the analog part
+   about 1.5 times the time points. The count bench sets ``xtrtol=7``, ngspice's
+   default.
+
+Slow corner
+-----------
+
+Core below its start condition at slow
+   In the whole sign-off run of 2026-12-24 the core did not start from EN at ss,
+   1.08 V, -40 C: 110 ns after the edge the amplitude was 0.8 mV at code 0 and
+   0.5 mV at code 15. Kicked runs decayed, from 0.62 to 0.29 Vpp at code 15 with
+   10 mV left across the tail, and the pnoise bench read a loop gain of 0.63 at
+   the mean bias there. The stack of NMOS Vgs, PMOS |Vgs|, tail and switch does
+   not fit 1.08 V with the thresholds of ss at -40 C. No fix is made yet. The rows
+   are listed in signoff/pending, and the corner is the next work on the core.
+
+Dead core read as a late start-up
+   At slow the startup bench printed t90 = 37.7 ns for a core that never
+   started, because 90% of a 0.8 mV noise floor is reached early. The post
+   script took any amplitude above zero as oscillation. The startup and top
+   figures now fail below 0.1 Vpp in the window, and a test feeds the 0.8 mV
+   case in both settings.
+
+Start-up without the noise drive
+   With the noise drive removed, the core still starts from the enable edge in
+   the startup and top benches, at tt. The edge's common-mode step is turned into
+   a differential one by asymmetry that the circuit really has: the bank switches
+   have unequal source and drain areas (ng = 4), and in the top cell one buffer
+   drives the prescaler while the other drives a dummy load. The noise drive
+   shortens t90 at code 15 from 13.7 to 10.8 ns and leaves code 0 at 5.4 ns. The
+   benches keep the drive, so that t90 does not rest on that asymmetry alone.
+   Their check then read only the unit source, so a drive removed from the deck
+   went unseen and the top bench printed its figure. The check now reads the
+   current that reaches the tank.

@@ -29,7 +29,8 @@ Findings
        the tank tool fails when the fixed MIM comes out negative.
      - tests/test_tank.py (table-derived pair, negative MIM); band bench at tt,
        slow and fast.
-     - Tank tests pass. Band at tt met; slow and fast run in CI.
+     - Tank tests pass. Band met at tt and fast. At slow the band run gives no
+       figure and the row is pending.
    * - 2
      - Varactor range falls below 1.333 LSB at the slow corner, so the overlap
        rows fail there.
@@ -38,7 +39,8 @@ Findings
        kit resistors keeps the C-V knee inside 0 to VDD. The tank tool reports the
        range in steps at each corner.
      - Band and carry benches at slow; the crossing ss, cap wcs, 1.08 V, 85 C.
-     - Band and carry run in CI at slow. The crossing run is not made yet.
+     - Overlap met at tt (1.33 steps) and fast (1.65). At slow the band run gives
+       no figure and the row is pending. The crossing run is not made yet.
    * - 3
      - Enable by switching the tail gate is slew-limited and misses 100 ns at
        slow.
@@ -47,15 +49,17 @@ Findings
        between the tail drain and the pair.
      - Startup bench (EN low for 1 us, IREF from a source with 1 Mohm output
        resistance), t90 and time to 90% supply current reported.
-     - Met at tt (13.9 ns); slow and fast run in CI. The crossing ss, 1.08 V,
-       85 C is not run yet.
+     - Met at tt (10.8 ns) and fast (5.6 ns). At slow the core does not start
+       and the row is pending. The crossing ss, 1.08 V, 85 C is not run yet.
    * - 4
      - Swing, loop gain and noise were not derived together.
      - high
      - 1.5 mA tail, loop gain near 3, tank resistance counted element by element.
      - Swing bench prints the minimum tail Vds; pnoise bench prints loop gain,
        noise factor and swing.
-     - Swing and phase noise met at tt; corners and mismatch run in CI.
+     - Swing and phase noise met at tt and fast, and swing under mismatch at tt.
+       At slow the core holds 10 mV across the tail and its oscillation decays
+       at code 15 (loop gain 0.63), so both rows are pending.
    * - 5
      - Counter window spanned two clock domains, up to 7.6 counts of error.
      - high
@@ -76,25 +80,28 @@ Findings
    * - 7
      - A symmetric oscillator in a silent simulator starts from round-off.
      - medium
-     - Benches that start from EN inject a seeded trrandom current sized from a
-       .noise run of the disabled tank. Other runs are kicked. Every bench fails
-       when the amplitude has not passed 90% before its window.
+     - Benches that start from EN inject a seeded trrandom noise current sized
+       from a .noise run of the disabled tank, and fail when the injected
+       current's rms is off its sized level. Other runs are kicked. Every bench
+       fails when the amplitude has not passed 90% before its window.
      - Top bench without its noise source, and with two seeds.
-     - See the one-off runs below.
+     - Both one-off runs made (below). Without its source the top bench fails.
+       The core was found to start from the enable edge without the drive too.
    * - 8
      - Buffer and prescaler only checked at the highest frequency.
      - medium
      - Top bench runs both tuning extremes and prints the worse ratio and larger
        current. Buffers sized for 0.3 Vpp per node at ss, 1.08 V.
      - Top bench at every corner in CI.
-     - Met at tt. Crossing runs not made yet.
+     - Met at tt (15.9995) and fast (16.000). At slow the core does not start
+       and the row is pending. Crossing runs not made yet.
    * - 9
      - CI time was not budgeted.
      - medium
      - Kicked 20 ns core runs at 5 ps steps (about 4,000 time points), mismatch
        at typical only.
      - CPU time of each bench in the CI run, recorded in the README.
-     - Recorded from the first whole CI run.
+     - Recorded in the README: 2,499 s of runs, 450 s on 8 cores.
    * - R1
      - With DIV dead, a START without RST_N leaves the previous code's count
        valid, so a dead code passes the frequency screen.
@@ -135,3 +142,38 @@ One-off runs
 ------------
 
 The runs below are made by hand outside CI, because CI must not depend on them.
+
+The runs below were made once, outside CI, from the top bench's deck of the
+whole sign-off run of 2026-12-24 at tt, with ngspice run by hand in a copy of its
+run folder and the post script run on its log. Each is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Run
+     - Result
+     - Verdict
+   * - Top bench, seed 1 (the sign-off run)
+     - div_ratio 15.9995 and 15.9998, idd 2.088 and 2.032 mA at codes 0 and 15
+     - reference
+   * - Top bench, seed 2
+     - div_ratio 15.9995 and 15.9997, idd 2.088 and 2.032 mA, drive rms 1.005
+     - agrees with seed 1 within 0.0001 in ratio and 0.001 mA
+   * - Top bench without its noise source (unit source and drive removed)
+     - ngspice cannot measure the drive's rms, the echoed line lacks it, and the
+       post script exits 1 with no figure
+     - fails, as it must
+   * - Top bench with the drive removed and its unit source kept
+     - div_ratio 15.9995 and 15.9999. The core starts from the enable edge
+       through the asymmetric loads of the top cell
+     - prints a figure; the rms check cannot see a drive cut after the source
+   * - Startup bench with the drive removed, tt
+     - t90 5.4 ns at code 0 and 13.7 ns at code 15, against 5.4 and 10.8 ns with
+       the drive
+     - the drive still sets t90 at code 15
+
+A drive that is cut while its unit source remains is not caught by the benches.
+It is a change to a bench deck, which review of the deck must catch, so no
+check was added for it.
+

@@ -163,21 +163,39 @@ def test_top_fails_without_its_noise(noise):
         vcomeas.top_figures(vcomeas.read_points(top_log(noise=noise), "top_point"))
 
 
+def test_top_without_oscillation_fails():
+    text = top_log().replace("pre_vpp 1.5 win_vpp 1.5", "pre_vpp 0.0007 win_vpp 0.0009", 1)
+    with pytest.raises(vcomeas.MeasureError, match="no oscillation"):
+        vcomeas.top_figures(vcomeas.read_points(text, "top_point"))
+
+
 def test_top_missing_setting():
     text = top_log().splitlines()[0]
     with pytest.raises(vcomeas.MeasureError, match="settings 0 and 1"):
         vcomeas.top_figures(vcomeas.read_points(text, "top_point"))
 
 
-def startup_log(t90=(14.0, 30.0), window=110):
+def startup_log(t90=(14.0, 30.0), window=110, vpp=(1.6, 1.6)):
     return "\n".join(
         f"startup_point setting {setting} noise_rms 1.0 t90_ns {t90[setting]} tail90_ns 0.5 "
-        f"win_vpp 1.6 window_ns {window}" for setting in (0, 1))
+        f"win_vpp {vpp[setting]} window_ns {window}" for setting in (0, 1))
 
 
 @pytest.mark.parametrize("t90", [(14.0, 30.0), (30.0, 14.0)])
 def test_startup_picks_slower_end(t90):
     figures = vcomeas.startup_figures(vcomeas.read_points(startup_log(t90), "startup_point"))
+    assert figures["t90_ns"] == pytest.approx(30.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vpp", [(0.0008, 1.6), (1.6, 0.0008)])
+def test_startup_without_oscillation_fails(vpp):
+    print(f"startup: window amplitudes {vpp} Vpp must fail")
+    with pytest.raises(vcomeas.MeasureError, match="no oscillation"):
+        vcomeas.startup_figures(vcomeas.read_points(startup_log(t90=(37.7, 20.0), vpp=vpp), "startup_point"))
+
+
+def test_startup_small_swing_still_timed():
+    figures = vcomeas.startup_figures(vcomeas.read_points(startup_log(vpp=(0.15, 1.6)), "startup_point"))
     assert figures["t90_ns"] == pytest.approx(30.0, abs=1e-9)
 
 

@@ -12,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from mos_table import (KIT, LIMITS, OUT_DIR, TableError, Z1_UM, Z2_UM,  # noqa: E402
-                       pdk_root, read_corners, spiceinit_text, write_atomic)
+                       pdk_root, chosen_corners, run_main, spiceinit_text,
+                       write_atomic)
 
 LENGTH_UM = 0.13
 INVERTER_WN_UM = (0.5, 1.0, 2.0, 4.0)
@@ -268,11 +269,7 @@ def main(argv=None):
     parser.add_argument("--scales", nargs="*", type=float, default=list(TSPC_SCALES))
     args = parser.parse_args(argv)
 
-    corners = read_corners(args.limits)
-    names = args.corners or list(corners)
-    for name in names:
-        if name not in corners:
-            raise TableError(f"corner {name!r} is not in {args.limits}")
+    corners, names = chosen_corners(args.limits, args.corners)
 
     # Run two corners at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -284,8 +281,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except TableError as error:
-        print(f"delay_table: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "delay_table")

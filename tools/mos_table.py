@@ -57,6 +57,25 @@ def read_corners(path=LIMITS):
     return corners
 
 
+def chosen_corners(path, wanted):
+    """The corners named in wanted (all when empty), each checked against the limits file."""
+    corners = read_corners(path)
+    names = wanted or list(corners)
+    for name in names:
+        if name not in corners:
+            raise TableError(f"corner {name!r} is not in {path}")
+    return corners, names
+
+
+def run_main(main, prog):
+    """Run a table script's main and turn a TableError into a message and exit status 1."""
+    try:
+        sys.exit(main())
+    except TableError as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def junction_geometry():
     """as, ad, ps, pd in um and um2 for the reference device."""
     finger = WIDTH_UM / FINGERS
@@ -217,11 +236,7 @@ def main(argv=None):
     parser.add_argument("--lengths", nargs="*", type=float, default=list(LENGTHS_UM))
     args = parser.parse_args(argv)
 
-    corners = read_corners(args.limits)
-    names = args.corners or list(corners)
-    for name in names:
-        if name not in corners:
-            raise TableError(f"corner {name!r} is not in {args.limits}")
+    corners, names = chosen_corners(args.limits, args.corners)
 
     # Run two sweeps at a time
     jobs = [(kind, name) for name in names for kind in args.devices]
@@ -234,8 +249,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except TableError as error:
-        print(f"mos_table: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main(main, "mos_table")

@@ -8,6 +8,7 @@ import sys
 BOLTZMANN = 1.380649e-23
 CODES = 16
 SETTLED_SHARE = 0.9
+STARTED_VPP = 0.1
 
 
 class MeasureError(Exception):
@@ -55,6 +56,13 @@ def check_noise(point, low=0.9, high=1.1):
     rms = point.get("noise_rms")
     if rms is None or not low <= rms <= high:
         raise MeasureError(f"noise source rms {rms} is outside {low} to {high} of its sized level")
+
+
+def check_started(point, floor=STARTED_VPP):
+    """Fail a run from EN whose core never left its noise floor."""
+    if not point["win_vpp"] >= floor:
+        raise MeasureError(f"setting {point['setting']:g}: no oscillation, "
+                           f"{point['win_vpp']:.4g} Vpp in the window against {floor} Vpp")
 
 
 def tuning_table(points, codes=range(CODES)):
@@ -105,12 +113,17 @@ def carry_figures(points):
     return {"overlap_steps": overlap_steps(table, 7)}
 
 
+def check_both_ends(points, bench):
+    """A bench at both tuning extremes must print settings 0 and 1, once each."""
+    settings = sorted(int(point["setting"]) for point in points)
+    if settings != [0, 1]:
+        raise MeasureError(f"{bench} needs settings 0 and 1, got {settings}")
+
+
 def swing_figures(points):
     for point in points:
         check_settled(point)
-    settings = sorted(int(point["setting"]) for point in points)
-    if settings != [0, 1]:
-        raise MeasureError(f"swing needs settings 0 and 1, got {settings}")
+    check_both_ends(points, "swing")
     return {
         "vpp_min": min(point["win_vpp"] for point in points),
         "tail_vds_min_v": min(point["tail_vds"] for point in points),
@@ -118,13 +131,10 @@ def swing_figures(points):
 
 
 def startup_figures(points):
-    settings = sorted(int(point["setting"]) for point in points)
-    if settings != [0, 1]:
-        raise MeasureError(f"startup needs settings 0 and 1, got {settings}")
+    check_both_ends(points, "startup")
     for point in points:
         check_noise(point)
-        if point["win_vpp"] <= 0:
-            raise MeasureError(f"setting {point['setting']:g}: no oscillation")
+        check_started(point)
         if not 0 < point["t90_ns"] < point["window_ns"]:
             raise MeasureError(
                 f"setting {point['setting']:g}: 90% reached at {point['t90_ns']:.4g} ns, "
@@ -136,11 +146,10 @@ def startup_figures(points):
 
 
 def top_figures(points):
-    settings = sorted(int(point["setting"]) for point in points)
-    if settings != [0, 1]:
-        raise MeasureError(f"top needs settings 0 and 1, got {settings}")
+    check_both_ends(points, "top")
     for point in points:
         check_noise(point)
+        check_started(point)
         check_settled(point)
     worst = max(points, key=lambda point: abs(point["div_ratio"] - 16))
     return {
@@ -170,9 +179,7 @@ def pnoise_figures(points, model, temp_c, offset_hz=1e6):
     """Leeson estimate at each band end from the core's .noise, worse end kept."""
     import tank
 
-    settings = sorted(int(point["setting"]) for point in points)
-    if settings != [0, 1]:
-        raise MeasureError(f"pnoise needs settings 0 and 1, got {settings}")
+    check_both_ends(points, "pnoise")
     ends = []
     for point in points:
         check_settled(point)

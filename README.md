@@ -22,16 +22,50 @@ screen every band code.
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and
-estimated wire loads), none yet from an extracted layout or from the model. The
-run that made each one is named in the last column. Phase noise is a Leeson
-estimate from .noise of the core at its oscillation bias, because ngspice has no
-periodic noise analysis.
+estimated wire loads), none yet from an extracted layout or from the model.
+Phase noise is a Leeson estimate from .noise of the core at its oscillation
+bias, because ngspice has no periodic noise analysis.
 
-RESULTS_TABLE
+| Row | Specification | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency | at most 2.36 GHz | 2.208 | no figure (1) | 2.283 | band |
+| Highest frequency | at least 2.52 GHz | 2.677 | no figure (1) | 2.749 | band |
+| Overlap of adjacent codes | at least 0.3334 step | 1.33 | no figure (1) | 1.65 | band |
+| Start-up, enable to 90% | at most 100 ns | 10.8 | no start (2) | 5.6 | startup |
+| Differential swing | at least 0.6 Vpp | 1.60 | decays to 0.29 (3) | 1.62 | swing |
+| Swing, 10 mismatch samples | at least 0.6 Vpp | 1.587 (worst) | | | swing |
+| Overlap of codes 7 and 8, 10 mismatch samples | at least 0.3334 step | 1.334 (worst) | | | carry |
+| Phase noise at 1 MHz, Leeson estimate from .noise | at most -108 dBc/Hz | -121.3 | no figure (3) | -119.3 | pnoise |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9995 | run stops (4) | 16.000 | top |
+| Supply current, whole circuit | at most 4 mA | 2.09 | | | top |
+| Counting run, error | at most 1 count | 0.55 | | | count |
+| Detector slope | at least 0.12 V/Vpp | 0.170 | 0.182 | 0.158 | detector |
+| Buffer self-bias loop, phase margin | at least 60 deg | 86.3 | 79.3 | 89.2 | buffer |
+| Buffer self-bias start-up | at most 100 ns | 0.85 | 3.32 | 2.90 | buffer |
+| Model against transistors | at most 1% | not built | | | model |
+| Counter bench, reset test and flow | | not built | | | logic, flow |
 
-Figures at the slow and fast corners and under mismatch are in the sign-off
-report of the CI run (build/signoff/vco/report.json). Rows still unmet, and
-parts not built yet, are listed in signoff/pending, which CI prints.
+Every figure comes from the schematic, in the whole sign-off run of
+signoff/vco.toml (`make signoff`) made on 2026-12-24, with the bench named in the
+last column. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives). At 1.0 V the band covers
+2.215 to 2.689 GHz with 1.02 steps of overlap at tt and 2.293 to 2.762 GHz at
+fast.
+
+The slow corner is not closed yet. The core stack has too little headroom at
+ss, 1.08 V and -40 C, and the oscillation at the lowest-frequency setting decays.
+
+1. The band run fails its settling check at code 10, VTUNE 0 (1.20 Vpp before
+   its window, 1.05 Vpp in it), so the bench gives no figure.
+2. The core does not start from EN. 110 ns after the edge the amplitude is
+   0.8 mV at code 0 and 0.5 mV at code 15.
+3. Code 15 at VTUNE 0 decays from 0.62 to 0.29 Vpp with 10 mV left across the
+   tail, and the loop gain at its mean bias is 0.63.
+4. The core does not start at code 0, and the run at code 15 stops at the
+   enable edge with "timestep too small".
+
+Rows still unmet, and parts not built yet, are listed in signoff/pending,
+which CI prints. The sign-off report of each run is build/signoff/vco/report.json.
 
 ## Commands
 
@@ -48,6 +82,32 @@ that every failure is listed in signoff/pending.
 
 The build needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under
 `$PDK_ROOT` and Python 3.11 with numpy and pytest (`requirements.txt`).
+
+## Run time
+
+CI must stay under 60 minutes on 8 cores, and the plan budgets 30 minutes, or
+14,400 core-seconds. The whole sign-off run of 2026-12-24 took 450 s on 8 cores.
+The table gives each bench's runs (corners, supply points and mismatch samples)
+and their time, as printed by `make times` (tools/bench_times.py). Each time is
+the wall time of one single-threaded ngspice run, from its command file to the
+end of its log, with up to 8 runs at once on 8 cores, and stands for its CPU
+time.
+
+| Bench | Plan, transients x ns per run | Runs | Seconds, all runs | Longest run, s |
+|---|---|---|---|---|
+| band | 32 x 20 | 6 | 1018 | 182 |
+| startup | 2 x 120 | 3 | 362 | 137 |
+| swing | 2 x 20 | 13 | 142 | 12 |
+| carry | 4 x 20 | 10 | 219 | 23 |
+| pnoise | 2 x 20 and .noise | 3 | 32 | 11 |
+| top | 2 x 150 | 3 | 533 | 230 |
+| count | 1 x 350 (445 ns in the bench) | 1 | 156 | 156 |
+| detector | 2 x 100 | 3 | 12 | 4 |
+| buffer | ac and 1 x 200 | 3 | 24 | 12 |
+| total | | 45 | 2499 | |
+
+The top run at slow stopped at 5 ns, so it adds almost nothing. The CI log
+prints the same table for its own run.
 
 ## Pins
 
