@@ -143,9 +143,11 @@ One-off runs
 
 The runs below are made by hand outside CI, because CI must not depend on them.
 
-The runs below were made once, outside CI, from the top bench's deck of the
-whole sign-off run of 2026-12-24 at tt, with ngspice run by hand in a copy of its
-run folder and the post script run on its log. Each is from the schematic.
+The runs below were made once, outside CI, from the top bench's deck at tt as
+the sign-off tool wrote it, with ngspice run by hand in a copy of its run folder
+and the bench's post script run on its log. Each is from the schematic. The
+first set used the deck whose noise check read the unit source. The second set
+used the deck whose check reads the drive current, as committed.
 
 .. list-table::
    :header-rows: 1
@@ -154,26 +156,27 @@ run folder and the post script run on its log. Each is from the schematic.
    * - Run
      - Result
      - Verdict
-   * - Top bench, seed 1 (the sign-off run)
+   * - Top bench, seed 1 (sign-off run)
      - div_ratio 15.9995 and 15.9998, idd 2.088 and 2.032 mA at codes 0 and 15
      - reference
-   * - Top bench, seed 2
+   * - Top bench, seed 2, both decks
      - div_ratio 15.9995 and 15.9997, idd 2.088 and 2.032 mA, drive rms 1.005
+       of its sized level
      - agrees with seed 1 within 0.0001 in ratio and 0.001 mA
-   * - Top bench without its noise source (unit source and drive removed)
+   * - Top bench with its noise source removed (unit source and drive), first
+       deck
      - ngspice cannot measure the drive's rms, the echoed line lacks it, and the
        post script exits 1 with no figure
      - fails, as it must
-   * - Top bench with the drive removed and its unit source kept
+   * - Top bench with the drive removed and the unit source kept, first deck
      - div_ratio 15.9995 and 15.9999. The core starts from the enable edge
        through the asymmetric loads of the top cell
-     - prints a figure; the rms check cannot see a drive cut after the source
-   * - Startup bench with the drive removed, tt
+     - printed a figure, so the check was moved to the drive current
+   * - Top bench with the drive removed, committed deck
+     - the drive current's rms cannot be measured, the echoed line lacks it,
+       and the post script exits 1 with no figure
+     - fails, as it must
+   * - Startup bench with the drive removed, tt, first deck
      - t90 5.4 ns at code 0 and 13.7 ns at code 15, against 5.4 and 10.8 ns with
        the drive
      - the drive still sets t90 at code 15
-
-A drive that is cut while its unit source remains is not caught by the benches.
-It is a change to a bench deck, which review of the deck must catch, so no
-check was added for it.
-

@@ -22,19 +22,19 @@ xsd HOLD NB VSS VSS sg13_lv_nmos w=50u l=1u ng=8 as=11.38p ad=9.5p ps=66.14u pd=
 * replica follower, same gate network without signal
 xccr GR VSS cap_cmim w=28u l=28u ; matches xccp
 xrbr GR VB VSS rhigh w=0.5u l=10u b=0 ; matches xrbp
-xfr VDD GR REP VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; one follower at the detector's current density
+xfr VDD GR REP VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; as xfp, at its current density (nmos_tt)
 xchr REP VSS cap_cmim w=18.5u l=18.5u ; 0.5 pF, half of xch for half the current
-xsr REP NB VSS VSS sg13_lv_nmos w=25u l=1u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; 4 bias units, 37.5 uA
+xsr REP NB VSS VSS sg13_lv_nmos w=25u l=1u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; 4 bias units, 37.5 uA, gm/ID 16 at L 1.0 (nmos_tt)
 
 * sink bias
 xrref VDD NB VSS rhigh w=0.5u l=31u b=0 ; about 9 uA at 1.2 V
 xnb NB NB VSS VSS sg13_lv_nmos w=6.25u l=1u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u ; bias unit, gm/ID 16 at L 1.0 (nmos_tt)
 
 * test-mode gates
-xtip TMB TM VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; static
-xtin TMB TM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the PMOS width
-xtdn HOLD TM DET VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 1 kohm with xtdp into the 10 pF pin
-xtdp HOLD TMB DET VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; passes the high end of HOLD
+xtip TMB TM VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Wp/Wn 2/1 keeps rise and fall within 12% at FO1 (delay_tt)
+xtin TMB TM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; Wn 1, 26 ps fall at FO1 (delay_tt)
+xtdn HOLD TM DET VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 383 uA/um at Vgs 1.2 V and L 0.13 (nmos_tt), about 1 kohm with xtdp into the 10 pF pin
+xtdp HOLD TMB DET VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice xtdn for 169 uA/um (pmos_tt), passes the high end of HOLD
 xtrn REP TM DREF VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xtdn
 xtrp REP TMB DREF VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xtdp
 

@@ -5,10 +5,10 @@ import sys
 
 BITS = 4
 DRIVERS = [
-    ("ib{b}p", "BITB{b} CODE{b} VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u", "bias node driver, static"),
-    ("ib{b}n", "BITB{b} CODE{b} VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u", "half the PMOS width"),
-    ("id{b}p", "BIT{b} BITB{b} VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u", "switch gate driver, static"),
-    ("id{b}n", "BIT{b} BITB{b} VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u", "half the PMOS width"),
+    ("ib{b}p", "BITB{b} CODE{b} VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u", "bias node driver, Wp/Wn 2/1 keeps rise and fall within 12% at FO1 (delay_tt)"),
+    ("ib{b}n", "BITB{b} CODE{b} VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u", "Wn 1, 26 ps fall at FO1 (delay_tt)"),
+    ("id{b}p", "BIT{b} BITB{b} VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u", "switch gate driver, Wp/Wn 2/1 keeps rise and fall within 12% at FO1 (delay_tt)"),
+    ("id{b}n", "BIT{b} BITB{b} VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u", "Wn 1, 26 ps fall at FO1 (delay_tt)"),
 ]
 
 
