@@ -101,7 +101,8 @@ Findings
      - Kicked 20 ns core runs at 5 ps steps (about 4,000 time points), mismatch
        at typical only.
      - CPU time of each bench in the CI run, recorded in the README.
-     - Recorded in the README: 2,499 s of runs, 450 s on 8 cores.
+     - Recorded in the README from the CI run: 2,347 s of runs, 423 s on 8
+       cores for the whole sign-off.
    * - R1
      - With DIV dead, a START without RST_N leaves the previous code's count
        valid, so a dead code passes the frequency screen.

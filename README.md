@@ -46,8 +46,8 @@ bias, because ngspice has no periodic noise analysis.
 | Counter bench, reset test and flow | | not built | | | logic, flow |
 
 Every figure comes from the schematic, in the whole sign-off run of
-signoff/vco.toml (`make signoff`) made on 2026-12-24, with the bench named in the
-last column. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+signoff/vco.toml that CI made on a clean clone on 2026-12-24, with the bench
+named in the last column. A run of `make signoff` gives the same figures. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). At 1.0 V the band covers
 2.215 to 2.689 GHz with 1.02 steps of overlap at tt and 2.293 to 2.762 GHz at
 fast.
@@ -86,28 +86,29 @@ The build needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under
 ## Run time
 
 CI must stay under 60 minutes on 8 cores, and the plan budgets 30 minutes, or
-14,400 core-seconds. The whole sign-off run of 2026-12-24 took 450 s on 8 cores.
-The table gives each bench's runs (corners, supply points and mismatch samples)
-and their time, as printed by `make times` (tools/bench_times.py). Each time is
-the wall time of one single-threaded ngspice run, from its command file to the
-end of its log, with up to 8 runs at once on 8 cores, and stands for its CPU
-time.
+14,400 core-seconds. The CI run on a clean clone of 2026-12-24 took 530 s in
+all, of which the whole sign-off took 423 s. The table gives each bench's runs
+(corners, supply points and mismatch samples) and their time in that run, as CI
+prints it with tools/bench_times.py (`make times` after `make signoff`). Each
+time is the wall time of one single-threaded ngspice run, from its command file
+to the end of its log, with up to 8 runs at once on 8 cores, and stands for its
+CPU time.
 
 | Bench | Plan, transients x ns per run | Runs | Seconds, all runs | Longest run, s |
 |---|---|---|---|---|
-| band | 32 x 20 | 6 | 1018 | 182 |
-| startup | 2 x 120 | 3 | 362 | 137 |
-| swing | 2 x 20 | 13 | 142 | 12 |
-| carry | 4 x 20 | 10 | 219 | 23 |
-| pnoise | 2 x 20 and .noise | 3 | 32 | 11 |
-| top | 2 x 150 | 3 | 533 | 230 |
-| count | 1 x 350 (445 ns in the bench) | 1 | 156 | 156 |
+| band | 32 x 20 | 6 | 886 | 159 |
+| startup | 2 x 120 | 3 | 333 | 128 |
+| swing | 2 x 20 | 13 | 137 | 12 |
+| carry | 4 x 20 | 10 | 249 | 27 |
+| pnoise | 2 x 20 and .noise | 3 | 39 | 14 |
+| top | 2 x 150 | 3 | 513 | 220 |
+| count | 1 x 350 (445 ns in the bench) | 1 | 153 | 153 |
 | detector | 2 x 100 | 3 | 12 | 4 |
-| buffer | ac and 1 x 200 | 3 | 24 | 12 |
-| total | | 45 | 2499 | |
+| buffer | ac and 1 x 200 | 3 | 25 | 13 |
+| total | | 45 | 2347 | |
 
-The top run at slow stopped at 5 ns, so it adds almost nothing. The CI log
-prints the same table for its own run.
+The top run at slow stopped at 5 ns, so it adds almost nothing, and the slow
+runs that do not oscillate cost about as much as those that do.
 
 ## Pins
 
