@@ -44,12 +44,12 @@ def main(argv=None):
     parser.add_argument("spec_dir", nargs="?", default="build/signoff/vco/spec")
     args = parser.parse_args(argv)
     times = bench_times(args.spec_dir)
-    total = 0.0
     print(f"{'bench':10} {'runs':>5} {'seconds':>9} {'longest':>9}")
     for bench, (runs, seconds, longest) in times.items():
-        total += seconds
         print(f"{bench:10} {runs:5d} {seconds:9.0f} {longest:9.0f}")
-    print(f"{'total':10} {sum(entry[0] for entry in times.values()):5d} {total:9.0f}")
+    runs = sum(entry[0] for entry in times.values())
+    seconds = sum(entry[1] for entry in times.values())
+    print(f"{'total':10} {runs:5d} {seconds:9.0f}")
     return 0
 
 

@@ -52,7 +52,7 @@ def check_settled(point, share=SETTLED_SHARE):
 
 
 def check_noise(point, low=0.9, high=1.1):
-    """Fail a run from EN whose unit noise drive was missing or off its level."""
+    """Fail a run from EN whose noise drive current was missing or off its sized level."""
     rms = point.get("noise_rms")
     if rms is None or not low <= rms <= high:
         raise MeasureError(f"noise source rms {rms} is outside {low} to {high} of its sized level")
