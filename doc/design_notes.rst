@@ -3,7 +3,10 @@ Design notes
 
 Each failure met while the circuit was built is kept here with its cause and the
 fix that was made. Figures are from the schematic at typical unless a note says
-otherwise.
+otherwise. Figures under Slow corner and Noise drive are from the whole sign-off
+run of 2026-12-24 and the one-off runs listed in the design review. The others
+come from development runs of the bench or table script that each note names,
+made while the block was designed, and were not run again for this page.
 
 Core and tank
 -------------

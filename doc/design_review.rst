@@ -6,6 +6,8 @@ worked concrete cases through it. A second reading of the plan and the
 specification added four cases (R1 to R4). The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
+Figures in the status column are from the schematic, in the whole sign-off run
+that CI made on a clean clone on 2026-12-24.
 
 Findings
 --------
