@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tank bank tables rtl generated test main signoff times clean
+.PHONY: all tank bank tables rtl generated layout layout-png kitrules test main signoff times crossings settle clean
 
-all: generated tables rtl
+all: generated tables rtl layout
 
 # generated netlists, checked against the committed copies
 tank: spice/tank_inductor.spice
@@ -37,6 +37,17 @@ $(BUILD)/rtl/vco_counter.vvp: rtl/vco_counter.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s vco_counter -o $@ $<
 
+# core layout from the kit's PCells, and its picture for the documents
+layout:
+	$(PYTHON) layout/vco_core.py
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py
+
+# the kit's LU.b tie distance and wide-line spacing, measured on the core
+kitrules: layout
+	$(PYTHON) tools/kit_rules.py $(BUILD)/layout/vco_core.gds
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -46,6 +57,16 @@ main: all
 
 signoff: all
 	$(SIGNOFF) run signoff/vco.toml
+
+# shortest bench of each block at the four crossings, outside CI
+CROSSINGS := ff_low_hot_bcs,ss_low_hot_wcs,ss_low_cold_bcs,ff_high_hot_wcs
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml band swing startup buffer detector top \
+	  --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+
+# code 0 at VTUNE 0 for 300 ns at slow, against the band run's window
+settle: all
+	$(SIGNOFF) sim crossings/crossings.toml settle --corner slow --out $(BUILD)/settle | tee $(BUILD)/settle.log
 
 # run time of each bench in the last sign-off run
 times:

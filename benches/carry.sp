@@ -3,8 +3,8 @@ VCO bank carry: codes 7 and 8 at both tuning ends, kicked core with loads
 ven ens 0 {vdd}
 ren ens en 1k
 
-* kick near the settled amplitude
-.ic v(vp)=0.88 v(vn)=0.08
+* kick from the EN-high operating point, about 0.4 V across the tank
+ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 
 .control
 set num_threads=1
@@ -24,12 +24,12 @@ foreach code 0111 1000
   end
   alterparam tune=$t
   reset
-  tran 5p 20n
+  tran 5p 28n
   let vd = v(vp) - v(vn)
-  meas tran tfirst when vd=0 rise=1 from=12n
-  meas tran tlast when vd=0 rise=15 from=12n
-  meas tran apre pp vd from=9n to=12n
-  meas tran awin pp vd from=12n to=20n
+  meas tran tfirst when vd=0 rise=1 from=20n
+  meas tran tlast when vd=0 rise=15 from=20n
+  meas tran apre pp vd from=17n to=20n
+  meas tran awin pp vd from=20n to=28n
   let fghz = 14/(tlast - tfirst)/1e9
   echo "carry_point code $code tune $t f_ghz $&fghz pre_vpp $&apre win_vpp $&awin"
   destroy all

@@ -25,7 +25,10 @@ xcore vp vn en iref code0 code1 code2 code3 vtune vdd 0 vco_core
 xind vp vn 0 tank_inductor
 
 * next stages: both buffers into dummy loads, detector in normal mode
+* The includes serve a configuration that lists the core alone.
 .include ../spice/vco_load.spice
+.include ../spice/vco_buffer.spice
+.include ../spice/vco_detector.spice
 xbufp vp clkp vdd 0 vco_buffer
 xbufn vn clkn vdd 0 vco_buffer
 xloadp clkp vdd 0 vco_load

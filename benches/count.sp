@@ -39,7 +39,8 @@ cdiv div 0 10f
 .param noise_step=50p
 .param noise_density=3.5e-23
 .param noise_sigma={sqrt(noise_density/(2*noise_step))}
-vnoise unit 0 dc 0 trrandom(2 {noise_step} 0 1 0)
+* Its steps start 5 ps off the grid of the EN edge, as in the top bench.
+vnoise unit 0 dc 0 trrandom(2 {noise_step} 5p 1 0)
 gnoise vp vn unit 0 {noise_sigma}
 vsigma sigma 0 {noise_sigma}
 
@@ -95,13 +96,9 @@ let half = supply / 2
 let vd = v(vp) - v(vn)
 let good = 1
 
-* noise drive present at its sized level
+* noise drive over its sized level, judged by the post
 meas tran driverms rms @gnoise[i] from=1n to=445n
 let noiserms = driverms/v(sigma)[0]
-if noiserms lt 0.9 or noiserms gt 1.1
-  echo "count bench: the noise source is missing or off its sized level"
-  let good = 0
-end
 
 * window from the reference clock
 * The gate opens on the fifth CLK_REF rising edge after START rises and stays open for 8 periods.
@@ -186,9 +183,7 @@ if good eq 1
   let fghz = fosc / 1e9
   let expected = fosc * 200n / 16
   let err = abs(count - expected)
-  echo "count = $&count"
-  echo "f_ghz = $&fghz"
-  echo "error_counts = $&err"
+  echo "count_point noise_rms $&noiserms count $&count f_ghz $&fghz error_counts $&err"
 else
   echo "count bench: failed, no figure printed"
 end

@@ -3,8 +3,8 @@ VCO swing at both tuning extremes, kicked core with buffer and detector loads
 ven ens 0 {vdd}
 ren ens en 1k
 
-* kick near the settled amplitude
-.ic v(vp)=0.88 v(vn)=0.08
+* kick from the EN-high operating point, about 0.4 V across the tank
+ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 
 .control
 set num_threads=1

@@ -34,7 +34,9 @@ cdref dref 0 10p
 * A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
 * voltage drives a transconductance instead. The run reads the transconductance's own
 * current, so a missing drive fails it.
-vnoise unit 0 dc 0 trrandom(2 10p 4n 1 0)
+* Its steps start 5 ps off the grid of the EN edge, because a noise step that falls on
+* the edge's breakpoint stopped the run at slow with "timestep too small".
+vnoise unit 0 dc 0 trrandom(2 10p 4.005n 1 0)
 gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run

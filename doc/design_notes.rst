@@ -104,6 +104,13 @@ Wrong rms from a trrandom current source
 Whole circuit
 -------------
 
+Noise step on the enable edge
+   The top bench stopped at slow at the enable edge (5 ns) with "timestep too
+   small" on the supply branch. The noise drive's steps, every 10 ps from 4 ns,
+   put a breakpoint exactly on the edge's. With the noise removed, with Gear
+   integration, or with the edge moved by 5 ps the run went through. The noise
+   steps now start 5 ps off the edge's grid, in the top and counting benches.
+
 DIV window past the end of the run
    A run of the top bench with a second seed failed at the lowest-frequency
    setting: ten DIV periods after the second DIV edge from 70 ns end after
@@ -160,9 +167,34 @@ Core below its start condition at slow
    1.08 V, -40 C: 110 ns after the edge the amplitude was 0.8 mV at code 0 and
    0.5 mV at code 15. Kicked runs decayed, from 0.62 to 0.29 Vpp at code 15 with
    10 mV left across the tail, and the pnoise bench read a loop gain of 0.63 at
-   the mean bias there. The stack of NMOS Vgs, PMOS |Vgs|, tail and switch does
-   not fit 1.08 V with the thresholds of ss at -40 C. No fix is made yet. The rows
-   are listed in signoff/pending, and the corner is the next work on the core.
+   the mean bias there. At the pair's current densities the gm/ID tables give
+   Vgs(N) + \|Vgs(P)\| = 1.35 V at slow, more than the supply, so no sizing of the
+   DC-coupled stack could fit. The PMOS gates are now coupled from the opposite
+   tank node through 0.7 pF MIMs and biased at VBP through 12 kohm rppd
+   resistors, VBP sits about 0.25 V below a PMOS replica at the pair's density,
+   the NMOS pair moved to L 0.3 um, the tail doubled and the enable switch grew
+   to 400 um. In development runs of the swing bench at slow (schematic,
+   ``signoff sim signoff/vco.toml swing --corner slow --samples 0``) the core
+   holds 1.34 Vpp at code 15, VTUNE 0 with 0.18 V across the tail, and the
+   startup bench starts it from EN in 29 ns.
+
+Kick on the coupling capacitors
+   An ``.ic`` kick charges every coupling capacitor to the kick, so the varactor
+   gates and the PMOS gates start far from their bias and relax over tens of
+   nanoseconds. The band, swing, carry and pnoise benches now start from the
+   EN-high operating point and kick the tank with a 5 mA, 100 ps differential
+   current pulse, which gives about 0.4 V across it.
+
+Frequency still moving in the band window
+   A 300 ns run at code 0, VTUNE 0, slow, read 2.5085 GHz at its end against
+   2.5053 GHz in the band run's window at 12 to 20 ns, 0.13% low. Runs with ideal
+   gate resistors and ideal coupling capacitors drifted the same way, so neither
+   device is the cause. The PMOS gates and VBP take up the oscillation's own bias
+   (VBP rose from 0.153 to 0.184 V) through the 10 kohm drop resistor and its
+   1.5 pF decoupling MIM with a time constant near 40 ns. The bias now runs at
+   50 uA through a 5 kohm drop with 0.5 pF, and the band and carry windows open
+   at 20 ns. The settling run (``make settle``) then reads 2.5065 GHz in the
+   band window against 2.5083 GHz at 300 ns, 0.07% low.
 
 Dead core read as a late start-up
    At slow the startup bench printed t90 = 37.7 ns for a core that never
@@ -182,3 +214,36 @@ Start-up without the noise drive
    Their check then read only the unit source, so a drive removed from the deck
    went unseen and the top bench printed its figure. The check now reads the
    current that reaches the tank.
+
+Layout
+------
+
+Bias row too wide for the side lines
+   A first try at a stiffer VBP ran the bias at 100 uA with 16-finger sink
+   devices. The wider bias row reached the Metal3 side lines, and DRC and LVS
+   failed with EN shorted to IREF. The bias runs at 50 uA with 8-finger devices,
+   which fit the row.
+
+VBP strap short of the drop resistor
+   With the shorter 5 kohm drop resistor its far end moved past the end of the
+   bias row's VBP bus. LVS found VBP open at the resistor and DRC flagged the
+   Via2 at the strap's end (V2.c1). The VBP strap on Metal2 now runs to the
+   resistor's far end.
+
+Extracted core too slow for CI
+   Magic extracts every gate finger as its own transistor, so the first drawn
+   core gave 436 transistors and the band run took about 37 s a setting against
+   10 s on the schematic, with the same 5,627 time points. The whole sign-off
+   on 8 cores took about 38 minutes. Every time point costs in proportion to the
+   devices, so the fingers were widened: the pair to 10 um, the tail mirror to
+   16 um, the enable switch to 20 um and the bias and varactor devices to
+   12.5 um, with every W and L unchanged. KLU in place of the default sparse
+   solver was slower on this netlist (46 s against 37 s a setting).
+
+Band above its trim after extraction
+   The extracted core read 4.3% lower than the schematic at the top of the band
+   at slow (2.468 against 2.580 GHz), with about 0.11 pF more across the tank
+   from the TopMetal2 tank lines, the pair's wiring and the per-finger devices.
+   The fixed MIM was trimmed on the extracted core between the two crossings
+   that bound the band, ff, 1.32 V, 85 C with wcs passives at the top and ss,
+   1.08 V, -40 C with bcs passives at the bottom.

@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and
 worked concrete cases through it. A second reading of the plan and the
-specification added four cases (R1 to R4). The table keeps each failing case, its
+specification added four cases (R1 to R4), and a review of the first cut's
+slow corner added findings 10 to 12. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
-Figures in the status column are from the schematic, in the whole sign-off run
-that CI made on a clean clone on 2026-12-24.
+Figures in the status column come from the whole sign-off run that CI made on a
+clean clone on @CIDATE@, with the core extracted from its layout and the
+buffer and detector as schematic loads.
 
 Findings
 --------
@@ -31,8 +33,8 @@ Findings
        the tank tool fails when the fixed MIM comes out negative.
      - tests/test_tank.py (table-derived pair, negative MIM); band bench at tt,
        slow and fast.
-     - Tank tests pass. Band met at tt and fast. At slow the band run gives no
-       figure and the row is pending.
+     - Tank tests pass. Band met at every corner on the extracted core, from
+       @F_LOW@ to @F_HIGH@ GHz at the worst corners.
    * - 2
      - Varactor range falls below 1.333 LSB at the slow corner, so the overlap
        rows fail there.
@@ -41,8 +43,9 @@ Findings
        kit resistors keeps the C-V knee inside 0 to VDD. The tank tool reports the
        range in steps at each corner.
      - Band and carry benches at slow; the crossing ss, cap wcs, 1.08 V, 85 C.
-     - Overlap met at tt (1.33 steps) and fast (1.65). At slow the band run gives
-       no figure and the row is pending. The crossing run is not made yet.
+     - Overlap met at every corner, @OVL_SLOW@ steps at slow, and under mismatch
+       (carry, @CARRY@ steps worst). The crossing gives @OVL_X@ steps
+       (doc/crossings.rst).
    * - 3
      - Enable by switching the tail gate is slew-limited and misses 100 ns at
        slow.
@@ -51,17 +54,17 @@ Findings
        between the tail drain and the pair.
      - Startup bench (EN low for 1 us, IREF from a source with 1 Mohm output
        resistance), t90 and time to 90% supply current reported.
-     - Met at tt (10.8 ns) and fast (5.6 ns). At slow the core does not start
-       and the row is pending. The crossing ss, 1.08 V, 85 C is not run yet.
+     - Met at every corner, @T90_SLOW@ ns at slow. The crossing ss, 1.08 V,
+       85 C gives @T90_X@ ns.
    * - 4
      - Swing, loop gain and noise were not derived together.
      - high
      - 1.5 mA tail, loop gain near 3, tank resistance counted element by element.
      - Swing bench prints the minimum tail Vds; pnoise bench prints loop gain,
        noise factor and swing.
-     - Swing and phase noise met at tt and fast, and swing under mismatch at tt.
-       At slow the core holds 10 mV across the tail and its oscillation decays
-       at code 15 (loop gain 0.63), so both rows are pending.
+     - Swing and phase noise met at every corner, and swing under mismatch at
+       tt. At slow the core holds @VPP_SLOW@ Vpp with @VDS_SLOW@ V across the
+       tail, and the loop gain at the low end is @LG_SLOW@.
    * - 5
      - Counter window spanned two clock domains, up to 7.6 counts of error.
      - high
@@ -95,16 +98,16 @@ Findings
      - Top bench runs both tuning extremes and prints the worse ratio and larger
        current. Buffers sized for 0.3 Vpp per node at ss, 1.08 V.
      - Top bench at every corner in CI.
-     - Met at tt (15.9995) and fast (16.000). At slow the core does not start
-       and the row is pending. Crossing runs not made yet.
+     - Met at every corner (@RATIO@ worst) and at the four crossings
+       (doc/crossings.rst).
    * - 9
      - CI time was not budgeted.
      - medium
      - Kicked 20 ns core runs at 5 ps steps (about 4,000 time points), mismatch
        at typical only.
      - CPU time of each bench in the CI run, recorded in the README.
-     - Recorded in the README from the CI run: 2,347 s of runs, 423 s on 8
-       cores for the whole sign-off.
+     - Recorded in the README from the CI run: @CORESEC@ s of runs, @WALL@ s on
+       8 cores for the whole sign-off.
    * - R1
      - With DIV dead, a START without RST_N leaves the previous code's count
        valid, so a dead code passes the frequency screen.
@@ -117,11 +120,12 @@ Findings
      - Rows that bind the extracted core are judged on the schematic, so a layout
        that adds 0.2 pF could pass sign-off with the band missed.
      - high
-     - The band, startup, swing, carry and pnoise benches will run on the
-       extracted core with schematic buffer and detector loads, in a
-       configuration of kind analog, against the same locked limits.
-     - The drawn core and its configuration.
-     - Not built yet. Listed in signoff/pending.
+     - The band, startup, swing, carry, pnoise, top and count benches run on
+       the extracted core with schematic buffer and detector loads. A
+       configuration of kind analog judges the drawn core alone.
+     - signoff/vco.toml with the core's layout key, and signoff/vco_core.toml.
+     - Every core row met on the extracted core. DRC and LVS pass and the core
+       holds @CORE_SWING@ Vpp at worst in signoff/vco_core.toml.
    * - R3
      - The Verilog-A model never starts when EN is high from time zero, because
        its only start term follows ddt(V(EN)).
@@ -138,6 +142,40 @@ Findings
        are ignored until DONE rises.
      - Smoke test case with START held for 40 CLK_REF cycles.
      - Fixed and covered by the smoke test.
+   * - 10
+     - The DC-coupled complementary stack cannot fit the supply. The tables give
+       Vgs(N) + \|Vgs(P)\| = 1.35 V at ss, 1.08 V, -40 C, so the tail collapses
+       and every core row fails at slow.
+     - high
+     - PMOS gates coupled from the opposite tank node through 0.7 pF MIMs and
+       biased at VBP through 12 kohm rppd. NMOS pair at L 0.3 um sets the tank's
+       common mode.
+     - Swing bench printing the tail Vds and pnoise bench printing the loop
+       gain at every corner, the crossings.
+     - Met. Smallest tail Vds @VDS_SLOW@ V and low-end loop gain @LG_SLOW@ at
+       slow. Every crossing oscillates (doc/crossings.rst).
+   * - 11
+     - An .ic kick charges every coupling capacitor, so the varactor and PMOS
+       gates start off their bias and the frequency of a short run is wrong.
+     - high
+     - Kicked runs start from the EN-high operating point with a 100 ps
+       differential current pulse at the tank pins.
+     - Band, swing, carry and pnoise benches kicked that way. The settling run
+       (``make settle``) holds code 0, VTUNE 0 for 300 ns at slow.
+     - Met. The first settling run read the 12 to 20 ns window 0.13% low,
+       because the gates and VBP take up the oscillation's bias over about
+       40 ns. After a stiffer VBP and a band window from 20 to 28 ns the
+       settling run reads @SETTLE@% against the band window (doc/crossings.rst).
+   * - 12
+     - An open-loop VBP cannot hold the tail in saturation, and the enable
+       switch sized for 1.2 V of drive drops 35 mV at slow.
+     - high
+     - VBP from a PMOS replica at the pair's density and a 0.25 V rppd drop, both
+       fed from IREF. Tail twice as wide, switch 400 um.
+     - Swing bench at slow and at the crossing ss, 1.08 V, 85 C with wcs
+       passives. Stretch rows at 1.0 V.
+     - Met. The crossing holds @VPP_X@ Vpp with @VDS_X@ V across the tail.
+       The stretch rows at 1.0 V are met on the extracted core.
 
 No limit of the specification was eased by the review.
 

@@ -50,7 +50,4 @@ xu3_5 VP VN BIT3 BITB3 VSS vco_bank_unit
 xu3_6 VP VN BIT3 BITB3 VSS vco_bank_unit
 xu3_7 VP VN BIT3 BITB3 VSS vco_bank_unit
 
-* wiring
-xwirep VP VSS cparasitic c=15f ; bank feed, 60 um
-xwiren VN VSS cparasitic c=15f ; bank feed, 60 um
 .ends vco_bank

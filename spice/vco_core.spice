@@ -5,15 +5,11 @@
 .include vco_varactor.spice
 .subckt vco_core VP VN EN IREF CODE0 CODE1 CODE2 CODE3 VTUNE VDD VSS
 
-xtail IREF EN CS VDD VSS vco_tail
-xpair VP VN CS VSS vco_pair
+xtail IREF EN CS VBP VDD VSS vco_tail
+xpair VP VN CS VBP VSS vco_pair
 xbank VP VN CODE0 CODE1 CODE2 CODE3 VDD VSS vco_bank
 xvar VP VN VTUNE VDD VSS vco_varactor
 
 * fixed tank capacitance
-xcfix VP VN cap_cmim w=22.8u l=22.8u ; 0.78 pF, tank tool asks 0.62 pF, trimmed by the band run to top out at 2.68 GHz
-
-* wiring
-xwirep VP VSS cparasitic c=20f ; tank rail to the pads, 80 um
-xwiren VN VSS cparasitic c=20f ; tank rail to the pads, 80 um
+xcfix VP VN cap_cmim w=21.5u l=21.5u ; 0.69 pF, centres the extracted band between the crossings ff, 1.32 V, 85 C, wcs and ss, 1.08 V, -40 C, bcs
 .ends vco_core

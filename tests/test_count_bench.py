@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "count.sp"
 RTL = ROOT / "rtl" / "vco_counter.sv"
 TANK = ROOT / "spice" / "tank_inductor.spice"
+MEASURE = ROOT / "tools" / "vcomeas.py"
 FIGURE = re.compile(r"^(count|f_ghz|error_counts) = (\S+)$", re.M)
 F_OSC = 2.7e9
 
@@ -64,10 +66,15 @@ def run_bench(folder, div, delay=0.0):
     print(f"running ngspice on {deck.name}", flush=True)
     run = subprocess.run([tool("ngspice"), "-b", deck.name], capture_output=True, text=True, timeout=600, cwd=folder)
     log = run.stdout + run.stderr
-    figures = {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-    for line in log.splitlines():
-        if line.startswith(("count", "f_ghz", "error_counts")):
-            print(line, flush=True)
+    (folder / "run.log").write_text(log)
+
+    # Judge the log as the sign-off run does, through the bench's post
+    post = subprocess.run([sys.executable, str(MEASURE), "count", str(folder / "run.log")],
+                          capture_output=True, text=True, timeout=60)
+    log += post.stdout + post.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(post.stdout)}
+    for line in (post.stdout + post.stderr).splitlines():
+        print(line, flush=True)
     return figures, log
 
 

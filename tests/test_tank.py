@@ -300,7 +300,13 @@ def test_spice_output_is_deterministic(tmp_path):
     assert f"rs p1 wind {rs:.6g}\n" in text
 
 
-def test_product_budget_sizes():
-    result = run_tool("size", ROOT / "tank" / "inductor.toml", ROOT / "tank" / "budget.toml")
+def test_product_budget_sizes(tmp_path):
+    # Build the typical tables here, so that the test needs no earlier make all
+    print("building the typical gm/ID tables for the product budget", flush=True)
+    built = subprocess.run([sys.executable, str(ROOT / "tools" / "mos_table.py"), "--corners", "tt",
+                            "--out", str(tmp_path)], capture_output=True, text=True, timeout=600)
+    assert built.returncode == 0, built.stderr
+    result = run_tool("size", ROOT / "tank" / "inductor.toml", ROOT / "tank" / "budget.toml",
+                      "--tables", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "fixed_mim_pf = " in result.stdout

@@ -227,6 +227,29 @@ def test_swing_tail_vds_smaller(vds):
     assert figures["tail_vds_min_v"] == pytest.approx(0.17, abs=1e-9)
 
 
+@pytest.mark.parametrize("dying", [0, 1])
+def test_swing_decaying_end_reads_zero(dying):
+    # the tail fault's run at tt: 0.2186 Vpp before the window, 0.1851 Vpp in it
+    text = swing_log().splitlines()
+    text[dying] = text[dying].replace(f"pre_vpp {(1.9, 1.6)[dying]} win_vpp {(1.9, 1.6)[dying]}",
+                                      "pre_vpp 0.2186 win_vpp 0.1851")
+    print(f"swing: setting {dying} decays, vpp_min must be 0")
+    figures = vcomeas.swing_figures(vcomeas.read_points("\n".join(text), "swing_point"))
+    assert figures["vpp_min"] == 0.0
+
+
+def test_swing_slight_decay_kept():
+    text = swing_log().replace("pre_vpp 1.6 win_vpp 1.6", "pre_vpp 1.7 win_vpp 1.6")
+    figures = vcomeas.swing_figures(vcomeas.read_points(text, "swing_point"))
+    assert figures["vpp_min"] == pytest.approx(1.6, abs=1e-9)
+
+
+def test_swing_still_growing_fails():
+    text = swing_log().replace("pre_vpp 1.6 win_vpp 1.6", "pre_vpp 0.8 win_vpp 1.6")
+    with pytest.raises(vcomeas.MeasureError, match="not settled"):
+        vcomeas.swing_figures(vcomeas.read_points(text, "swing_point"))
+
+
 def pnoise_log(density=(1.33e-22, 1.41e-22), freq=(2.68e9, 2.21e9)):
     return "\n".join(
         f"pnoise_point setting {setting} f_hz {freq[setting]} pre_vpp 1.6 win_vpp 1.6 vcm 0.47 "
@@ -250,3 +273,40 @@ def test_pnoise_known_answer_and_worse_end():
                                   "pnoise_point")
     assert vcomeas.pnoise_figures(swapped, model, 27)["pn_1mhz_dbc"] == pytest.approx(
         max(expected), abs=1e-9)
+
+
+def count_log(noise=1.0, count=33, f_ghz=2.7, error=0.75):
+    return f"count_point noise_rms {noise} count {count} f_ghz {f_ghz} error_counts {error}"
+
+
+def test_count_known_answer():
+    figures = vcomeas.count_figures(vcomeas.read_points(count_log(), "count_point"))
+    assert figures == {"count": 33, "f_ghz": 2.7, "error_counts": 0.75}
+
+
+@pytest.mark.parametrize("noise", [0.0, 0.5, 2.0, 0.89, 1.11])
+def test_count_fails_without_its_noise(noise):
+    print(f"count: noise drive rms {noise} must fail")
+    with pytest.raises(vcomeas.MeasureError, match="noise source"):
+        vcomeas.count_figures(vcomeas.read_points(count_log(noise=noise), "count_point"))
+
+
+def test_count_without_noise_key_fails():
+    text = "count_point count 33 f_ghz 2.7 error_counts 0.75"
+    with pytest.raises(vcomeas.MeasureError, match="noise source"):
+        vcomeas.count_figures(vcomeas.read_points(text, "count_point"))
+
+
+def test_count_needs_one_run():
+    with pytest.raises(vcomeas.MeasureError, match="one run"):
+        vcomeas.count_figures(vcomeas.read_points(count_log() + "\n" + count_log(), "count_point"))
+
+
+def test_count_garbled():
+    with pytest.raises(vcomeas.MeasureError, match="not a number"):
+        vcomeas.read_points("count_point noise_rms 1.0 count 3x3 f_ghz 2.7 error_counts 0.75", "count_point")
+
+
+def test_count_failed_run_has_no_line():
+    with pytest.raises(vcomeas.MeasureError, match="no 'count_point' lines"):
+        vcomeas.read_points("count bench: failed, no figure printed", "count_point")

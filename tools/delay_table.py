@@ -271,8 +271,8 @@ def main(argv=None):
 
     corners, names = chosen_corners(args.limits, args.corners)
 
-    # Run two corners at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Run every corner at once
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
         futures = {name: pool.submit(corner_table, name, corners[name], args.scales, args.out)
                    for name in names}
         for name in names:

@@ -36,12 +36,7 @@ def netlist():
             lines.append(f"xu{bit}_{k} VP VN BIT{bit} BITB{bit} VSS vco_bank_unit")
         lines.append("")
 
-    lines += [
-        "* wiring",
-        "xwirep VP VSS cparasitic c=15f ; bank feed, 60 um",
-        "xwiren VN VSS cparasitic c=15f ; bank feed, 60 um",
-        ".ends vco_bank",
-    ]
+    lines.append(".ends vco_bank")
     return "\n".join(lines) + "\n"
 
 

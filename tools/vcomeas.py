@@ -120,12 +120,21 @@ def check_both_ends(points, bench):
         raise MeasureError(f"{bench} needs settings 0 and 1, got {settings}")
 
 
+def sustained_vpp(point, share=SETTLED_SHARE):
+    """Window amplitude, or 0 for an oscillation that dies into its window."""
+    if point["win_vpp"] < share * point["pre_vpp"]:
+        print(f"vcomeas: setting {point['setting']:g} decays from {point['pre_vpp']:.4g} "
+              f"to {point['win_vpp']:.4g} Vpp, taken as 0 Vpp", file=sys.stderr)
+        return 0.0
+    check_settled(point, share)
+    return point["win_vpp"]
+
+
 def swing_figures(points):
-    for point in points:
-        check_settled(point)
     check_both_ends(points, "swing")
+    amplitudes = [sustained_vpp(point) for point in points]
     return {
-        "vpp_min": min(point["win_vpp"] for point in points),
+        "vpp_min": min(amplitudes),
         "tail_vds_min_v": min(point["tail_vds"] for point in points),
     }
 
@@ -155,6 +164,18 @@ def top_figures(points):
     return {
         "div_ratio": worst["div_ratio"],
         "idd_ma": max(point["idd_ma"] for point in points),
+    }
+
+
+def count_figures(points):
+    if len(points) != 1:
+        raise MeasureError(f"count needs one run, got {len(points)}")
+    point = points[0]
+    check_noise(point)
+    return {
+        "count": point["count"],
+        "f_ghz": point["f_ghz"],
+        "error_counts": point["error_counts"],
     }
 
 
@@ -237,6 +258,7 @@ def main():
         "startup": ("startup_point", startup_figures),
         "pnoise": ("pnoise_point", pnoise_with_tank),
         "top": ("top_point", top_figures),
+        "count": ("count_point", count_figures),
     }
     if len(sys.argv) < 2 or sys.argv[1] not in benches:
         print(f"usage: vcomeas.py {{{'|'.join(benches)}}} [run.log]", file=sys.stderr)

@@ -1,0 +1,736 @@
+#!/usr/bin/env python3
+"""VCO core layout"""
+
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+# Device table (um)
+PAIR_P = dict(w=80, l=0.13, ng=8, units=4)
+PAIR_N = dict(w=40, l=0.3, ng=4, units=2)
+PAIR_CC = 21.6
+PAIR_RG = 23.0
+TAIL = dict(w=960, l=0.5, ng=60, units=30)
+DIODE = dict(w=32, l=0.5, ng=2)
+SWITCH = dict(w=400, l=0.13, ng=20, units=2)
+INV_P = dict(w=4, l=0.13, ng=1)
+INV_N = dict(w=2, l=0.13, ng=1)
+COPY = dict(w=32, l=0.5, ng=2)
+SINK = dict(w=50, l=1.0, ng=4)
+REPLICA = dict(w=5, l=0.13, ng=2)
+DROP = 9.7
+CVBP = 18.2
+BANK_SW = dict(w=16, l=0.13, ng=2)
+BANK_CAP = 7.0
+BANK_R = 40.0
+DRIVER_P = dict(w=2, l=0.13, ng=1)
+DRIVER_N = dict(w=1, l=0.13, ng=1)
+VAR_CAP = 23.0
+VARACTOR = dict(w=50, l=0.5, ng=4)
+VAR_R = dict(top=12.0, bottom=36.0, feed=40.0)
+CFIX = 21.5
+RES_W = 0.5
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout" / "vco_core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia2": (133, 0), "tm2": (134, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# Via above each metal: name, size, space, enclosure below and above
+CUTS = {
+    "m1": ("via1", 0.19, 0.22, 0.05, 0.05),
+    "m2": ("via2", 0.19, 0.22, 0.05, 0.05),
+    "m3": ("via3", 0.19, 0.22, 0.05, 0.05),
+    "m4": ("via4", 0.19, 0.22, 0.05, 0.05),
+    "m5": ("topvia1", 0.42, 0.42, 0.1, 0.42),
+    "tm1": ("topvia2", 0.9, 1.06, 0.5, 0.5),
+}
+GRID = 0.005
+MIN_PAD = {"m1": 0.3, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.62, "tm1": 1.7, "tm2": 2.0}
+
+
+def log(message):
+    print(f"vco_core: {message}", flush=True)
+
+
+# Kit PCells through KLayout
+
+def kit_library():
+    """KLayout's pya with the kit's SG13_dev PCell library registered."""
+    if "sg13g2_pycell_lib" not in sys.modules:
+        python = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+        sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+        import sg13g2_pycell_lib  # noqa: F401
+    return sys.modules["pya"]
+
+
+_pcells = {}
+
+
+def pcell(kind, **params):
+    """One gdstk cell for each PCell variant, made by KLayout and read back from a scratch GDS."""
+    name = kind + "_" + "_".join(f"{key}{value}" for key, value in params.items()).replace(".", "p")
+    if name in _pcells:
+        return _pcells[name]
+    pya = kit_library()
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    text = {key: (f"{value}u" if key in ("w", "l") else value) for key, value in params.items()}
+    cell = layout.create_cell(kind, "SG13_dev", text)
+    with tempfile.TemporaryDirectory() as scratch:
+        path = os.path.join(scratch, "pcell.gds")
+        layout.write(path, pya.SaveLayoutOptions())
+        library = gdstk.read_gds(path, unit=1e-6)
+    found = next(one for one in library.cells if one.name == cell.name)
+    flat = gdstk.Cell(name)
+    flat.add(*found.copy(name).flatten().polygons)
+    _pcells[name] = flat
+    return flat
+
+
+# Drawing helpers
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def place(cell, child, x, y, **transform):
+    cell.add(gdstk.Reference(child, (snap(x), snap(y)), **transform))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    layer, datatype = LAYERS[layer]
+    x0, x1, y0, y1 = snap(min(x0, x1)), snap(max(x0, x1)), snap(min(y0, y1)), snap(max(y0, y1))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+
+def cuts(cell, metal, x0, y0, x1, y1):
+    """Fill the overlap x0..x1, y0..y1 of metal and the metal above with vias."""
+    name, size, space, low, high = CUTS[metal]
+    margin = max(low, high)
+    x0, x1, y0, y1 = min(x0, x1) + margin, max(x0, x1) - margin, min(y0, y1) + margin, max(y0, y1) - margin
+    columns = max(1, int((x1 - x0 + space) // (size + space)))
+    rows = max(1, int((y1 - y0 + space) // (size + space)))
+    left = 0.5 * (x0 + x1) - 0.5 * (columns * size + (columns - 1) * space)
+    bottom = 0.5 * (y0 + y1) - 0.5 * (rows * size + (rows - 1) * space)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = snap(left + column * (size + space)), snap(bottom + row * (size + space))
+            box(cell, name, x, y, x + size, y + size)
+
+
+def stack(cell, x, y, low, high, width=None):
+    """Pads on every metal from low to high at x, y, with vias between."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        side = MIN_PAD[metal]
+        if metal != low:
+            below = CUTS[METALS[METALS.index(metal) - 1]]
+            side = max(side, below[1] + 2 * below[4])
+        if metal != high:
+            side = max(side, CUTS[metal][1] + 2 * CUTS[metal][3])
+        pad_w, pad_h = max(width or 0, side), side
+        box(cell, metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+    for metal in levels[:-1]:
+        size = max(width or 0, CUTS[metal][1] + 2 * max(CUTS[metal][3:]))
+        tall = CUTS[metal][1] + 2 * max(CUTS[metal][3:])
+        cuts(cell, metal, x - size / 2, y - tall / 2, x + size / 2, y + tall / 2)
+
+
+def pin(cell, name, metal, x0, y0, x1, y1):
+    box(cell, metal, x0, y0, x1, y1)
+    layer = LAYERS[metal][0]
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer, datatype=2))
+    cell.add(gdstk.Label(name, (0.5 * (x0 + x1), 0.5 * (y0 + y1)), layer=layer, texttype=2))
+
+
+def shapes(cell, layer):
+    layer, datatype = LAYERS[layer]
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+
+
+def tie(cell, x0, y0, x1, y1, substrate=False):
+    """Tie strip of Activ, contacts and Metal1; a substrate tie gets pSD."""
+    box(cell, "activ", x0, y0, x1, y1)
+    box(cell, "m1", x0, y0, x1, y1)
+    if substrate:
+        box(cell, "psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    along = (x1 - x0) >= (y1 - y0)
+    length = (x1 - x0) if along else (y1 - y0)
+    count = max(1, int((length - 0.3) // 0.36))
+    start = snap(0.5 * (length - (count * 0.36 - 0.2)))
+    for index in range(count):
+        offset = start + index * 0.36
+        if along:
+            middle = snap(0.5 * (y0 + y1))
+            box(cell, "cont", x0 + offset, middle - 0.08, x0 + offset + 0.16, middle + 0.08)
+        else:
+            middle = snap(0.5 * (x0 + x1))
+            box(cell, "cont", middle - 0.08, y0 + offset, middle + 0.08, y0 + offset + 0.16)
+
+
+_units = {}
+
+
+def mos(kind, w, l, ng):
+    """One Mos for each size, so that each unit cell is made once."""
+    key = (kind, round(w, 4), l, ng)
+    if key not in _units:
+        _units[key] = Mos(kind, w, l, ng)
+    return _units[key]
+
+
+class Mos:
+    """A transistor PCell with its gates joined by a poly bar and a Metal1 strip above the fingers."""
+
+    def __init__(self, kind, w, l, ng):
+        self.finger = round(w / ng, 4)
+        device = pcell(kind, w=w, l=l, ng=ng)
+        self.cell = gdstk.Cell(device.name + "_unit")
+        self.cell.add(gdstk.Reference(device))
+        finger = self.finger
+        self.stripes = sorted({round(0.5 * (a[0] + b[0]), 4) for a, b in shapes(device, "m1") if b[1] - a[1] > finger - 0.01})
+        gates = sorted({(round(a[0], 4), round(b[0], 4)) for a, b in shapes(device, "poly")})
+        self.width = self.stripes[-1] + 0.15
+
+        # Join the gates above the fingers
+        bar = (finger + 0.14, finger + 0.54)
+        centres = [0.5 * (left + right) for left, right in gates]
+        box(self.cell, "poly", min(gates[0][0], centres[0] - 0.15), bar[0], max(gates[-1][1], centres[-1] + 0.15), bar[1])
+        for left, right in gates:
+            middle = 0.5 * (left + right)
+            box(self.cell, "cont", middle - 0.08, bar[0] + 0.1, middle + 0.08, bar[0] + 0.26)
+        self.gate = (min(centres[0] - 0.13, self.stripes[0] + 0.13), finger + 0.19,
+                     max(centres[-1] + 0.13, self.stripes[-1] - 0.13), finger + 0.51)
+        box(self.cell, "m1", *self.gate)
+
+    def sources(self):
+        return self.stripes[0::2]
+
+    def drains(self):
+        return self.stripes[1::2]
+
+
+def strap(cell, xs, y0, y1):
+    """Metal2 band y0..y1 over the stripes at xs, with Via1 on each stripe."""
+    for x in xs:
+        box(cell, "m1", x - 0.125, y0, x + 0.125, y1)
+        cuts(cell, "m1", x - 0.125, y0, x + 0.125, y1)
+    box(cell, "m2", min(xs) - 0.125, y0, max(xs) + 0.125, y1)
+
+
+def bus_bands(bottom, **widths):
+    """Metal2 bus bands stacked upward from bottom, 0.4 apart; returns name: (y0, y1)."""
+    bands = {}
+    for net, width in widths.items():
+        bands[net] = (round(bottom, 4), round(bottom + width, 4))
+        bottom += width + 0.4
+    return bands
+
+
+class Row:
+    """Units side by side with dummies at both ends, sources on one band, drains and gates on buses above."""
+
+    def __init__(self, name, kind, spec, order, gap=1.0, dummies=True, others=None):
+        units = spec.get("units", 1)
+        self.unit = mos(kind, spec["w"] / units, spec["l"], spec["ng"] // units)
+        others = others or {}
+        self.dummy = mos(kind, self.unit.finger * 2, spec["l"], 2) if dummies else None
+        self.cell = gdstk.Cell(name)
+        self.slots = []
+        x = 0.0
+        for slot in (["dummy"] if dummies else []) + list(order) + (["dummy"] if dummies else []):
+            device = self.dummy if slot == "dummy" else others.get(slot, self.unit)
+            place(self.cell, device.cell, x, 0)
+            self.slots.append((slot, x, device))
+            x += device.width + gap
+        self.width = x - gap
+        self.source_band = min(self.bands(device)[0] for _, _, device in self.slots)
+
+        # Strap the sources and the dummies on one band
+        for slot, x, device in self.slots:
+            source, drain, gate_y = self.bands(device)
+            xs = [x + stripe for stripe in (device.stripes if slot == "dummy" else device.sources())]
+            strap(self.cell, xs, *source)
+            if slot == "dummy":
+                box(self.cell, "m2", x, source[0], x + device.width, gate_y + 0.15)
+                left, bottom, right, top = device.gate
+                cuts(self.cell, "m1", x + left, bottom, x + right, top)
+        box(self.cell, "m2", 0, self.source_band[0], self.width, self.source_band[1])
+
+        # Strap each drain, wide enough for the hookup via
+        for slot, x, device in self.slots:
+            if slot != "dummy":
+                source, drain, gate_y = self.bands(device)
+                strap(self.cell, [x + stripe for stripe in device.drains()], *drain)
+                box(self.cell, "m2", x + min(0.1, device.drains()[0] - 0.3), drain[0],
+                    x + max(device.width - 0.1, device.drains()[-1] + 0.3), drain[1])
+
+    @staticmethod
+    def bands(device):
+        """Source band, drain band and gate height of one device."""
+        finger = device.finger
+        band = min(0.9, (finger - 0.65) / 2)
+        return (0.15, 0.15 + band), (finger - 0.15 - band, finger - 0.15), finger + 0.35
+
+    def tap(self, well, join=True, left=0.0, right=None):
+        """Tie strip under the row, on the source band unless join is False."""
+        y0, y1 = -1.1, -0.6
+        right = self.width if right is None else right
+        tie(self.cell, left, y0, right, y1)
+        if join:
+            box(self.cell, "m2", 0, y0, self.width, self.source_band[1])
+            cuts(self.cell, "m1", 0, y0, self.width, y1)
+        if well:
+            box(self.cell, "nwell", -0.6, y0 - 0.3, self.width + 0.6, self.unit.finger + 0.31)
+        else:
+            box(self.cell, "psd", left - 0.1, y0 - 0.1, right + 0.1, y1 + 0.1)
+
+    def hookups(self, buses, nets):
+        """M3 from each unit's drain and gate to its bus; buses are name: (y0, y1), nets map a slot to (drain, gate)."""
+        for name, (y0, y1) in buses.items():
+            box(self.cell, "m2", 0, y0, self.width, y1)
+        for slot, x, device in self.slots:
+            if slot == "dummy":
+                continue
+            drain, gate = nets[slot]
+            middle = x + 0.5 * device.width
+            x_drain, x_gate = middle - 0.45, middle + 0.45
+            if device.width < 2:
+                # Carry a narrow unit's gate strip out into the gap, where its via fits
+                x_drain, x_gate = x + device.drains()[0], x - 0.45
+                box(self.cell, "m1", x - 0.6, device.gate[1], x + device.gate[0] + 0.1, device.gate[3])
+            _, drain_band, gate_y = self.bands(device)
+            for net, xv, y in ((drain, x_drain, drain_band), (gate, x_gate, None)):
+                y0, y1 = buses[net]
+                if y is None:
+                    stack(self.cell, xv, gate_y, "m1", "m3")
+                    low = gate_y - 0.15
+                else:
+                    cuts(self.cell, "m2", xv - 0.15, y[0], xv + 0.15, y[1])
+                    low = y[0]
+                box(self.cell, "m3", xv - 0.15, low, xv + 0.15, y1)
+                cuts(self.cell, "m2", xv - 0.15, y0, xv + 0.15, y1)
+
+
+def mim(cell, size, x, y):
+    """cap_cmim with its MIM corner at x, y."""
+    place(cell, pcell("cmim", w=size, l=size), x, y)
+
+
+def resistor(cell, kind, length, x, y, outward):
+    """A straight resistor along x with its first contact at x, y; outward is -1 to run left."""
+    device = pcell(kind, w=RES_W, l=length, b=0)
+    rotation = math.pi / 2 if outward < 0 else -math.pi / 2
+    # Put the first contact, at (0.25, -0.28) in the PCell, on x, y
+    if outward > 0:
+        place(cell, device, x + 0.28, y + 0.25, rotation=rotation)
+    else:
+        place(cell, device, x - 0.28, y - 0.25, rotation=rotation)
+    return x + outward * (length + 0.56)
+
+
+TANK_X = 29.0
+TANK_W = 4.0
+
+
+def draw_pair(top, y0):
+    """Cross-coupled pair, coupling MIMs and gate resistors, centred on x = 0 with the PMOS sources at y0."""
+    prow = Row("pair_p", "pmos", PAIR_P, "ABBAABBA")
+    prow.tap(well=True)
+    pbus = bus_bands(prow.unit.finger + 1.0, GP1=0.4, GP2=0.4, VP=1.0, VN=1.0)
+    prow.hookups(pbus, {"A": ("VP", "GP1"), "B": ("VN", "GP2")})
+    nrow = Row("pair_n", "nmos", PAIR_N, "ABBA")
+    nrow.tap(well=False)
+    nbus = bus_bands(nrow.unit.finger + 1.0, VN=1.0, VP=1.0)
+    nrow.hookups(nbus, {"A": ("VP", "VN"), "B": ("VN", "VP")})
+
+    px, nx, ny = snap(-0.5 * prow.width), snap(-0.5 * nrow.width), y0 - 3.6
+    place(top, prow.cell, px, y0)
+    place(top, nrow.cell, nx, ny, x_reflection=True)
+
+    # Strap the NMOS sources to the VSS spine
+    box(top, "m2", -nx - 1.0, ny - nrow.source_band[1], SPINE_X, ny + 1.1)
+    stack(top, SPINE_X, ny, "m2", "m4", width=2.0)
+
+    # Carry the drains out to the TopMetal2 tank lines
+    for side, net in ((-1, "VP"), (1, "VN")):
+        for (b0, b1), base, flip, left in ((pbus[net], y0, 1, px), (nbus[net], ny, -1, nx)):
+            y_lo, y_hi = sorted((base + flip * b0, base + flip * b1))
+            box(top, "m2", side * (TANK_X + 1.0), y_lo, side * abs(left), y_hi)
+            stack(top, side * TANK_X, 0.5 * (y_lo + y_hi), "m2", "tm2")
+
+    # Bring the gate buses out to the resistors and MIMs
+    r_y = y0 + pbus["VN"][1] + 1.1
+    for side, net in ((-1, "GP2"), (1, "GP1")):
+        b0, b1 = pbus[net]
+        x_gate = side * 24.3
+        box(top, "m2", side * 24.6, y0 + b0, -side * 0.5 * prow.width, y0 + b1)
+        cuts(top, "m2", x_gate - 0.15, y0 + b0, x_gate + 0.15, y0 + b1)
+        box(top, "m3", x_gate - 0.15, y0 + b0, x_gate + 0.15, r_y + 2.0)
+        resistor(top, "rppd", PAIR_RG, x_gate, r_y, -side)
+        stack(top, x_gate, r_y, "m1", "m3")
+        stack(top, x_gate, r_y + 2.0, "m3", "tm1")
+
+        # Place the coupling MIM, top plate on the gate, bottom plate on the far tank line
+        left = -24.6 if side < 0 else 3.0
+        mim(top, PAIR_CC, left, r_y + 3.9)
+        box(top, "tm1", x_gate - 0.85, r_y + 1.15, x_gate + 0.85, r_y + 5.4)
+        bottom = r_y + 7.4
+        box(top, "m5", side * 24.0, bottom - 2.0, side * (TANK_X + 1.0), bottom + 2.0)
+        stack(top, side * TANK_X, bottom, "m5", "tm2")
+
+    # Join the resistor ends on VBP
+    box(top, "m1", -0.95, r_y - 0.15, 0.95, r_y + 0.15)
+    return {"vbp": r_y, "top": r_y + 3.9 + PAIR_CC + 0.6, "tank": r_y + 9.4, "bottom": ny - nbus["VP"][1] - 0.6}
+
+
+BANK_PITCH = 8.8
+# Bit of each bank row from the top, centred on the middle row; None is a dummy row
+BANK_ROWS = [None, 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, None]
+TRUNK_X = -17.34
+GROUND_X = 2.05
+SPINE_X = 35.0
+
+
+def trunk(bit, inverted):
+    return TRUNK_X + 4 * bit + (0 if inverted else 2)
+
+
+def draw_bank_row(top, switch, y0, bit):
+    """One bank unit across the axis, or a dummy with every node on VSS when bit is None."""
+    # Place the tank MIMs under the tank lines
+    for side in (-1, 1):
+        left = -32.5 if side < 0 else 25.5
+        mim(top, BANK_CAP, left, y0 + 0.6)
+        if bit is not None:
+            stack(top, side * TANK_X, y0 + 4.1, "tm1", "tm2")
+        else:
+            box(top, "tm1", side * 26.0, y0 + 3.25, side * 22.3, y0 + 4.95)
+            box(top, "m5", side * 25.0, y0 + 3.5, side * 22.84, y0 + 4.7)
+            stack(top, side * 23.15, y0 + 4.1, "m5", "tm1")
+
+    # Lay the switch on its side, fingers along x and the gate strip at the left end
+    finger = switch.finger
+    xs, ys = snap(0.5 * finger), y0 + 3.0
+    place(top, switch.cell, xs, ys, rotation=math.pi / 2)
+
+    # Strap the drain on the left half and the sources on the right half
+    middle = xs - 0.5 * finger
+    for y in switch.drains():
+        box(top, "m1", xs - finger + 0.1, ys + y - 0.125, middle - 0.4, ys + y + 0.125)
+        cuts(top, "m1", xs - finger + 0.1, ys + y - 0.125, middle - 0.4, ys + y + 0.125)
+    for y in switch.sources():
+        box(top, "m1", middle + 0.4, ys + y - 0.125, xs - 0.1, ys + y + 0.125)
+        cuts(top, "m1", middle + 0.4, ys + y - 0.125, xs - 0.1, ys + y + 0.125)
+    drain = (ys + switch.drains()[0] - 0.15, ys + switch.drains()[-1] + 0.15)
+    source = (ys, ys + switch.width)
+
+    # Run A from the left MIM and B from the right MIM, both stacks at one height
+    feed_y = 0.5 * sum(drain)
+    box(top, "m2", -25.4, drain[0], middle - 0.35, drain[1])
+    stack(top, -25.2, feed_y, "m2", "m5")
+    box(top, "m2", middle + 0.15, source[0], 25.4, source[1])
+    stack(top, 25.2, feed_y, "m2", "m5")
+
+    # Add the bias resistors, BITB ends joined on Metal4
+    resistor(top, "rhigh", BANK_R, -21.06, y0 + 0.75, 1)
+    resistor(top, "rhigh", BANK_R, 21.06, y0 + 2.1, -1)
+    stack(top, -21.06, y0 + 0.75, "m1", "m2")
+    box(top, "m2", -21.21, y0 + 0.55, -20.91, drain[1])
+    stack(top, 21.06, y0 + 2.1, "m1", "m2")
+    box(top, "m2", 20.91, y0 + 1.9, 21.21, source[1])
+    stack(top, 19.5, y0 + 0.75, "m1", "m4")
+    stack(top, -19.5, y0 + 2.1, "m1", "m4")
+    box(top, "m4", -19.7, y0 + 0.55, 19.7, y0 + 2.3)
+
+    # Tie the substrate above the switch
+    tie_y = ys + switch.width + 0.9
+    tie(top, xs - finger + 0.4, tie_y, GROUND_X + 0.25, tie_y + 0.5, substrate=True)
+    stack(top, GROUND_X, tie_y + 0.25, "m1", "m3")
+
+    # Carry the gate strip up to its via, level with the tie
+    gate_x, gate_y = xs - finger - 0.35, tie_y + 0.25
+    box(top, "m1", gate_x - 0.16, ys + switch.gate[0], gate_x + 0.16, gate_y + 0.15)
+    stack(top, gate_x, gate_y, "m1", "m2")
+
+    # Connect the gate to its trunk, or every node to VSS
+    if bit is None:
+        box(top, "m2", gate_x - 0.2, gate_y - 0.2, GROUND_X + 0.3, gate_y + 0.2)
+        box(top, "m2", middle - 0.5, drain[0], middle + 0.5, drain[1])
+        for y_lo, y_hi in ((gate_y - 0.2, gate_y + 0.2), source):
+            cuts(top, "m2", GROUND_X - 0.15, y_lo, GROUND_X + 0.15, y_hi)
+        cuts(top, "m3", GROUND_X - 0.3, y0 + 0.55, GROUND_X + 0.3, y0 + 2.3)
+    else:
+        x = trunk(bit, False)
+        box(top, "m2", min(x, gate_x) - 0.2, gate_y - 0.2, max(x, gate_x) + 0.2, gate_y + 0.2)
+        cuts(top, "m2", x - 0.15, gate_y - 0.2, x + 0.15, gate_y + 0.2)
+        x = trunk(bit, True)
+        cuts(top, "m3", x - 0.15, y0 + 0.55, x + 0.15, y0 + 2.3)
+
+
+def draw_bank(top, y_top):
+    switch = mos("nmos", BANK_SW["w"], BANK_SW["l"], BANK_SW["ng"])
+    for index, bit in enumerate(BANK_ROWS):
+        draw_bank_row(top, switch, y_top - BANK_PITCH * (index + 1), bit)
+    return y_top - BANK_PITCH * len(BANK_ROWS)
+
+
+def draw_drivers(top, y0, y_top):
+    """Two inverters a bit below the bank, outputs under the trunks; returns the input pads."""
+    nmos = mos("nmos", DRIVER_N["w"], DRIVER_N["l"], DRIVER_N["ng"])
+    pmos = mos("pmos", DRIVER_P["w"], DRIVER_P["l"], DRIVER_P["ng"])
+    inputs = []
+    for bit in range(4):
+        for inverted in (True, False):
+            x = trunk(bit, inverted) - 0.66
+            inverter(top, nmos, pmos, x, y0)
+            out = x + 0.66
+            box(top, "m3", out - 0.15, y0 + 3.7, out + 0.15, y_top - 0.3)
+            cuts(top, "m2", out - 0.15, y0 + 3.7, out + 0.15, y0 + 4.1)
+            if inverted:
+                inputs.append((x - 0.35, y0 + 1.65))
+            else:
+                box(top, "m2", x - 2.0 + 0.66, y0 + 1.45, x - 0.15, y0 + 1.85)
+
+    # Run the rails out to the spines and the VSS trunk down from the bank
+    left, right = TRUNK_X - 1.5, trunk(3, False) + 1.0
+    tie(top, left, y0 - 1.2, SPINE_X, y0 - 0.6, substrate=True)
+    tie(top, -SPINE_X, y0 + 4.9, right, y0 + 5.5)
+    box(top, "nwell", -SPINE_X - 0.3, y0 + 1.99, right + 0.3, y0 + 5.8)
+    stack(top, SPINE_X, y0 - 0.9, "m1", "m4", width=2.0)
+    stack(top, -SPINE_X, y0 + 5.2, "m1", "m4", width=2.0)
+    box(top, "m3", GROUND_X - 0.3, y0 - 1.2, GROUND_X + 0.3, y_top)
+    stack(top, GROUND_X, y0 - 0.9, "m1", "m3")
+    return inputs
+
+
+def inverter(top, nmos, pmos, x, y0, pitch_up=4.3):
+    """NMOS below, PMOS flipped above, gates joined on Metal1 to the left, output on Metal2 at x + 0.66."""
+    place(top, nmos.cell, x, y0)
+    place(top, pmos.cell, x, y0 + pitch_up, x_reflection=True)
+    n_gate, p_gate = nmos.gate, pmos.gate
+    box(top, "m1", x - 0.55, y0 + n_gate[1], x + n_gate[2], y0 + pitch_up - p_gate[1])
+    stack(top, x - 0.35, y0 + 1.65, "m1", "m2")
+    source_n, drain_n = nmos.stripes
+    source_p, drain_p = pmos.stripes
+    box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
+    box(top, "m1", x + source_p - 0.08, y0 + pitch_up - 0.2, x + source_p + 0.08, y0 + pitch_up + 0.9)
+    out = x + drain_n
+    for y_lo, y_hi in ((y0 + 0.1, y0 + nmos.finger - 0.1), (y0 + pitch_up - pmos.finger + 0.1, y0 + pitch_up - 0.1)):
+        box(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
+        cuts(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
+    box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + pitch_up - 0.1)
+
+
+def draw_varactor(top, y0):
+    """Varactor pair and its bias divider above, coupling MIMs below; returns the lowest M5 edge."""
+    t1, t2, t3, t4 = (y0 + 0.75 + 1.35 * index for index in range(4))
+
+    # Draw the divider and gate feeds, VB ends joined on Metal4
+    resistor(top, "rhigh", VAR_R["feed"], -21.0, t1, 1)
+    resistor(top, "rhigh", VAR_R["feed"], 21.0, t2, -1)
+    resistor(top, "rhigh", VAR_R["top"], -21.0, t3, 1)
+    resistor(top, "rhigh", VAR_R["bottom"], 21.0, t4, -1)
+    for x, y in ((19.56, t1), (-19.56, t2), (-21.0 + VAR_R["top"] + 0.56, t3), (21.0 - VAR_R["bottom"] - 0.56, t4)):
+        stack(top, x, y, "m1", "m4")
+    box(top, "m4", -19.76, t1 - 0.2, 19.76, t4 + 0.2)
+    stack(top, -21.0, t3, "m1", "m2")
+    box(top, "m2", -SPINE_X, t3 - 0.2, -20.8, t3 + 0.2)
+    stack(top, -SPINE_X, t3, "m2", "m4", width=2.0)
+    box(top, "m1", 20.85, t4, 21.15, y0 + 6.15)
+
+    # Place the varactor row, sources and drains on VTUNE
+    row = Row("varactor", "nmos", VARACTOR, ["P", "N"], dummies=False)
+    rx, ry = snap(-0.5 * row.width), y0 + 7.0
+    row.tap(well=False, join=False, left=-9.8 - rx, right=SPINE_X - rx)
+    buses = bus_bands(row.unit.finger + 1.0, VTUNE=0.4, GP=0.4, GN=0.4)
+    row.hookups(buses, {"P": ("VTUNE", "GP"), "N": ("VTUNE", "GN")})
+    box(row.cell, "m2", -0.9, row.source_band[0], 0, row.source_band[1])
+    box(row.cell, "m2", -0.9, buses["VTUNE"][0], 0, buses["VTUNE"][1])
+    box(row.cell, "m3", -0.8, row.source_band[0], -0.4, buses["VTUNE"][1])
+    cuts(row.cell, "m2", -0.8, row.source_band[0], -0.4, row.source_band[1])
+    cuts(row.cell, "m2", -0.8, buses["VTUNE"][0], -0.4, buses["VTUNE"][1])
+    place(top, row.cell, rx, ry)
+    stack(top, SPINE_X, ry - 0.85, "m1", "m4", width=2.0)
+    pin(top, "VTUNE", "m2", rx - 0.9, ry + buses["VTUNE"][0], rx, ry + buses["VTUNE"][1])
+
+    # Place the coupling MIMs under the tank lines, gates down to their bottom plates
+    cap_top = y0 - 0.8 - 0.6
+    for side, net in ((-1, "GP"), (1, "GN")):
+        b0, b1 = buses[net]
+        x = side * 21.0
+        edge = rx if side < 0 else -rx
+        box(top, "m2", x + side * 0.2, ry + b0, edge, ry + b1)
+        cuts(top, "m2", x - 0.15, ry + b0, x + 0.15, ry + b1)
+        box(top, "m3", x - 0.15, cap_top - 0.3, x + 0.15, ry + b1)
+        stack(top, x, t1 if side < 0 else t2, "m1", "m3")
+        stack(top, x, cap_top + 0.3, "m3", "m5")
+        mim(top, VAR_CAP, -31.5 if side < 0 else 8.5, cap_top - VAR_CAP)
+        stack(top, side * TANK_X, cap_top - 0.5 * VAR_CAP, "tm1", "tm2")
+
+    # Place the fixed MIM, top plate to VP, bottom plate to VN
+    fix = cap_top - VAR_CAP - 1.2 - 0.6 - CFIX
+    mim(top, CFIX, -0.5 * CFIX, fix)
+    middle = fix + 0.5 * CFIX
+    box(top, "tm1", -TANK_X - 1.0, middle - 1.0, -0.5 * CFIX + 1.0, middle + 1.0)
+    stack(top, -TANK_X, middle, "tm1", "tm2")
+    box(top, "m5", 0.5 * CFIX, middle - 1.0, TANK_X + 1.0, middle + 1.0)
+    stack(top, TANK_X, middle, "m5", "tm2")
+    return fix - 0.6
+
+
+def side_bus(top, origin, flip, band, x_to):
+    """Carry a row bus on Metal2 out to a vertical at x_to; returns the bus centre in the top cell."""
+    x_row, y_row = origin
+    y_lo, y_hi = sorted((y_row + flip * band[0], y_row + flip * band[1]))
+    box(top, "m2", min(x_row, x_to - 0.3), y_lo, max(-x_row, x_to + 0.3), y_hi)
+    cuts(top, "m2", x_to - 0.15, y_lo, x_to + 0.15, y_hi)
+    return y_lo, y_hi
+
+
+VBP_X = -0.9
+SIDES = {"TAIL": -26.5, "VDD": -27.7, "ENB": -28.9, "IREF": 26.5, "NB": 27.7, "EN": 28.9, "REP": 30.1}
+
+
+def draw_tail(top, y0, cs_y):
+    """Enable switch, tail mirror and VBP bias above the pair; returns the top edge."""
+    spans = {net: [] for net in SIDES}
+
+    # Place the enable switch, flipped so that CS faces the pair
+    switch = Row("switch", "pmos", SWITCH, ["S"] * SWITCH["units"], dummies=False)
+    buses = bus_bands(switch.unit.finger + 1.0, CS=1.0, ENB=0.4)
+    sx, sy = snap(-0.5 * switch.width), y0 + buses["ENB"][1] + 0.2
+    switch.hookups(buses, {"S": ("CS", "ENB")})
+    place(top, switch.cell, sx, sy, x_reflection=True)
+    box(top, "nwell", sx - 1.5, sy - switch.unit.finger - 0.31, -sx + 1.5, sy + 0.6)
+
+    # Tie the well beside the switch, up into the mirror's tie
+    for edge in (sx - 1.1, -sx + 0.6):
+        tie(top, edge, sy - switch.unit.finger, edge + 0.5, sy + 0.4)
+    for side in (-1, 1):
+        _, y = side_bus(top, (sx, sy), -1, buses["CS"], side * 25.2)
+        box(top, "m3", side * 25.2 - 0.25, cs_y, side * 25.2 + 0.25, y)
+    spans["ENB"].append(side_bus(top, (sx, sy), -1, buses["ENB"], SIDES["ENB"]))
+    spans["TAIL"].append(side_bus(top, (sx, sy), -1, switch.source_band, SIDES["TAIL"]))
+
+    # Build the mirror array, reference diode near the middle, copy, replica and inverter PMOS at row ends
+    others = {"D": mos("pmos", DIODE["w"], DIODE["l"], DIODE["ng"]), "C": mos("pmos", COPY["w"], COPY["l"], COPY["ng"]),
+              "R": mos("pmos", REPLICA["w"], REPLICA["l"], REPLICA["ng"]),
+              "I": mos("pmos", INV_P["w"], INV_P["l"], INV_P["ng"])}
+    rows = [("T" * 7 + "D" + "T" * 8 + "R", {"REP": 0.4}), ("T" * 15 + "CI", {"NB": 0.4, "ENB": 0.4, "EN": 0.4})]
+    nets = {"T": ("TAIL", "IREF"), "D": ("IREF", "IREF"), "C": ("NB", "IREF"), "R": ("REP", "REP"), "I": ("ENB", "EN")}
+    y = sy + 1.5
+    if sum(order.count("T") for order, _ in rows) != TAIL["units"]:
+        raise SystemExit("vco_core: the mirror rows do not hold every tail unit")
+    for index, (order, extra) in enumerate(rows):
+        row = Row(f"tail_{index}", "pmos", TAIL, list(order), dummies=False, others=others)
+        row.tap(well=True)
+        buses = bus_bands(row.unit.finger + 0.95, TAIL=1.0, IREF=0.4, **extra)
+        row.hookups(buses, nets)
+        origin = (snap(-0.5 * row.width), y)
+        place(top, row.cell, *origin)
+        for net, band in buses.items():
+            spans[net].append(side_bus(top, origin, 1, band, SIDES[net]))
+        spans["VDD"].append(side_bus(top, origin, 1, (-1.1, row.source_band[1]), SIDES["VDD"]))
+        y += max(buses.values())[1] + 2.0
+    array_top = y - 2.0
+
+    # Add the VBP bias NMOS and the enable inverter NMOS
+    bias = Row("bias", "nmos", SINK, ["N", "K", "I"], dummies=False,
+               others={"I": mos("nmos", INV_N["w"], INV_N["l"], INV_N["ng"])})
+    bias.tap(well=False, right=SPINE_X + 0.5 * bias.width)
+    buses = bus_bands(bias.unit.finger + 0.95, NB=0.4, VBP=0.4, ENB=0.4, EN=0.4)
+    bias.hookups(buses, {"N": ("NB", "NB"), "K": ("VBP", "NB"), "I": ("ENB", "EN")})
+    origin = (snap(-0.5 * bias.width), array_top + 2.5)
+    place(top, bias.cell, *origin)
+    box(top, "m2", -origin[0], origin[1] - 1.1, SPINE_X, origin[1] + bias.source_band[1])
+    stack(top, SPINE_X, origin[1] - 0.85, "m1", "m4", width=2.0)
+    for net in ("NB", "ENB", "EN"):
+        spans[net].append(side_bus(top, origin, 1, buses[net], SIDES[net]))
+    vbp_y = origin[1] + 0.5 * sum(buses["VBP"])
+    box(top, "m2", VBP_X - 0.3, vbp_y - 0.2, 5.0, vbp_y + 0.2)
+    stack(top, VBP_X, vbp_y, "m2", "m4")
+
+    # Drop from REP to VBP through the replica resistor
+    drop_y = origin[1] + buses["EN"][1] + 1.0
+    far = resistor(top, "rppd", DROP, SIDES["REP"], drop_y, -1)
+    stack(top, SIDES["REP"], drop_y, "m1", "m3")
+    spans["REP"].append((drop_y - 0.2, drop_y + 0.2))
+    stack(top, far, drop_y, "m1", "m3")
+    box(top, "m3", far - 0.15, vbp_y - 0.2, far + 0.15, drop_y)
+    cuts(top, "m2", far - 0.15, vbp_y - 0.2, far + 0.15, vbp_y + 0.2)
+    box(top, "m2", min(5.0, far - 0.35), vbp_y - 0.2, max(5.0, far + 0.35), vbp_y + 0.2)
+    edge = drop_y + 2.0
+
+    # Join the row buses on side verticals, pins at the top edge
+    for net, ys in spans.items():
+        x = SIDES[net]
+        low, high = min(y for y, _ in ys) - 0.05, max(y for _, y in ys) + 0.05
+        box(top, "m3", x - 0.15, low, x + 0.15, edge if net in ("IREF", "EN") else high)
+    for net in ("IREF", "EN"):
+        pin(top, net, "m3", SIDES[net] - 0.15, edge - 1.0, SIDES[net] + 0.15, edge)
+    vdd_y = 0.5 * sum(spans["VDD"][-1])
+    stack(top, SIDES["VDD"], vdd_y, "m3", "m4")
+    box(top, "m4", -SPINE_X, vdd_y - 0.2, SIDES["VDD"], vdd_y + 0.2)
+
+    # Lay the VBP hold MIM over the mirror, bottom plate to the VSS line
+    cap_y = sy + 4.0
+    mim(top, CVBP, -0.5 * CVBP, cap_y)
+    island = cap_y + CVBP + 2.6
+    box(top, "tm1", VBP_X - 0.85, cap_y + CVBP - 2.0, VBP_X + 0.85, island + 0.85)
+    stack(top, VBP_X, island, "m4", "tm1")
+    box(top, "m4", 0.5 * CVBP - 2.0, cap_y + 2.0, SPINE_X, cap_y + 4.0)
+    cuts(top, "m4", 0.5 * CVBP - 0.6, cap_y + 2.0, 0.5 * CVBP - 0.2, cap_y + 4.0)
+    return edge, vbp_y
+
+
+def main():
+    log("drawing vco_core")
+    top = gdstk.Cell("vco_core")
+
+    # Draw the pair in the middle, tail and bias above it
+    pair = draw_pair(top, 0.0)
+    for side in (-1, 1):
+        box(top, "m2", side * 25.45, -1.1, -side * 0.5, 1.05)
+        cuts(top, "m2", side * 25.2 - 0.25, -1.1, side * 25.2 + 0.25, 1.05)
+    edge, vbp_y = draw_tail(top, pair["top"] + 1.0, -1.1)
+    stack(top, VBP_X, pair["vbp"], "m1", "m4")
+    box(top, "m4", VBP_X - 0.2, pair["vbp"], VBP_X + 0.2, vbp_y)
+
+    # Draw the bank, its drivers and the varactor below
+    bank_top = pair["bottom"] - 1.4
+    bank_bottom = draw_bank(top, bank_top)
+    driver_y = bank_bottom - 7.3
+    inputs = draw_drivers(top, driver_y, bank_top)
+    for bit, (x, y) in enumerate(inputs):
+        pin(top, f"CODE{bit}", "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    bottom = draw_varactor(top, driver_y - 25.5) - 1.0
+
+    # Draw the tank lines, supply spines and their pins
+    for side, net in ((-1, "VP"), (1, "VN")):
+        box(top, "tm2", side * TANK_X - 0.5 * TANK_W, bottom, side * TANK_X + 0.5 * TANK_W, pair["tank"])
+        pin(top, net, "tm2", side * TANK_X - 0.5 * TANK_W, bottom, side * TANK_X + 0.5 * TANK_W, bottom + 4.0)
+    for side, net in ((-1, "VDD"), (1, "VSS")):
+        box(top, "m4", side * SPINE_X - 1.0, bottom, side * SPINE_X + 1.0, edge)
+        pin(top, net, "m4", side * SPINE_X - 1.0, edge - 2.0, side * SPINE_X + 1.0, edge)
+
+    library = gdstk.Library("vco_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(OUT))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    log(f"wrote {OUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -3,15 +3,17 @@
 pemvcotest is a differential LC voltage-controlled oscillator for the radio of a
 wearable patch, built from sg13_lv devices on IHP SG13G2 for a 1.2 V supply
 (1.08 to 1.32 V, -40 to 85 C). A complementary cross-coupled pair drives a tank
-made of an external 3 nH spiral, a 4-bit cap_cmim bank and a MOS varactor. It
+made of an external 3 nH spiral, a 4-bit cap_cmim bank and a MOS varactor. The
+PMOS gates are coupled from the opposite tank node through MIM capacitors and
+biased from a replica, so that the stack fits a 1.08 V supply at -40 C. It
 covers 2.36 to 2.52 GHz at every corner. A test mode reports the amplitude on DC
 pins and counts the divided clock over a reference window, so that a tester can
 screen every band code.
 
 ```
    IREF --> [ diode | tail 1:30 ] --[ EN series switch ]--+ (1.5 mA)
-                                                          |
-                                      [ PMOS pair, wells at their common source ]
+        \-> [ replica | 5 kohm ] --> VBP                  |
+                                      [ PMOS pair, gates Cc-coupled, biased at VBP ]
                           VP o--------------+-------------o VN
                           |   [ bank 4b ] [ varactor ] [ inductor pi, outside ]
                                       [ NMOS pair ]
@@ -78,10 +80,21 @@ that every failure is listed in signoff/pending.
 | `make main` | builds everything and runs the whole circuit on transistors at typical (`signoff sim signoff/vco.toml top --corner tt`) |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run signoff/vco.toml`, every row at every corner |
-| `bash .ci/run` | what CI runs: install, build, tests and the whole sign-off |
+| `bash .ci/run` | what CI runs: install, build, tests, the kit-rule script and the whole sign-off of every configuration |
 
-The build needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT` and Python 3.11 with numpy and pytest (`requirements.txt`).
+Longer runs are make targets outside CI.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into build/layout/vco_core.gds (also part of `make all`) |
+| `make layout-png` | redraws doc/vco_core_layout.png from the GDS |
+| `make kitrules` | measures the LU.b tie distance and the wide-line spacing on the core's GDS |
+| `make crossings` | runs band, swing, startup, buffer, detector and top at the four crossings (doc/crossings.rst) |
+| `make settle` | runs code 0, VTUNE 0 for 300 ns at slow against the band run's window |
+
+The build needs ngspice 45, Icarus Verilog, KLayout, Magic and netgen, the IHP
+SG13G2 kit under `$PDK_ROOT` and Python 3.11 with numpy, pytest, gdstk and the
+klayout module (`requirements.txt`).
 
 ## Run time
 
@@ -135,10 +148,12 @@ runs that do not oscillate cost about as much as those that do.
 | benches/ | ngspice decks, one for each bench of the sign-off |
 | rtl/ | the window counter in SystemVerilog |
 | tank/ | the inductor's element values and the tank budget |
-| tools/ | the tank tool, the gm/ID and delay table scripts, the bank writer and the bench figures |
-| tests/ | pytest tests, with inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tools/ | the tank tool, the gm/ID and delay table scripts, the bank writer, the bench figures and the kit-rule script |
+| tests/ | pytest tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | sign-off configurations (vco.toml for the macro, vco_core.toml for the drawn core), the locked limits and the pending list |
+| layout/ | the core's layout script and the script that draws its picture |
+| crossings/ | configuration of the runs outside CI (crossings and settling) |
+| doc/ | design review, design notes, crossing runs and the layout picture |
 
 The sizing tables are made by `make tables` into build/tables/ and are not
 committed. Each transistor in spice/ cites the table entry that sized it.
