@@ -69,6 +69,10 @@ cwin2 win2 0 10f
 cwin1 win1 0 10f
 cwin0 win0 0 10f
 
+* Gear integration, because trapezoidal steps stopped the run on the extracted core
+* with "timestep too small" on the supply branch while the counter was counting.
+.option method=gear
+
 * counter in Icarus, all bridge and model delays 10 ps
 * The input thresholds are equal so that no edge passes through x, which Verilog takes as a second edge.
 * Ports follow the RTL's declaration order, each bus MSB first.

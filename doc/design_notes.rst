@@ -133,8 +133,8 @@ Three inverter stages too few at the slow corner
 Bias drift after the self-biased stage
    A DC-coupled chain after the self-biased inverter drifted with the stage's
    offset, and at ss, -40 C a 3.1 GHz input of 0.25 Vpp failed to toggle the
-   output. The margin at 0.3 Vpp is thin; it stays to be checked in the crossing
-   runs.
+   output. The margin at 0.3 Vpp is thin, but in the crossing runs each buffer
+   sees at least 0.61 Vpp (doc/crossings.rst), twice its sizing point.
 
 TSPC toggle rate at the slow corner
    The first TSPC stage toggled only to 3.4 GHz at slow, against 3.1 GHz needed
@@ -247,3 +247,12 @@ Band above its trim after extraction
    The fixed MIM was trimmed on the extracted core between the two crossings
    that bound the band, ff, 1.32 V, 85 C with wcs passives at the top and ss,
    1.08 V, -40 C with bcs passives at the bottom.
+
+Counting run stopped on the extracted core
+   The first CI run on the extracted core stopped the counting run at 300.6 ns
+   with "timestep too small" on the supply branch, and the same deck stopped at
+   270.3 ns in a copy of that run folder. Moving the noise drive's steps by 2 ps
+   did not help, so the steps were not the cause. The counting run now uses Gear
+   integration, which ran through in that copy with an error of 0.01 counts.
+   The frequency error of Gear at these steps is common to the oscillator and
+   to the count, which is compared with the frequency measured in the same run.

@@ -8,7 +8,7 @@ slow corner added findings 10 to 12. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
 Figures in the status column come from the whole sign-off run that CI made on a
-clean clone on @CIDATE@, with the core extracted from its layout and the
+clean clone on 2026-12-25, with the core extracted from its layout and the
 buffer and detector as schematic loads.
 
 Findings
@@ -33,8 +33,9 @@ Findings
        the tank tool fails when the fixed MIM comes out negative.
      - tests/test_tank.py (table-derived pair, negative MIM); band bench at tt,
        slow and fast.
-     - Tank tests pass. Band met at every corner on the extracted core, from
-       @F_LOW@ to @F_HIGH@ GHz at the worst corners.
+     - Tank tests pass. Band met at every corner on the extracted core, with
+       the lowest frequency at most 2.301 GHz and the highest at least
+       2.576 GHz.
    * - 2
      - Varactor range falls below 1.333 LSB at the slow corner, so the overlap
        rows fail there.
@@ -43,8 +44,8 @@ Findings
        kit resistors keeps the C-V knee inside 0 to VDD. The tank tool reports the
        range in steps at each corner.
      - Band and carry benches at slow; the crossing ss, cap wcs, 1.08 V, 85 C.
-     - Overlap met at every corner, @OVL_SLOW@ steps at slow, and under mismatch
-       (carry, @CARRY@ steps worst). The crossing gives @OVL_X@ steps
+     - Overlap met at every corner, 1.15 steps at slow, and under mismatch
+       (carry, 1.485 steps worst). The crossing gives 1.118 steps
        (doc/crossings.rst).
    * - 3
      - Enable by switching the tail gate is slew-limited and misses 100 ns at
@@ -54,8 +55,8 @@ Findings
        between the tail drain and the pair.
      - Startup bench (EN low for 1 us, IREF from a source with 1 Mohm output
        resistance), t90 and time to 90% supply current reported.
-     - Met at every corner, @T90_SLOW@ ns at slow. The crossing ss, 1.08 V,
-       85 C gives @T90_X@ ns.
+     - Met at every corner, 25.7 ns at slow. The crossing ss, 1.08 V,
+       85 C gives 28.1 ns.
    * - 4
      - Swing, loop gain and noise were not derived together.
      - high
@@ -63,8 +64,8 @@ Findings
      - Swing bench prints the minimum tail Vds; pnoise bench prints loop gain,
        noise factor and swing.
      - Swing and phase noise met at every corner, and swing under mismatch at
-       tt. At slow the core holds @VPP_SLOW@ Vpp with @VDS_SLOW@ V across the
-       tail, and the loop gain at the low end is @LG_SLOW@.
+       tt. At slow the core holds 1.368 Vpp with 0.189 V across the
+       tail, and the loop gain at the low end is 2.32.
    * - 5
      - Counter window spanned two clock domains, up to 7.6 counts of error.
      - high
@@ -98,7 +99,7 @@ Findings
      - Top bench runs both tuning extremes and prints the worse ratio and larger
        current. Buffers sized for 0.3 Vpp per node at ss, 1.08 V.
      - Top bench at every corner in CI.
-     - Met at every corner (@RATIO@ worst) and at the four crossings
+     - Met at every corner (15.9988 worst) and at the four crossings
        (doc/crossings.rst).
    * - 9
      - CI time was not budgeted.
@@ -125,7 +126,7 @@ Findings
        configuration of kind analog judges the drawn core alone.
      - signoff/vco.toml with the core's layout key, and signoff/vco_core.toml.
      - Every core row met on the extracted core. DRC and LVS pass and the core
-       holds @CORE_SWING@ Vpp at worst in signoff/vco_core.toml.
+       holds 1.368 Vpp at worst in signoff/vco_core.toml.
    * - R3
      - The Verilog-A model never starts when EN is high from time zero, because
        its only start term follows ddt(V(EN)).
@@ -152,7 +153,7 @@ Findings
        common mode.
      - Swing bench printing the tail Vds and pnoise bench printing the loop
        gain at every corner, the crossings.
-     - Met. Smallest tail Vds @VDS_SLOW@ V and low-end loop gain @LG_SLOW@ at
+     - Met. Smallest tail Vds 0.189 V and low-end loop gain 2.32 at
        slow. Every crossing oscillates (doc/crossings.rst).
    * - 11
      - An .ic kick charges every coupling capacitor, so the varactor and PMOS
@@ -165,7 +166,7 @@ Findings
      - Met. The first settling run read the 12 to 20 ns window 0.13% low,
        because the gates and VBP take up the oscillation's bias over about
        40 ns. After a stiffer VBP and a band window from 20 to 28 ns the
-       settling run reads @SETTLE@% against the band window (doc/crossings.rst).
+       settling run reads -0.05% against the band window (doc/crossings.rst).
    * - 12
      - An open-loop VBP cannot hold the tail in saturation, and the enable
        switch sized for 1.2 V of drive drops 35 mV at slow.
@@ -174,7 +175,7 @@ Findings
        fed from IREF. Tail twice as wide, switch 400 um.
      - Swing bench at slow and at the crossing ss, 1.08 V, 85 C with wcs
        passives. Stretch rows at 1.0 V.
-     - Met. The crossing holds @VPP_X@ Vpp with @VDS_X@ V across the tail.
+     - Met. The crossing holds 1.227 Vpp with 0.197 V across the tail.
        The stretch rows at 1.0 V are met on the extracted core.
 
 No limit of the specification was eased by the review.

@@ -23,51 +23,60 @@ screen every band code.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and
-estimated wire loads), none yet from an extracted layout or from the model.
-Phase noise is a Leeson estimate from .noise of the core at its oscillation
-bias, because ngspice has no periodic noise analysis.
+The core (pair, tail, bank and varactor) is simulated as extracted from its
+layout by Magic, with the buffer, prescaler and detector as schematics
+(transistors with junction areas and estimated wire loads). The sign-off
+report marks these rows "met on the schematic", because part of each bench's
+netlist is schematic. Phase noise is a Leeson estimate from .noise of the
+extracted core at its oscillation bias, because ngspice has no periodic noise
+analysis. No figure comes from a model yet.
 
-| Row | Specification | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency | at most 2.36 GHz | 2.208 | no figure (1) | 2.283 | band |
-| Highest frequency | at least 2.52 GHz | 2.677 | no figure (1) | 2.749 | band |
-| Overlap of adjacent codes | at least 0.3334 step | 1.33 | no figure (1) | 1.65 | band |
-| Start-up, enable to 90% | at most 100 ns | 10.8 | no start (2) | 5.6 | startup |
-| Differential swing | at least 0.6 Vpp | 1.60 | decays to 0.29 (3) | 1.62 | swing |
-| Swing, 10 mismatch samples | at least 0.6 Vpp | 1.587 (worst) | | | swing |
-| Overlap of codes 7 and 8, 10 mismatch samples | at least 0.3334 step | 1.334 (worst) | | | carry |
-| Phase noise at 1 MHz, Leeson estimate from .noise | at most -108 dBc/Hz | -121.3 | no figure (3) | -119.3 | pnoise |
-| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9995 | run stops (4) | 16.000 | top |
-| Supply current, whole circuit | at most 4 mA | 2.09 | | | top |
-| Counting run, error | at most 1 count | 0.55 | | | count |
-| Detector slope | at least 0.12 V/Vpp | 0.170 | 0.182 | 0.158 | detector |
-| Buffer self-bias loop, phase margin | at least 60 deg | 86.3 | 79.3 | 89.2 | buffer |
-| Buffer self-bias start-up | at most 100 ns | 0.85 | 3.32 | 2.90 | buffer |
-| Model against transistors | at most 1% | not built | | | model |
-| Counter bench, reset test and flow | | not built | | | logic, flow |
+| Row | Specification | tt | slow | fast | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| Lowest frequency, GHz | at most 2.36 | 2.220 | 2.149 | 2.301 | extracted core | band |
+| Highest frequency, GHz | at least 2.52 | 2.646 | 2.576 | 2.727 | extracted core | band |
+| Overlap of adjacent codes, steps | at least 0.3334 | 1.42 | 1.15 | 1.72 | extracted core | band |
+| Start-up, enable to 90%, ns | at most 100 | 15.1 | 25.7 | 10.3 | extracted core | startup |
+| Differential swing, Vpp | at least 0.6 | 1.465 | 1.368 | 1.534 | extracted core | swing |
+| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.460 (worst) | | | extracted core | swing |
+| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.485 (worst) | | | extracted core | carry |
+| Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.8 | -121.2 | -118.7 | extracted core | pnoise |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9997 | 15.9988 | 16.0001 | extracted core | top |
+| Supply current, whole circuit, mA | at most 4 | 2.26 | | | extracted core | top |
+| Counting run, error, counts | at most 1 | @COUNT@ | | | extracted core | count |
+| Detector slope, V/Vpp | at least 0.12 | 0.170 | 0.182 | 0.158 | schematic | detector |
+| Buffer self-bias loop, phase margin, deg | at least 60 | 86.3 | 79.3 | 89.2 | schematic | buffer |
+| Buffer self-bias start-up, ns | at most 100 | 0.85 | 3.32 | 2.90 | schematic | buffer |
+| Core swing, drawn core alone, Vpp | at least 0.6 | 1.465 | 1.368 | 1.534 | extracted core | swing (vco_core) |
+| Model against transistors | at most 1% | not built | | | | model |
+| Counter bench, reset test and flow | | not built | | | | logic, flow |
 
-Every figure comes from the schematic, in the whole sign-off run of
-signoff/vco.toml that CI made on a clean clone on 2026-12-24, with the bench
-named in the last column. A run of `make signoff` gives the same figures. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
-passives) and fast (ff, 1.32 V, 85 C, bcs passives). At 1.0 V the band covers
-2.215 to 2.689 GHz with 1.02 steps of overlap at tt and 2.293 to 2.762 GHz at
-fast.
+The core's tail holds at least 0.189 V across the mirror at slow (0.278 V at tt,
+0.358 V at fast), and the loop gain at the low-frequency end is 2.32 at slow
+(2.24 at tt, 2.17 at fast), both printed by the swing and pnoise benches. At
+1.0 V the band covers 2.149 to 2.575 GHz at the worst corners with 1.10 steps
+of overlap (stretch rows, met).
 
-The slow corner is not closed yet. The core stack has too little headroom at
-ss, 1.08 V and -40 C, and the oscillation at the lowest-frequency setting decays.
+The drawn core measures 72.0 by 382.9 um (27,565 um2, from LVS). It passes the
+kit's DRC deck with no error and matches its schematic in LVS, and the project's
+own kit-rule script finds every N+ area within 13.1 um of a substrate tie
+(LU.b, at most 20 um) and no wide-line spacing violation. Magic extracts
+1.19 pF of wiring capacitance in all. The layout is shown in
+doc/vco_core_layout.png.
 
-1. The band run fails its settling check at code 10, VTUNE 0 (1.20 Vpp before
-   its window, 1.05 Vpp in it), so the bench gives no figure.
-2. The core does not start from EN. 110 ns after the edge the amplitude is
-   0.8 mV at code 0 and 0.5 mV at code 15.
-3. Code 15 at VTUNE 0 decays from 0.62 to 0.29 Vpp with 10 mV left across the
-   tail, and the loop gain at its mean bias is 0.63.
-4. The core does not start at code 0, and the run at code 15 stops at the
-   enable edge with "timestep too small".
+![Core layout](doc/vco_core_layout.png)
+
+Every figure above comes from the whole sign-off run that CI made on a clean
+clone on 2026-12-25 (@RUNS@). The corners are tt (1.2 V, 27 C), slow
+(ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+The four crossings of process, supply, temperature and passives are recorded in
+doc/crossings.rst, where every row also holds. Both planted faults of the core
+are caught: a tail mirror with about a quarter of its fingers fails the swing
+row, and a missing via on a pair drain fails LVS.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending,
-which CI prints. The sign-off report of each run is build/signoff/vco/report.json.
+which CI prints. The sign-off reports are build/signoff/vco/report.json and
+build/signoff/vco_core/report.json.
 
 ## Commands
 
