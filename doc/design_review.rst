@@ -107,8 +107,8 @@ Findings
      - Kicked 20 ns core runs at 5 ps steps (about 4,000 time points), mismatch
        at typical only.
      - CPU time of each bench in the CI run, recorded in the README.
-     - Recorded in the README from the CI run: @CORESEC@ s of runs, @WALL@ s on
-       8 cores for the whole sign-off.
+     - Recorded in the README from the CI run: 9,945 s of runs, 1,572 s on
+       8 cores for both sign-off configurations at once.
    * - R1
      - With DIV dead, a START without RST_N leaves the previous code's count
        valid, so a dead code passes the frequency screen.

@@ -43,7 +43,7 @@ analysis. No figure comes from a model yet.
 | Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.8 | -121.2 | -118.7 | extracted core | pnoise |
 | Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9997 | 15.9988 | 16.0001 | extracted core | top |
 | Supply current, whole circuit, mA | at most 4 | 2.26 | | | extracted core | top |
-| Counting run, error, counts | at most 1 | @COUNT@ | | | extracted core | count |
+| Counting run, error, counts | at most 1 | 0.010 | | | extracted core | count |
 | Detector slope, V/Vpp | at least 0.12 | 0.170 | 0.182 | 0.158 | schematic | detector |
 | Buffer self-bias loop, phase margin, deg | at least 60 | 86.3 | 79.3 | 89.2 | schematic | buffer |
 | Buffer self-bias start-up, ns | at most 100 | 0.85 | 3.32 | 2.90 | schematic | buffer |
@@ -67,7 +67,8 @@ doc/vco_core_layout.png.
 ![Core layout](doc/vco_core_layout.png)
 
 Every figure above comes from the whole sign-off run that CI made on a clean
-clone on 2026-12-25 (@RUNS@). The corners are tt (1.2 V, 27 C), slow
+clone on 2026-12-25 at commit 1d1ca87, which the later commits change in
+their documents only. The corners are tt (1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 The four crossings of process, supply, temperature and passives are recorded in
 doc/crossings.rst, where every row also holds. Both planted faults of the core
@@ -89,6 +90,7 @@ that every failure is listed in signoff/pending.
 | `make main` | builds everything and runs the whole circuit on transistors at typical (`signoff sim signoff/vco.toml top --corner tt`) |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run signoff/vco.toml`, every row at every corner |
+| `signoff run signoff/vco_core.toml` | judges the drawn core alone: DRC, LVS, extraction and the core's swing row |
 | `bash .ci/run` | what CI runs: install, build, tests, the kit-rule script and the whole sign-off of every configuration |
 
 Longer runs are make targets outside CI.
@@ -107,30 +109,34 @@ klayout module (`requirements.txt`).
 
 ## Run time
 
-CI must stay under 60 minutes on 8 cores, and the plan budgets 30 minutes, or
-14,400 core-seconds. The CI run on a clean clone of 2026-12-24 took 530 s in
-all, of which the whole sign-off took 423 s. The table gives each bench's runs
-(corners, supply points and mismatch samples) and their time in that run, as CI
-prints it with tools/bench_times.py (`make times` after `make signoff`). Each
-time is the wall time of one single-threaded ngspice run, from its command file
-to the end of its log, with up to 8 runs at once on 8 cores, and stands for its
-CPU time.
+CI aims at 30 minutes on 8 cores, or 14,400 core-seconds, with a hard limit of
+120 minutes. The CI run on a clean clone of 2026-12-25 took 1,678 s in all. The
+two sign-off configurations run at once and both finished 1,572 s after they
+started, and the build, tests and kit-rule script took the rest. The table
+gives each bench's runs (corners, supply points and mismatch samples) and their
+time in that run, as CI prints it with tools/bench_times.py (`make times` after
+`make signoff`). Each time is the wall time of one single-threaded ngspice run,
+from its command file to the end of its log, with up to 8 runs at once on 8
+cores, and stands for its CPU time.
 
 | Bench | Plan, transients x ns per run | Runs | Seconds, all runs | Longest run, s |
 |---|---|---|---|---|
-| band | 32 x 20 | 6 | 886 | 159 |
-| startup | 2 x 120 | 3 | 333 | 128 |
-| swing | 2 x 20 | 13 | 137 | 12 |
-| carry | 4 x 20 | 10 | 249 | 27 |
-| pnoise | 2 x 20 and .noise | 3 | 39 | 14 |
-| top | 2 x 150 | 3 | 513 | 220 |
-| count | 1 x 350 (445 ns in the bench) | 1 | 153 | 153 |
-| detector | 2 x 100 | 3 | 12 | 4 |
-| buffer | ac and 1 x 200 | 3 | 25 | 13 |
-| total | | 45 | 2347 | |
+| band | 32 x 28 | 6 | 4,562 | 786 |
+| startup | 2 x 120 | 3 | 1,274 | 436 |
+| swing | 2 x 20 | 13 | 444 | 36 |
+| carry | 4 x 28 | 10 | 1,052 | 111 |
+| pnoise | 2 x 20 and .noise | 3 | 126 | 44 |
+| top | 2 x 150 | 3 | 1,816 | 618 |
+| count | 1 x 445 | 1 | 476 | 476 |
+| detector | 2 x 100 | 3 | 15 | 5 |
+| buffer | ac and 1 x 200 | 3 | 30 | 15 |
+| swing, signoff/vco_core.toml | 2 x 20 | 3 | 149 | 56 |
+| total | | 48 | 9,945 | |
 
-The top run at slow stopped at 5 ns, so it adds almost nothing, and the slow
-runs that do not oscillate cost about as much as those that do.
+The core benches run on the extracted core, where Magic gives every gate finger
+its own transistor. A band setting costs about three times its schematic time,
+so the fingers were drawn wide (doc/design_notes.rst, Extracted core too slow
+for CI).
 
 ## Pins
 
