@@ -3,10 +3,14 @@ Design notes
 
 Each failure met while the circuit was built is kept here with its cause and the
 fix that was made. Figures are from the schematic at typical unless a note says
-otherwise. Figures under Slow corner and Noise drive are from the whole sign-off
-run of 2026-12-24 and the one-off runs listed in the design review. The others
-come from development runs of the bench or table script that each note names,
-made while the block was designed, and were not run again for this page.
+otherwise. The failed states under Slow corner (the first cut that did not start,
+the dead core read as a late start-up) and the notes under Noise drive are from
+the whole sign-off run of 2026-12-24 and the one-off runs listed in the design
+review. The later notes under Slow corner, Layout and Whole circuit, made on
+2026-12-25, come from development runs of the bench named in each note and
+from the CI runs of that day. The others come from development runs of the
+bench or table script that each note names, made while the block was designed,
+and were not run again for this page.
 
 Core and tank
 -------------
@@ -110,6 +114,15 @@ Noise step on the enable edge
    put a breakpoint exactly on the edge's. With the noise removed, with Gear
    integration, or with the edge moved by 5 ps the run went through. The noise
    steps now start 5 ps off the edge's grid, in the top and counting benches.
+
+Counting run stopped on the extracted core
+   The first CI run on the extracted core stopped the counting run at 300.6 ns
+   with "timestep too small" on the supply branch, and the same deck stopped at
+   270.3 ns in a copy of that run folder. Moving the noise drive's steps by 2 ps
+   did not help, so the steps were not the cause. The counting run now uses Gear
+   integration, which ran through in that copy with an error of 0.01 counts.
+   The frequency error of Gear at these steps is common to the oscillator and
+   to the count, which is compared with the frequency measured in the same run.
 
 DIV window past the end of the run
    A run of the top bench with a second seed failed at the lowest-frequency
@@ -247,12 +260,3 @@ Band above its trim after extraction
    The fixed MIM was trimmed on the extracted core between the two crossings
    that bound the band, ff, 1.32 V, 85 C with wcs passives at the top and ss,
    1.08 V, -40 C with bcs passives at the bottom.
-
-Counting run stopped on the extracted core
-   The first CI run on the extracted core stopped the counting run at 300.6 ns
-   with "timestep too small" on the supply branch, and the same deck stopped at
-   270.3 ns in a copy of that run folder. Moving the noise drive's steps by 2 ps
-   did not help, so the steps were not the cause. The counting run now uses Gear
-   integration, which ran through in that copy with an error of 0.01 counts.
-   The frequency error of Gear at these steps is common to the oscillator and
-   to the count, which is compared with the frequency measured in the same run.
