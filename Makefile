@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tank bank tables rtl generated layout layout-png kitrules test main signoff times crossings settle clean
+.PHONY: all tank bank tables rtl model generated layout layout-png kitrules test main signoff times crossings settle sweep logic flow datasheet clean
 
-all: generated tables rtl layout
+all: generated tables rtl model layout
 
 # generated netlists, checked against the committed copies
 tank: spice/tank_inductor.spice
@@ -36,6 +36,12 @@ rtl: $(BUILD)/rtl/vco_counter.vvp
 $(BUILD)/rtl/vco_counter.vvp: rtl/vco_counter.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s vco_counter -o $@ $<
+
+# Verilog-A model for ngspice
+model: $(BUILD)/model/vco.osdi
+$(BUILD)/model/vco.osdi: model/vco.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 # core layout from the kit's PCells, and its picture for the documents
 layout:
@@ -67,6 +73,24 @@ crossings: all
 # code 0 at VTUNE 0 for 300 ns at slow, against the band run's window
 settle: all
 	$(SIGNOFF) sim crossings/crossings.toml settle --corner slow --out $(BUILD)/settle | tee $(BUILD)/settle.log
+
+# counter testbenches in Icarus, and its place and route at slow and fast
+logic: rtl
+	$(PYTHON) tools/logic_bench.py
+
+flow:
+	bash flow/run_flow.sh
+
+# every code with VTUNE in 50 mV steps on the model, fitted at each corner
+sweep: all
+	$(SIGNOFF) sim sweep/sweep.toml sweep --corner tt,slow,fast -j 3 --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1; \
+	  status=$$?; cat $(BUILD)/sweep.log; exit $$status
+
+# datasheet tables and plots from the last sign-off and sweep runs, which RUN
+# and SWEEP_RUN name in the tables
+datasheet:
+	@test -n "$(RUN)" -a -n "$(SWEEP_RUN)" || { echo "give RUN=... and SWEEP_RUN=..., the runs that the tables name"; exit 1; }
+	$(PYTHON) doc/datasheet.py --signoff $(BUILD)/signoff --sweep $(BUILD)/sweep/spec/sweep --run "$(RUN)" --sweep-run "$(SWEEP_RUN)"
 
 # run time of each bench in the last sign-off run
 times:

@@ -1,4 +1,4 @@
-VCO detector slope: differential 2.44 GHz drive at 0.45 and 0.9 Vpp, test mode on
+VCO detector slope: differential 2.44 GHz drive from 0.3 to 1.5 Vpp, test mode on
 .param vppd=0.45
 
 * supply
@@ -24,12 +24,10 @@ set num_threads=1
 save vp vn det dref
 set failed = 0
 
-foreach level 045 090
-  if $level = 045
-    alterparam vppd=0.45
-  else
-    alterparam vppd=0.9
-  end
+* the slope takes 0.45 and 0.9 Vpp, the other levels give the datasheet's curve
+foreach level 030 045 060 075 090 120 150
+  let drive = $level/100
+  alterparam vppd=$&drive
   reset
   tran 10p 120n 0 10p
 
@@ -58,6 +56,7 @@ foreach level 045 090
   end
   set d$level = "$&dwin"
   set v$level = "$&vpp"
+  echo "detector_curve drive_vpp $&drive vpp $&vpp det_v $&dwin"
 end
 
 if $failed = 1

@@ -70,6 +70,16 @@ foreach setting 0 1
  let t90 = (tgrown - tedge)*1e9
  let tail90 = (ttail - tedge)*1e9
  echo "startup_point setting $setting noise_rms $&noiserms t90_ns $&t90 tail90_ns $&tail90 win_vpp $&awin window_ns 110"
+
+ * envelope for the datasheet, peak-to-peak over each nanosecond from the edge
+ let step = 0
+ while step < 110
+  let from = tedge + step*1e-9
+  let to = from + 1e-9
+  meas tran envelope pp vd from=$&from to=$&to
+  echo "startup_envelope setting $setting t_ns $&step vpp $&envelope"
+  let step = step + 1
+ end
  destroy all
 end
 .endc

@@ -159,6 +159,15 @@ No operating point at -40 C
    capacitors. The option rshunt=1e12 gives every node a path to ground without
    loading the circuit.
 
+Shorter whole-circuit run
+   The top bench was cut from 150 to 110 ns, with its DIV window from 40 ns,
+   to shorten the sign-off. At slow the swing from the enable edge was still
+   falling, from 1.53 Vpp at 35 to 45 ns to 1.37 Vpp at 100 to 110 ns at code
+   15, because VBP and the PMOS gates settle over about 100 ns, and the bench
+   failed its 90% check. The ratio at code 0 also moved from 15.9988 to 15.9958
+   as the buffer's delay drifted through the window. The run was put back to
+   150 ns (signoff sim top at slow and fast, 2026-12-25).
+
 Counter
 -------
 
@@ -260,3 +269,20 @@ Band above its trim after extraction
    The fixed MIM was trimmed on the extracted core between the two crossings
    that bound the band, ff, 1.32 V, 85 C with wcs passives at the top and ss,
    1.08 V, -40 C with bcs passives at the bottom.
+
+Model
+-----
+
+Model frequency below its resonance
+   With C taken as 1/(omega^2 L) from each transistor run, the Verilog-A model
+   ran 0.1% below the transistor frequency at the fit points at tt, from the
+   harmonics of its tanh current and the 5 ps step. The model bench now runs the
+   model once at the fit points and scales C0, Clsb and Cvar by the mean of
+   (f_model / f_transistor)^2, and the limit currents by the swing ratio, before
+   the check run. The fit points then agree within 0.025% and codes 5 and 10
+   within 0.08% at every corner (signoff sim model, 2026-12-25).
+
+Varactor knee fit on a flat grid point
+   The knee search of make sweep divided by zero where both tanh terms saturate
+   (a centre of -1 V with a 50 mV width). Such points are skipped.
+

@@ -1,0 +1,37 @@
+* Model fit fixture: supplies, pins, core, inductor and the next stages
+.param code=0 tune=0
+
+* supplies, one for each block so that each current is read alone
+vddc vddc 0 {vdd}
+vddb vddb 0 {vdd}
+vddl vddl 0 {vdd}
+vddd vddd 0 {vdd}
+iref iref 0 50u
+rirefout iref 0 1meg
+
+* control pins through source resistance
+vc0 c0s 0 {vdd*(code - 2*floor(code/2))}
+rc0 c0s code0 1k
+vc1 c1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+rc1 c1s code1 1k
+vc2 c2s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+rc2 c2s code2 1k
+vc3 c3s 0 {vdd*floor(code/8)}
+rc3 c3s code3 1k
+vtune vts 0 {tune*vdd}
+rtune vts vtune 1k
+vtm tms 0 0
+rtm tms tm 1k
+ven ens 0 {vdd}
+ren ens en 1k
+
+* core, inductor and the next stages
+xcore vp vn en iref code0 code1 code2 code3 vtune vddc 0 vco_core
+xind vp vn 0 tank_inductor
+xbufp vp clkp vddb 0 vco_buffer
+xbufn vn clkn vddb 0 vco_buffer
+xloadp clkp vddl 0 vco_load
+xloadn clkn vddl 0 vco_load
+xdetector vp vn tm det dref vddd 0 vco_detector
+cdet det 0 10p
+cdref dref 0 10p

@@ -1,0 +1,78 @@
+VCO Verilog-A model at the fit and check points, with EN high from time zero and from an edge
+.include model_header.spice
+.include model_params.spice
+.param code=0 tune=0 edge=0
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 50u
+rirefout iref 0 1meg
+
+* control pins through source resistance, EN high from time zero or rising at 2 ns
+vc0 c0s 0 {vdd*(code - 2*floor(code/2))}
+rc0 c0s code0 1k
+vc1 c1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+rc1 c1s code1 1k
+vc2 c2s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+rc2 c2s code2 1k
+vc3 c3s 0 {vdd*floor(code/8)}
+rc3 c3s code3 1k
+vtune vts 0 {tune*vdd}
+rtune vts vtune 1k
+ven ens 0 pwl(0 {vdd*(1-edge)} 2n {vdd*(1-edge)} 2.05n {vdd})
+ren ens en 1k
+
+* model, with no kick
+nvco vp vn en iref code0 code1 code2 code3 vtune vdd 0 vcomodel
+
+.control
+set num_threads=1
+save vp vn vdd#branch
+
+* fit points at codes 0 and 15, then the check points at 5 and 10
+foreach code 0 15 5 10
+ foreach t 0 1
+  alterparam code=$code
+  alterparam tune=$t
+  reset
+  tran 5p 28n
+  let vd = v(vp) - v(vn)
+  let vcm = (v(vp) + v(vn))/2
+  meas tran tfirst when vd=0 rise=1 from=20n
+  meas tran tlast when vd=0 rise=15 from=20n
+  meas tran apre pp vd from=17n to=20n
+  meas tran awin pp vd from=20n to=28n
+  meas tran cm avg vcm from=20n to=28n
+  meas tran isupply avg vdd#branch from=20n to=28n
+  let level = 0.45*awin
+  meas tran tcross when vd=$&level rise=1
+  let fghz = 14/(tlast - tfirst)/1e9
+  let ima = -isupply*1e3
+  let t90 = tcross*1e9
+  echo "model_point bank $code tune $t edge 0 f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima t90_ns $&t90"
+  destroy all
+ end
+end
+
+* EN edge at 2 ns, code 5 at VTUNE 0
+  alterparam code=5
+  alterparam tune=0
+  alterparam edge=1
+  reset
+  tran 5p 28n
+  let vd = v(vp) - v(vn)
+  let vcm = (v(vp) + v(vn))/2
+  meas tran tfirst when vd=0 rise=1 from=20n
+  meas tran tlast when vd=0 rise=15 from=20n
+  meas tran apre pp vd from=17n to=20n
+  meas tran awin pp vd from=20n to=28n
+  meas tran cm avg vcm from=20n to=28n
+  meas tran isupply avg vdd#branch from=20n to=28n
+  let level = 0.45*awin
+  meas tran tcross when vd=$&level rise=1
+  let fghz = 14/(tlast - tfirst)/1e9
+  let ima = -isupply*1e3
+  let t90 = (tcross - 2e-9)*1e9
+  echo "model_point bank 5 tune 0 edge 1 f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima t90_ns $&t90"
+.endc
+.end

@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Datasheet tables and plots."""
+import argparse
+import csv
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from vcomeas import MeasureError, leeson_dbc, noise_factor, read_points  # noqa: E402
+
+DOC = ROOT / "doc"
+CORNERS = ("tt", "slow", "fast")
+BAND = (2.36, 2.52)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+# Netlist behind each bench's figures
+SOURCES = {
+    "band": "extracted core, schematic loads",
+    "startup": "extracted core, schematic loads",
+    "swing": "extracted core, schematic loads",
+    "carry": "extracted core, schematic loads",
+    "pnoise": "extracted core, schematic loads (.noise estimate)",
+    "top": "extracted core, schematic buffers, prescaler and detector",
+    "count": "extracted core, schematic blocks, counter RTL",
+    "detector": "schematic",
+    "buffer": "schematic",
+    "model": "model against the extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed counter layout",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(path):
+    """Rows of a sign-off values.csv as {row: {where: value}}."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: no row, where and value columns")
+        for number, record in enumerate(reader, 2):
+            if record["value"] in ("", None):
+                continue
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise DatasheetError(f"{path} line {number}: value {record['value']!r} is not a number") from None
+            values.setdefault(record["row"], {})[record["where"]] = value
+    return values
+
+
+def read_figures(path):
+    """The 'name = number' lines that a command bench printed."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {line!r} is not a number") from None
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+def worst(spec, values):
+    """The value nearest to failing among several, by the row's bound."""
+    if not values:
+        raise DatasheetError(f"{spec['name']}: no values")
+    if "min" in spec and "max" in spec:
+        return min(values, key=lambda v: min(v - spec["min"], spec["max"] - v))
+    if "min" in spec:
+        return min(values)
+    return max(values)
+
+
+def margin(spec, value):
+    """Distance from a value to the nearer bound, positive inside the limit."""
+    sides = []
+    if "min" in spec:
+        sides.append(value - spec["min"])
+    if "max" in spec:
+        sides.append(spec["max"] - value)
+    if not sides:
+        raise DatasheetError(f"{spec['name']}: no bound")
+    return min(sides)
+
+
+def corner_value(spec, found, corner):
+    """A row's value at one corner, the worst sample where there are several."""
+    picked = [value for where, value in found.items() if where.split()[0] == corner]
+    return worst(spec, picked) if picked else None
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts)
+
+
+def number(value):
+    return "not run" if value is None else f"{value:.5g}"
+
+
+def table(headers, rows):
+    """A list-table in reStructuredText."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [headers] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines) + "\n"
+
+
+def spec_table(limits, values):
+    rows = []
+    for spec in limits["spec"]:
+        found = values.get(spec["name"], {})
+        bench = spec["figure"].split(".")[0]
+        by_corner = [corner_value(spec, found, corner) for corner in CORNERS]
+        measured = [value for value in by_corner if value is not None]
+        if measured:
+            low = margin(spec, worst(spec, measured))
+            status = "stretch, " if spec.get("stretch") else ""
+            status += "met" if low >= 0 else "missed"
+            margin_text = f"{low:.4g}"
+        else:
+            status, margin_text = "not measured", ""
+        where = ""
+        samples = [w for w in found if "sample" in w]
+        if samples:
+            where = f" (worst of {len(samples)} mismatch samples)"
+        if any("vdd=" in w for w in found):
+            where = " (at 1.0 V)"
+        rows.append([spec["name"] + where, limit_text(spec), *[number(v) for v in by_corner],
+                     margin_text, spec.get("unit", ""), SOURCES.get(bench, bench), status])
+    return table(["Row", "Limit", "tt", "slow", "fast", "Margin", "Unit", "Netlist", "Status"], rows)
+
+
+def model_table(spec_dir):
+    names = [("freq_error_pct", "frequency error at codes 5 and 10", "%"),
+             ("vpp_error_pct", "swing error at codes 5 and 10", "%"),
+             ("idd_error_pct", "core current error at codes 5 and 10", "%"),
+             ("fit_error_pct", "frequency error at the fit points", "%"),
+             ("edge_t90_ns", "model start-up from an EN edge to 90%", "ns"),
+             ("c0_pf", "C0", "pF"), ("clsb_ff", "Clsb", "fF"), ("cvar_ff", "Cvar", "fF")]
+    figures = {corner: read_figures(spec_dir / "model" / corner / "command.log") for corner in CORNERS}
+    rows = [[label, *[number(figures[c].get(key)) for c in CORNERS], unit] for key, label, unit in names]
+    return table(["Figure", "tt", "slow", "fast", "Unit"], rows)
+
+
+def sweep_table(sweep_dir):
+    names = [("f_min_ghz", "lowest frequency", "GHz"), ("f_max_ghz", "highest frequency", "GHz"),
+             ("kvco_min_mhz_per_v", "KVCO, least", "MHz/V"), ("kvco_max_mhz_per_v", "KVCO, greatest", "MHz/V"),
+             ("step_min_mhz", "bank step, least", "MHz"), ("step_max_mhz", "bank step, greatest", "MHz"),
+             ("vmid_v", "varactor knee centre", "V"), ("vknee_v", "varactor knee width", "V"),
+             ("failed_points", "points that did not settle", "count")]
+    figures = {corner: read_figures(sweep_dir / corner / "command.log") for corner in CORNERS}
+    rows = [[label, *[number(figures[c].get(key)) for c in CORNERS], unit] for key, label, unit in names]
+    return table(["Figure", "tt", "slow", "fast", "Unit"], rows)
+
+
+def current_table(spec_dir):
+    """Supply current of each block at the highest-frequency setting."""
+    rows = {name: [] for name in ("core", "buffers", "detector", "prescaler", "total")}
+    for corner in CORNERS:
+        points = read_points((spec_dir / "model" / corner / "transistor.log").read_text(), "transistor_point")
+        fit = [p for p in points if p["bank"] == 0 and p["tune"] == 1]
+        top = [p for p in read_points((spec_dir / "top" / corner / "run.log").read_text(), "top_point")
+               if p["setting"] == 0]
+        if len(fit) != 1 or len(top) != 1:
+            raise DatasheetError(f"{corner}: no single point at code 0, VTUNE = VDD")
+        fit, top = fit[0], top[0]
+        prescaler = top["idd_ma"] - fit["idd_ma"] - fit["buffers_ma"] - fit["detector_ma"] - fit["loads_ma"] / 2
+        rows["core"].append(fit["idd_ma"])
+        rows["buffers"].append(fit["buffers_ma"])
+        rows["detector"].append(fit["detector_ma"])
+        rows["prescaler"].append(prescaler)
+        rows["total"].append(top["idd_ma"])
+    labels = {"core": "core, with the 50 uA reference", "buffers": "two clock buffers",
+              "detector": "detector (test mode)", "prescaler": "prescaler and dummy load, by difference",
+              "total": "whole circuit (top bench)"}
+    return table(["Block", "tt (mA)", "slow (mA)", "fast (mA)"],
+                 [[labels[name], *[f"{v:.3f}" for v in values]] for name, values in rows.items()])
+
+
+def area_text(signoff_dir):
+    report = signoff_dir / "vco_core" / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report} not found")
+    area = json.loads(report.read_text())["figures"].get("vco_core.area_um2")
+    if area is None:
+        raise DatasheetError(f"{report}: no vco_core.area_um2")
+    return area
+
+
+# Plots
+
+def plot_tuning(sweep_dir, plt):
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        with open(sweep_dir / corner / "tuning.csv", newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        if not rows:
+            raise DatasheetError(f"{corner}: empty tuning.csv")
+        for code in range(16):
+            points = sorted((float(r["vtune"]), float(r["f_ghz"])) for r in rows if int(r["code"]) == code)
+            axis.plot([p[0] for p in points], [p[1] for p in points], lw=0.8)
+        for edge in BAND:
+            axis.axhline(edge, color="k", ls="--", lw=0.6)
+        axis.set_title(corner)
+        axis.set_xlabel("VTUNE (V)")
+    axes[0].set_ylabel("frequency (GHz), model")
+    figure.tight_layout()
+    return figure
+
+
+def plot_startup(spec_dir, plt):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        points = read_points((spec_dir / "startup" / corner / "run.log").read_text(), "startup_envelope")
+        for setting, style in ((0, "-"), (1, ":")):
+            trace = sorted((p["t_ns"], p["vpp"]) for p in points if p["setting"] == setting)
+            label = f"{corner}, {'code 0, VTUNE VDD' if setting == 0 else 'code 15, VTUNE 0'}"
+            axis.plot([t for t, _ in trace], [v for _, v in trace], style, lw=1, label=label)
+    axis.set_xlabel("time from the EN edge (ns)")
+    axis.set_ylabel("differential swing (Vpp)")
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    return figure
+
+
+def plot_detector(spec_dir, plt):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        points = sorted((p["vpp"], p["det_v"]) for p in
+                        read_points((spec_dir / "detector" / corner / "run.log").read_text(), "detector_curve"))
+        axis.plot([p[0] for p in points], [p[1] * 1e3 for p in points], "o-", ms=3, lw=1, label=corner)
+    axis.axvspan(0.45, 0.9, color="0.9")
+    axis.set_xlabel("differential swing (Vpp)")
+    axis.set_ylabel("DET - DREF (mV)")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    return figure
+
+
+def plot_leeson(spec_dir, temps, plt):
+    import tank
+
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    offsets = [10 ** (5 + k / 10) for k in range(21)]
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        points = read_points((spec_dir / "pnoise" / corner / "run.log").read_text(), "pnoise_point")
+        for point in points:
+            rp = tank.parallel_rlc(model, point["f_hz"])["r"]
+            qd = tank.differential_q(model, point["f_hz"])
+            factor = noise_factor(point["density_a2hz"], rp, temps[corner])
+            trace = [leeson_dbc(point["f_hz"], f, qd, factor, point["win_vpp"], rp, temps[corner]) for f in offsets]
+            axis.semilogx(offsets, trace, lw=1, label=f"{corner}, {point['f_hz'] / 1e9:.2f} GHz")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz), estimate")
+    axis.set_title("Leeson estimate from .noise, white region", fontsize=9)
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    return figure
+
+
+def write_tables(args, limits):
+    spec_dir = args.signoff / "vco" / "spec"
+    values = read_values(spec_dir / "values.csv")
+    parts = [
+        f".. Generated by doc/datasheet.py from {args.run}. Do not edit; rerun make datasheet.\n",
+        ".. _specification-table:\n\nSpecification table\n~~~~~~~~~~~~~~~~~~~\n",
+        f"Figures from {args.run}. A margin is the distance from the worst corner's figure to the limit.\n",
+        spec_table(limits, values),
+        "\n.. _model-table:\n\nModel against the transistors\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n",
+        f"Figures from the model bench of {args.run}.\n",
+        model_table(spec_dir),
+        "\n.. _sweep-table:\n\nTuning curve on the model\n~~~~~~~~~~~~~~~~~~~~~~~~~\n",
+        f"Figures from {args.sweep_run}, on the model fitted at each corner.\n",
+        sweep_table(args.sweep),
+        "\n.. _current-table:\n\nSupply current by block\n~~~~~~~~~~~~~~~~~~~~~~~\n",
+        f"Transistor figures from the model bench's fit runs and the top bench of {args.run}, "
+        "at code 0 with VTUNE at VDD.\n",
+        current_table(spec_dir),
+        f"\nThe drawn core is {area_text(args.signoff):.0f} um2 (signoff/vco_core.toml in {args.run}).\n",
+    ]
+    (DOC / "datasheet_tables.rst").write_text("\n".join(parts))
+    print("datasheet: wrote doc/datasheet_tables.rst", flush=True)
+
+
+def write_plots(args, limits):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spec_dir = args.signoff / "vco" / "spec"
+    plots = {
+        "tuning.png": lambda: plot_tuning(args.sweep, plt),
+        "startup.png": lambda: plot_startup(spec_dir, plt),
+        "detector.png": lambda: plot_detector(spec_dir, plt),
+        "leeson.png": lambda: plot_leeson(spec_dir, temps, plt),
+    }
+    temps = {corner["name"]: float(corner["temp"]) for corner in limits["corner"]}
+    for name, make in plots.items():
+        figure = make()
+        figure.savefig(DOC / name, dpi=80)
+        plt.close(figure)
+        print(f"datasheet: wrote doc/{name}", flush=True)
+
+    # Draw the core's layout with the kit's layer colours
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "plot_layout.py")])
+    if result.returncode != 0:
+        raise DatasheetError("layout/plot_layout.py failed")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", type=pathlib.Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--sweep", type=pathlib.Path, default=ROOT / "build" / "sweep" / "spec" / "sweep")
+    parser.add_argument("--run", required=True, help="the sign-off run, as the tables name it")
+    parser.add_argument("--sweep-run", required=True, help="the sweep run, as the tables name it")
+    args = parser.parse_args(argv)
+    limits = tomllib.loads((ROOT / "signoff" / "vco.limits.toml").read_text())
+    try:
+        write_tables(args, limits)
+        write_plots(args, limits)
+    except (DatasheetError, MeasureError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+"""Datasheet tables."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet as ds  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SWING = {"name": "swing", "min": 0.6}
+STARTUP = {"name": "startup", "max": 100}
+RATIO = {"name": "main_corners", "min": 15.99, "max": 16.01}
+
+
+def test_margin_known_answers():
+    print("margins to a lower, an upper and a two-sided limit", flush=True)
+    assert ds.margin(SWING, 1.368) == pytest.approx(0.768)
+    assert ds.margin(STARTUP, 25.7) == pytest.approx(74.3)
+    assert ds.margin(RATIO, 15.9988) == pytest.approx(0.0088)
+    assert ds.margin(SWING, 0.5) == pytest.approx(-0.1)
+
+
+def test_worst_in_either_order():
+    print("worst value by the row's bound, both orders", flush=True)
+    for values in ([1.465, 1.368, 1.534], [1.534, 1.368, 1.465]):
+        assert ds.worst(SWING, values) == 1.368
+    for values in ([15.1, 25.7], [25.7, 15.1]):
+        assert ds.worst(STARTUP, values) == 25.7
+    for values in ([15.9997, 15.9988, 16.0001], [16.0001, 15.9988, 15.9997]):
+        assert ds.worst(RATIO, values) == 15.9988
+    with pytest.raises(ds.DatasheetError):
+        ds.worst(SWING, [])
+
+
+def test_values_by_corner_and_sample():
+    print("values.csv read by corner, worst mismatch sample kept", flush=True)
+    values = ds.read_values(CASES / "datasheet_values.csv")
+    assert ds.corner_value(SWING, values["swing"], "slow") == 1.368
+    assert ds.corner_value(SWING, values["swing_mismatch"], "tt") == 1.4603
+    assert ds.corner_value(SWING, values["swing_mismatch"], "slow") is None
+    assert "model_agreement" not in values
+
+
+def test_garbled_and_missing_values_fail(tmp_path):
+    print("a garbled or missing values.csv must fail", flush=True)
+    with pytest.raises(ds.DatasheetError, match="not a number"):
+        ds.read_values(CASES / "datasheet_garbled.csv")
+    with pytest.raises(ds.DatasheetError, match="not found"):
+        ds.read_values(tmp_path / "values.csv")
+
+
+def test_command_figures(tmp_path):
+    print("figures of a command bench's log", flush=True)
+    log = tmp_path / "command.log"
+    log.write_text("model_bench: running model.sp\nfreq_error_pct = 0.069\nc0_pf = 1.1954\n")
+    assert ds.read_figures(log) == {"freq_error_pct": 0.069, "c0_pf": 1.1954}
+    log.write_text("freq_error_pct = 0.0x9\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.read_figures(log)
+    log.write_text("model_bench: ngspice exited with 1\n")
+    with pytest.raises(ds.DatasheetError, match="no figures"):
+        ds.read_figures(log)

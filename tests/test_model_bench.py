@@ -1,0 +1,183 @@
+"""Model fit, calibration and agreement figures."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_bench as mb  # noqa: E402
+from vcomeas import MeasureError, read_points  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+C0, CLSB, CVAR = 1.2e-12, 30e-15, 70e-15
+
+
+def synthetic(c0=C0, clsb=CLSB, cvar=CVAR, codes=(0, 15, 5, 10), vpp=1.6, idd_ma=1.65, vcm=0.44):
+    """Transistor points that follow the model's capacitance law exactly."""
+    points = []
+    for code in codes:
+        for tune in (0, 1):
+            c = c0 + code * clsb + (1 - tune) * cvar
+            points.append({"bank": code, "tune": tune, "f_ghz": mb.frequency_ghz(c), "pre_vpp": vpp,
+                           "win_vpp": vpp, "vcm": vcm, "idd_ma": idd_ma})
+    return points
+
+
+def test_capacitance_known_answer():
+    print("tank capacitance at 2.44 GHz with 3.02 nH", flush=True)
+    assert mb.capacitance(2.44) == pytest.approx(1.40883e-12, rel=1e-4)
+    assert mb.frequency_ghz(mb.capacitance(2.3)) == pytest.approx(2.3, rel=1e-12)
+    with pytest.raises(MeasureError):
+        mb.capacitance(-2.4)
+
+
+def test_fit_recovers_known_tank():
+    print("fit on points made from a known tank", flush=True)
+    params = mb.fit(synthetic())
+    assert params["c0"] == pytest.approx(C0, rel=1e-9)
+    assert params["clsb"] == pytest.approx(CLSB, rel=1e-9)
+    assert params["cvar"] == pytest.approx(CVAR, rel=1e-9)
+    assert params["idd"] == pytest.approx(1.65e-3 - 50e-6, rel=1e-9)
+    assert params["vcm"] == pytest.approx(0.44)
+
+
+def test_fit_rejects_a_falling_bank():
+    print("a bank whose capacitance falls with code must fail", flush=True)
+    with pytest.raises(MeasureError, match="positive"):
+        mb.fit(synthetic(clsb=-5e-15))
+
+
+def test_limit_current_large_gain_is_square_wave():
+    print("limit current at a loop gain of 1e4 against 4/pi x ilim x r", flush=True)
+    amplitude = 0.8
+    ilim = mb.limit_current(amplitude, gain=1e4, resistance=330)
+    assert ilim == pytest.approx(math.pi * amplitude / (4 * 330), rel=0.01)
+
+
+def test_limit_current_balances_the_tank():
+    print("fundamental of the limiter current equals amplitude over r at gain 2.5", flush=True)
+    amplitude, gain, resistance = 0.8, 2.5, 330.0
+    ilim = mb.limit_current(amplitude, gain, resistance)
+    knee = ilim * resistance / gain
+    fundamental = ilim * mb.limiter_ratio(amplitude / knee) * amplitude / knee
+    assert fundamental == pytest.approx(amplitude / resistance, rel=1e-4)
+    with pytest.raises(MeasureError):
+        mb.limit_current(amplitude, gain=0.9)
+
+
+def test_agreement_takes_the_worst_in_either_order():
+    print("worst frequency error over the check codes, both orders", flush=True)
+    transistor = synthetic()
+    for first, second in ((1.005, 0.992), (0.992, 1.005)):
+        model = [dict(p) for p in transistor]
+        for point in model:
+            if point["bank"] == 5 and point["tune"] == 0:
+                point["f_ghz"] *= first
+            if point["bank"] == 10 and point["tune"] == 1:
+                point["f_ghz"] *= second
+        figures = mb.agreement(transistor, model)
+        assert figures["freq_error_pct"] == pytest.approx(0.8, rel=1e-6)
+        assert figures["vpp_error_pct"] == 0
+
+
+def test_calibrate_scales_capacitance_by_frequency_squared():
+    print("a model 1% low at every fit point scales its capacitance by 0.99^2", flush=True)
+    transistor = synthetic()
+    params = mb.fit(transistor)
+    model = [dict(p, f_ghz=p["f_ghz"] * 0.99, win_vpp=p["win_vpp"] * 1.1) for p in transistor]
+    new = mb.calibrate(params, transistor, model)
+    assert new["c0"] == pytest.approx(params["c0"] * 0.99 ** 2, rel=1e-9)
+    assert new["ilim0"] == pytest.approx(params["ilim0"] / 1.1, rel=1e-9)
+
+
+def test_missing_and_repeated_points_fail():
+    print("a missing or repeated point must fail", flush=True)
+    points = synthetic()
+    with pytest.raises(MeasureError, match="0 points"):
+        mb.point_at(points, 7, 0)
+    with pytest.raises(MeasureError, match="2 points"):
+        mb.point_at(points + points[:1], 0, 0)
+
+
+def test_garbled_log_fails():
+    print("a garbled transistor log must fail", flush=True)
+    text = (CASES / "model_garbled.log").read_text()
+    with pytest.raises(MeasureError):
+        read_points(text, "transistor_point")
+
+
+def test_model_that_never_starts_fails():
+    print("a model run that grows into its window must fail", flush=True)
+    points = synthetic()
+    points[2] = dict(points[2], pre_vpp=0.1)
+    with pytest.raises(MeasureError, match="time zero"):
+        mb.check_model_started(points)
+    with pytest.raises(MeasureError, match="EN-edge"):
+        mb.edge_t90(points)
+
+
+def test_varactor_shape_fit_recovers_knee():
+    print("knee of a made-up varactor from four points", flush=True)
+    vdd, vmid, vknee = 1.2, 0.45, 0.32
+    assert mb.varactor_shape(0, vdd, vmid, vknee) == pytest.approx(1)
+    assert mb.varactor_shape(vdd, vdd, vmid, vknee) == pytest.approx(0)
+    ends = synthetic(codes=(0,))
+    low, high = C0 + CVAR, C0
+    between = []
+    for tune in (0.2, 0.4, 0.6, 0.8):
+        c = high + (low - high) * mb.varactor_shape(tune * vdd, vdd, vmid, vknee)
+        between.append({"bank": 0, "tune": tune, "f_ghz": mb.frequency_ghz(c)})
+    shape = mb.fit_shape(ends, between, vdd)
+    assert shape["vmid"] == pytest.approx(vmid, abs=0.011)
+    assert shape["vknee"] == pytest.approx(vknee, abs=0.011)
+
+
+def test_model_runs_at_its_resonance(tmp_path):
+    print("compiling model/vco.va and running the model deck", flush=True)
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    osdi = tmp_path / "vco.osdi"
+    build = subprocess.run(["openvaf", str(ROOT / "model" / "vco.va"), "-o", str(osdi)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stdout + build.stderr
+
+    params = mb.fit(synthetic())
+    for source in (ROOT / "benches" / "model").iterdir():
+        (tmp_path / source.name).write_text(source.read_text())
+    (tmp_path / "model_header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "model_params.spice").write_text(mb.model_card(params))
+    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300, env=dict(os.environ, HOME=str(tmp_path)))
+    assert run.returncode == 0, run.stdout + run.stderr
+    points = read_points(run.stdout, "model_point")
+    zero = [p for p in points if p["edge"] == 0]
+    mb.check_model_started(zero)
+    assert mb.edge_t90(points) > 0
+
+    # Resonance within 0.3%, amplitude within 10%, current exact
+    for point in zero:
+        c = C0 + point["bank"] * CLSB + (1 - point["tune"]) * CVAR
+        print(f"code {point['bank']:g} tune {point['tune']:g}: {point['f_ghz']:.5f} GHz", flush=True)
+        assert point["f_ghz"] == pytest.approx(mb.frequency_ghz(c), rel=3e-3)
+        assert point["win_vpp"] == pytest.approx(1.6, rel=0.1)
+        assert point["idd_ma"] == pytest.approx(1.65, rel=1e-3)
+
+
+def test_block_currents_are_means_of_the_fit_points():
+    print("block currents average the four fit points", flush=True)
+    points = synthetic()
+    for index, point in enumerate(points):
+        point.update(buffers_ma=0.2 + 0.1 * index, loads_ma=0.05, detector_ma=0.01)
+    currents = mb.block_currents(points)
+    assert currents["core_ma"] == pytest.approx(1.65)
+    assert currents["buffers_ma"] == pytest.approx(0.2 + 0.1 * 1.5)
+    assert currents["detector_ma"] == pytest.approx(0.01)

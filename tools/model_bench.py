@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+"""VCO model fit and agreement."""
+import glob
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from vcomeas import MeasureError, check_settled, read_points  # noqa: E402
+
+ROOT = pathlib.Path.cwd()
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "vco.osdi"
+FIT_CODES = (0, 15)
+TUNE_ENDS = (0, 1)
+FIT_POINTS = tuple((code, tune) for code in FIT_CODES for tune in TUNE_ENDS)
+CHECK_POINTS = ((5, 0), (10, 1))
+IREF_A = 50e-6
+SIM_TIMEOUT_S = 1800
+
+# Model constants that the runs do not fit
+INDUCTANCE_H = 3.02e-9
+TANK_R_OHM = 330.0
+LOOP_GAIN = 2.5
+
+
+def capacitance(f_ghz, inductance=INDUCTANCE_H):
+    """Tank capacitance that resonates with the winding at f_ghz."""
+    if not f_ghz > 0:
+        raise MeasureError(f"frequency {f_ghz} GHz is not positive")
+    omega = 2 * math.pi * f_ghz * 1e9
+    return 1 / (omega * omega * inductance)
+
+
+def frequency_ghz(capacitance_f, inductance=INDUCTANCE_H):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance_f)) / 1e9
+
+
+def point_at(points, code, tune):
+    found = [p for p in points if p.get("bank") == code and p.get("tune") == tune]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} points at code {code}, tune {tune}, where one was expected")
+    return found[0]
+
+
+def limiter_ratio(x, steps=400):
+    """Fundamental of tanh(x sin t) over x, the describing function of the limiter."""
+    total = 0.0
+    for k in range(steps):
+        theta = math.pi * (k + 0.5) / steps
+        total += math.tanh(x * math.sin(theta)) * math.sin(theta)
+    return 2 / math.pi * total * math.pi / steps / x
+
+
+def limit_current(amplitude, gain=LOOP_GAIN, resistance=TANK_R_OHM):
+    """Limit current of the tanh conductance that holds a peak amplitude across r."""
+    if not gain > 1:
+        raise MeasureError(f"loop gain {gain} does not start the oscillator")
+    if not amplitude > 0:
+        raise MeasureError(f"amplitude {amplitude} V is not positive")
+
+    # Solve h(x)/x = 1/gain, where x is the amplitude over the limiter's knee
+    low, high = 1e-6, 1e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if limiter_ratio(middle) > 1 / gain:
+            low = middle
+        else:
+            high = middle
+    x = math.sqrt(low * high)
+    return amplitude * gain / (x * resistance)
+
+
+def fit(points):
+    """Model parameters from the transistor runs at codes 0 and 15, both tuning ends."""
+    cap = {(code, tune): capacitance(point_at(points, code, tune)["f_ghz"])
+           for code in FIT_CODES for tune in TUNE_ENDS}
+    low, high = FIT_CODES
+    span = high - low
+
+    # Fit C = c0 + code x clsb + cvar x shape, with shape 1 at VTUNE 0 and 0 at VDD
+    clsb = sum(cap[high, tune] - cap[low, tune] for tune in TUNE_ENDS) / (2 * span)
+    cvar = sum(cap[code, 0] - cap[code, 1] for code in FIT_CODES) / 2
+    c0 = sum(cap[code, tune] - code * clsb - (1 - tune) * cvar
+             for code in FIT_CODES for tune in TUNE_ENDS) / 4
+    if not (c0 > 0 and clsb > 0 and cvar > 0):
+        raise MeasureError(f"fit gave c0 {c0:.4g}, clsb {clsb:.4g}, cvar {cvar:.4g} F, "
+                           "where every one must be positive")
+
+    # Limit current at each fit code from its mean amplitude
+    ilim = {}
+    for code in FIT_CODES:
+        vpp = sum(point_at(points, code, tune)["win_vpp"] for tune in TUNE_ENDS) / len(TUNE_ENDS)
+        ilim[code] = limit_current(vpp / 2)
+
+    fitted = [point_at(points, code, tune) for code in FIT_CODES for tune in TUNE_ENDS]
+    idd = sum(p["idd_ma"] for p in fitted) / len(fitted) * 1e-3 - IREF_A
+    vcm = sum(p["vcm"] for p in fitted) / len(fitted)
+    if not idd > 0:
+        raise MeasureError(f"core current {idd:.4g} A is not positive")
+    return {"l": INDUCTANCE_H, "r": TANK_R_OHM, "gain": LOOP_GAIN,
+            "c0": c0, "clsb": clsb, "cvar": cvar,
+            "ilim0": ilim[low], "ilim15": ilim[high], "idd": idd, "vcm": vcm}
+
+
+def varactor_shape(volts, vdd, vmid, vknee):
+    """Share of the varactor span left at volts, 1 at 0 V and 0 at VDD."""
+    top = math.tanh((vdd - vmid) / vknee)
+    return (top - math.tanh((volts - vmid) / vknee)) / (top - math.tanh(-vmid / vknee))
+
+
+def fit_shape(ends, between, vdd):
+    """Knee centre and width of the varactor from code 0 between the tuning ends."""
+    low, high = capacitance(point_at(ends, 0, 0)["f_ghz"]), capacitance(point_at(ends, 0, 1)["f_ghz"])
+    if not low > high:
+        raise MeasureError("the capacitance at VTUNE 0 is not above that at VDD")
+    observed = [(p["tune"] * vdd, (capacitance(p["f_ghz"]) - high) / (low - high)) for p in between]
+    if len(observed) < 2:
+        raise MeasureError(f"{len(observed)} points between the tuning ends, where two or more are needed")
+    best = None
+    for i in range(-100, 201):
+        vmid = i * 0.01
+        for j in range(5, 201):
+            vknee = j * 0.01
+            if math.tanh((vdd - vmid) / vknee) - math.tanh(-vmid / vknee) < 1e-3:
+                continue
+            error = sum((varactor_shape(v, vdd, vmid, vknee) - s) ** 2 for v, s in observed)
+            if best is None or error < best[0]:
+                best = (error, vmid, vknee)
+    return {"vmid": best[1], "vknee": best[2]}
+
+
+def calibrate(params, transistor, model):
+    """Scale C and the limit currents so that the model meets the fit points."""
+    ratios = [(point_at(model, code, tune)["f_ghz"] / point_at(transistor, code, tune)["f_ghz"]) ** 2
+              for code, tune in FIT_POINTS]
+    scale = sum(ratios) / len(ratios)
+    new = dict(params)
+    for key in ("c0", "clsb", "cvar"):
+        new[key] = params[key] * scale
+    for code, key in zip(FIT_CODES, ("ilim0", "ilim15")):
+        ratio = sum(point_at(transistor, code, tune)["win_vpp"] / point_at(model, code, tune)["win_vpp"]
+                    for tune in TUNE_ENDS) / len(TUNE_ENDS)
+        new[key] = params[key] * ratio
+    return new
+
+
+def percent(model, transistor):
+    return 100 * abs(model - transistor) / abs(transistor)
+
+
+def agreement(transistor, model, points=CHECK_POINTS):
+    """Worst error of each figure over the given (code, tune) points."""
+    keys = {"freq_error_pct": "f_ghz", "vpp_error_pct": "win_vpp", "idd_error_pct": "idd_ma"}
+    worst = dict.fromkeys(keys, 0.0)
+    for code, tune in points:
+        ours, theirs = point_at(model, code, tune), point_at(transistor, code, tune)
+        for name, key in keys.items():
+            worst[name] = max(worst[name], percent(ours[key], theirs[key]))
+    return worst
+
+
+def block_currents(points):
+    """Mean supply current of each block over the fit points, in mA."""
+    fitted = [point_at(points, code, tune) for code, tune in FIT_POINTS]
+    names = {"core_ma": "idd_ma", "buffers_ma": "buffers_ma", "loads_ma": "loads_ma", "detector_ma": "detector_ma"}
+    return {name: sum(p[key] for p in fitted) / len(fitted) for name, key in names.items()}
+
+
+def check_model_started(points):
+    """Fail when a model run from time zero did not reach its amplitude before the window."""
+    for point in points:
+        try:
+            check_settled(point)
+        except MeasureError as error:
+            raise MeasureError(f"the model did not start with EN high from time zero: {error}") from None
+
+
+def edge_t90(points):
+    edge = [p for p in points if p.get("edge") == 1]
+    if len(edge) != 1:
+        raise MeasureError(f"{len(edge)} EN-edge runs of the model, where one was expected")
+    try:
+        check_settled(edge[0])
+    except MeasureError as error:
+        raise MeasureError(f"the model did not start from an EN edge: {error}") from None
+    return edge[0]["t90_ns"]
+
+
+def model_card(params):
+    names = ("l", "r", "gain", "c0", "clsb", "cvar", "vmid", "vknee", "ilim0", "ilim15", "idd", "vcm")
+    values = " ".join(f"{name}={params[name]:.8g}" for name in names if name in params)
+    return f"* model parameters fitted by tools/model_bench.py\n.model vcomodel vco {values}\n"
+
+
+def spiceinit(folder):
+    kit = sorted(glob.glob(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                        "ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi")))
+    if not kit:
+        raise MeasureError("no compiled device models under $PDK_ROOT/ihp-sg13g2")
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} not found; make all compiles the model")
+    lines = [f"osdi {path}" for path in kit] + [f"osdi {OSDI}", "set num_threads=1"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, deck, log_name):
+    print(f"model_bench: running {deck}", file=sys.stderr, flush=True)
+    for source in DECKS.iterdir():
+        (folder / source.name).write_text(source.read_text())
+    with open(folder / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=SIM_TIMEOUT_S)
+    text = (folder / log_name).read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
+    for line in text.splitlines():
+        if line.lower().startswith(("error", "fatal")):
+            raise MeasureError(f"{deck}: {line}")
+    return text
+
+
+def setup(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and vdd):
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+    for path in (header, netlist):
+        if not pathlib.Path(path).is_file():
+            raise MeasureError(f"{path} not found")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(pathlib.Path(header).read_text())
+    (folder / "cells.spice").write_text(pathlib.Path(netlist).read_text())
+    (folder / "model_header.spice").write_text(f".param vdd={float(vdd):g}\n")
+    spiceinit(folder)
+    return float(vdd)
+
+
+def fit_model(folder, vdd, shape=False):
+    """Transistor runs, fit and one calibration pass; returns the parameters and the runs."""
+    transistor = read_points(run_deck(folder, "transistor.sp", "transistor.log"), "transistor_point")
+    for point in transistor:
+        check_settled(point)
+    params = fit(transistor)
+    if shape:
+        between = read_points(run_deck(folder, "shape.sp", "shape.log"), "shape_point")
+        for point in between:
+            check_settled(point)
+        params.update(fit_shape(transistor, between, vdd))
+
+    # Calibrate once on the model
+    (folder / "model_params.spice").write_text(model_card(params))
+    first = read_points(run_deck(folder, "model.sp", "model_first.log"), "model_point")
+    return calibrate(params, transistor, [p for p in first if p.get("edge") == 0]), transistor
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / "run")
+    try:
+        vdd = setup(folder)
+        params, transistor = fit_model(folder, vdd)
+
+        # Run the calibrated model for the record
+        (folder / "model_params.spice").write_text(model_card(params))
+        model = read_points(run_deck(folder, "model.sp", "model.log"), "model_point")
+        zero = [p for p in model if p.get("edge") == 0]
+        check_model_started(zero)
+        t90 = edge_t90(model)
+        figures = agreement(transistor, zero)
+        figures["fit_error_pct"] = agreement(transistor, zero, FIT_POINTS)["freq_error_pct"]
+    except (MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in params.items():
+        print(f"model_bench: {name} {value:.6g}", file=sys.stderr)
+    figures["edge_t90_ns"] = t90
+    figures.update(block_currents(transistor))
+    figures["c0_pf"] = params["c0"] * 1e12
+    figures["clsb_ff"] = params["clsb"] * 1e15
+    figures["cvar_ff"] = params["cvar"] * 1e15
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
