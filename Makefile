@@ -86,11 +86,13 @@ sweep: all
 	$(SIGNOFF) sim sweep/sweep.toml sweep --corner tt,slow,fast -j 3 --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1; \
 	  status=$$?; cat $(BUILD)/sweep.log; exit $$status
 
-# datasheet tables and plots from the last sign-off and sweep runs, which RUN
-# and SWEEP_RUN name in the tables
+# datasheet tables and plots from a sign-off run's records and make sweep; RUN,
+# SWEEP_RUN and LABEL name the runs in the tables and on the plots
+SIGNOFF_RECORDS ?= $(BUILD)/signoff
 datasheet:
-	@test -n "$(RUN)" -a -n "$(SWEEP_RUN)" || { echo "give RUN=... and SWEEP_RUN=..., the runs that the tables name"; exit 1; }
-	$(PYTHON) doc/datasheet.py --signoff $(BUILD)/signoff --sweep $(BUILD)/sweep/spec/sweep --run "$(RUN)" --sweep-run "$(SWEEP_RUN)"
+	@test -n "$(RUN)" -a -n "$(SWEEP_RUN)" -a -n "$(LABEL)" || { echo "give RUN=..., SWEEP_RUN=... and LABEL=..., the runs that the datasheet names"; exit 1; }
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RECORDS) --sweep $(BUILD)/sweep/spec/sweep \
+	  --run "$(RUN)" --sweep-run "$(SWEEP_RUN)" --plot-label "$(LABEL)"
 
 # run time of each bench in the last sign-off run
 times:

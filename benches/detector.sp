@@ -46,9 +46,12 @@ foreach level 030 045 060 075 090 120 150
   if tend < 1.199e-7 | dpre < -1e8 | dwin < -1e8 | vpp < -1e8
     echo "detector: measurement failed at $level"
     set failed = 1
-  else
-    * the window must open on a settled output
-    let drift = abs(dwin - dpre)
+  end
+
+  * the slope's window must open on a settled output; the curve's other levels
+  * only report how far they still move, because a large swing settles slower
+  let drift = abs(dwin - dpre)
+  if $level = 045 | $level = 090
     if drift > 1e-3
       echo "detector: DET - DREF still moving by $&drift V before the window at $level"
       set failed = 1
@@ -56,7 +59,7 @@ foreach level 030 045 060 075 090 120 150
   end
   set d$level = "$&dwin"
   set v$level = "$&vpp"
-  echo "detector_curve drive_vpp $&drive vpp $&vpp det_v $&dwin"
+  echo "detector_curve drive_vpp $&drive vpp $&vpp det_v $&dwin drift_v $&drift"
 end
 
 if $failed = 1

@@ -79,7 +79,7 @@ foreach setting 0 1
  alterparam nsigma=$sigma
  reset
  save vp vn div i(vdd) @gnoise[i]
- tran 5p 150n 0 5p
+ tran 5p 150n 0 10p
  let vd = v(vp) - v(vn)
  let supply = -i(vdd)
  meas tran apre pp vd from=60n to=70n

@@ -6,9 +6,9 @@ fix that was made. Figures are from the schematic at typical unless a note says
 otherwise. The failed states under Slow corner (the first cut that did not start,
 the dead core read as a late start-up) and the notes under Noise drive are from
 the whole sign-off run of 2026-12-24 and the one-off runs listed in the design
-review. The later notes under Slow corner, Layout and Whole circuit, made on
-2026-12-25, come from development runs of the bench named in each note and
-from the CI runs of that day. The others come from development runs of the
+review. The later notes under Slow corner, Layout, Whole circuit and Model,
+and the last note under Detector, made on 2026-12-25, come from development
+runs of the bench named in each note and from the CI runs of that day. The others come from development runs of the
 bench or table script that each note names, made while the block was designed,
 and were not run again for this page.
 
@@ -84,6 +84,14 @@ Averages past the end of a run
    A ``meas ... avg`` over a window past the end of a run that stopped early
    returned 0 with no error. The detector bench checks that the run reached its
    end time before it prints a figure.
+
+Large swings not settled in the curve's run
+   The detector bench was given five more drive levels, from 0.3 to 1.5 Vpp,
+   for the datasheet's curve. At slow, DET - DREF was still moving by 1.2 mV at
+   1.2 Vpp and 3.8 mV at 1.5 Vpp at the end of the 120 ns run, and the bench's
+   1 mV settling check failed it (CI run of 2026-12-25, commit eaded5b). The
+   check now binds the two levels of the slope row only. The other levels print
+   their drift, and the datasheet marks the ones still moving.
 
 Tank tool
 ---------
@@ -269,6 +277,13 @@ Band above its trim after extraction
    The fixed MIM was trimmed on the extracted core between the two crossings
    that bound the band, ff, 1.32 V, 85 C with wcs passives at the top and ss,
    1.08 V, -40 C with bcs passives at the bottom.
+
+Kit PCells in two builds at once
+   In the CI run of 2026-12-25 at commit eaded5b the bank and tail faults
+   rebuilt the layout at the same time,
+   and one build stopped because the kit's PCell library deletes
+   bondpad_code_pre.py from the shared temporary folder while it loads. The
+   layout script now gives the library a temporary folder of its own.
 
 Model
 -----

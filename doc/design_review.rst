@@ -71,18 +71,21 @@ Findings
      - high
      - Window is a gate of exactly 2^WIN CLK_REF cycles. Only the gate crosses
        into the DIV domain.
-     - Counter smoke test (non-integer DIV ratio); count bench at tt. The logic
-       bench is not built yet.
-     - Smoke test passes; count bench runs in CI.
+     - Counter testbench (benches/logic/counter_tb.sv) with START at many
+       phases of CLK_REF and non-integer DIV ratios against the floor and
+       ceiling of 2^WIN x T_REF x f_DIV; count bench at tt.
+     - Met in CI: 276 checks with no failure, and the counting run within
+       0.010 counts.
    * - 6
      - Counter hangs without DIV, and a reset while DIV is idle leaves DIV-domain
        flops unknown.
      - high
      - DONE owned by CLK_REF with a timeout 8 cycles after the window. RST_N
        clears both domains asynchronously with synchronised release.
-     - Smoke test cases with DIV absent and reset with DIV idle. The Icarus reset
-       test and logic bench are not built yet.
-     - Smoke cases pass. Logic bench pending.
+     - Testbench cases with DIV dead before and during a window and a reset in
+       the middle of a window; Icarus reset test (benches/logic/reset_tb.sv)
+       with both clocks idle and with both running.
+     - Met in CI: no failed check and no unknown output after either reset.
    * - 7
      - A symmetric oscillator in a silent simulator starts from round-off.
      - medium
@@ -90,9 +93,12 @@ Findings
        from a .noise run of the disabled tank, and fail when the injected
        current's rms is off its sized level. Other runs are kicked. Every bench
        fails when the amplitude has not passed 90% before its window.
-     - Top bench without its noise source, and with two seeds.
+     - Top bench without its noise source, and with two seeds. Model bench at
+       every corner, from an EN edge and with EN high from time zero.
      - Both one-off runs made (below). Without its source the top bench fails.
        The core was found to start from the enable edge without the drive too.
+       The model starts from an EN edge (90% in 4.4 to 5.1 ns) and from time
+       zero at every corner in CI.
    * - 8
      - Buffer and prescaler only checked at the highest frequency.
      - medium
@@ -134,7 +140,10 @@ Findings
      - The model must carry a small start current that decays with $abstime as
        well as the EN-edge term, and its bench must include EN tied high.
      - Model bench.
-     - Not built yet. Listed in signoff/pending.
+     - Met. The model carries a 10 uA start current that decays over 1 ns from
+       time zero. The model bench runs codes 0, 5, 10 and 15 at both tuning ends
+       with EN high from time zero and fails unless every run has settled
+       before its window. Every corner passes in CI.
    * - R4
      - START undefined as level or edge, so a long START pulse opens a second
        window that clears the count.

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """VCO core layout"""
 
+import atexit
 import math
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -69,6 +71,11 @@ def kit_library():
     if "sg13g2_pycell_lib" not in sys.modules:
         python = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
         sys.path[:0] = [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+
+        # The kit's library writes and deletes fixed names in the temporary folder
+        # while it loads, so two builds at once race. Give it a folder of its own.
+        tempfile.tempdir = tempfile.mkdtemp(prefix="vco_core_kit_")
+        atexit.register(shutil.rmtree, tempfile.tempdir, True)
         import sg13g2_pycell_lib  # noqa: F401
     return sys.modules["pya"]
 

@@ -13,11 +13,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import bench_times  # noqa: E402
 
 
-def make_run(spec_dir, bench, run, seconds, start=1_000_000.0):
+def make_run(spec_dir, bench, run, seconds, start=1_000_000.0, name="run.log"):
     run_dir = spec_dir / bench / run
     run_dir.mkdir(parents=True)
-    command = run_dir / "run.log.cmd"
-    log = run_dir / "run.log"
+    command = run_dir / f"{name}.cmd"
+    log = run_dir / name
     command.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
     os.utime(command, (start, start))
@@ -34,6 +34,21 @@ def test_total_and_longest(tmp_path, order):
     times = bench_times.bench_times(tmp_path)
     assert times["band"] == (2, pytest.approx(40.0, abs=0.01), pytest.approx(30.0, abs=0.01))
     assert times["top"] == (1, pytest.approx(200.0, abs=0.01), pytest.approx(200.0, abs=0.01))
+
+
+def test_command_bench_is_timed(tmp_path):
+    print("bench_times: a command bench with command.log")
+    make_run(tmp_path, "model", "tt", 80.0, name="command.log")
+    make_run(tmp_path, "model", "slow", 95.0, name="command.log")
+    assert bench_times.bench_times(tmp_path)["model"] == (2, pytest.approx(175.0, abs=0.01),
+                                                          pytest.approx(95.0, abs=0.01))
+
+
+def test_command_bench_without_log_fails(tmp_path):
+    run_dir = make_run(tmp_path, "flow", "tt", 5.0, name="command.log")
+    (run_dir / "command.log").unlink()
+    with pytest.raises(bench_times.TimeError, match="no command.log"):
+        bench_times.bench_times(tmp_path)
 
 
 def test_missing_log_fails(tmp_path):

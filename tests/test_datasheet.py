@@ -64,3 +64,17 @@ def test_command_figures(tmp_path):
     log.write_text("model_bench: ngspice exited with 1\n")
     with pytest.raises(ds.DatasheetError, match="no figures"):
         ds.read_figures(log)
+
+
+def test_spec_row_margin_and_status():
+    print("a row's worst corner, margin and status", flush=True)
+    values = ds.read_values(CASES / "datasheet_values.csv")
+    row = ds.spec_row({"name": "swing", "figure": "swing.vpp_min", "min": 0.6, "unit": "Vpp"}, values["swing"])
+    assert row[2:5] == ["1.465", "1.368", "1.534"]
+    assert row[5] == "0.768"
+    assert row[-1] == "met"
+    missing = ds.spec_row({"name": "model_agreement", "figure": "model.freq_error_pct", "max": 1}, {})
+    assert missing[-1] == "not measured"
+    late = ds.spec_row({"name": "startup", "figure": "startup.t90_ns", "max": 20}, values["startup"])
+    assert late[-1] == "missed, not measured at fast"
+    assert late[5] == "-5.7"

@@ -11,15 +11,18 @@ class TimeError(RuntimeError):
 
 
 def run_seconds(run_dir):
-    """Seconds from a run's command file to the end of its log."""
-    command = run_dir / "run.log.cmd"
-    log = run_dir / "run.log"
+    """Seconds from a run's command file to the end of its log, for a deck or a command bench."""
+    for name in ("run.log", "command.log"):
+        command = run_dir / f"{name}.cmd"
+        log = run_dir / name
+        if command.is_file() or log.is_file():
+            break
     for path in (command, log):
         if not path.is_file():
             raise TimeError(f"{run_dir}: no {path.name}")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise TimeError(f"{run_dir}: run.log is older than run.log.cmd")
+        raise TimeError(f"{run_dir}: {log.name} is older than {command.name}")
     return seconds
 
 

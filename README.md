@@ -29,7 +29,11 @@ layout by Magic, with the buffer, prescaler and detector as schematics
 report marks these rows "met on the schematic", because part of each bench's
 netlist is schematic. Phase noise is a Leeson estimate from .noise of the
 extracted core at its oscillation bias, because ngspice has no periodic noise
-analysis. No figure comes from a model yet.
+analysis. The model row compares the Verilog-A model (model/vco.va) with
+transistor runs of the extracted core at codes that were not used to fit it.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user's guide,
+with every row's margin, the model's fitted parameters, the tuning sweep, the
+current by block and the main curves.
 
 | Row | Specification | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -47,9 +51,14 @@ analysis. No figure comes from a model yet.
 | Detector slope, V/Vpp | at least 0.12 | 0.170 | 0.182 | 0.158 | schematic | detector |
 | Buffer self-bias loop, phase margin, deg | at least 60 | 86.3 | 79.3 | 89.2 | schematic | buffer |
 | Buffer self-bias start-up, ns | at most 100 | 0.85 | 3.32 | 2.90 | schematic | buffer |
+| Model against transistors, frequency at codes 5 and 10, % | at most 1 | 0.069 | 0.054 | 0.076 | model against extracted core | model |
+| Counter testbench, failed checks | 0 | 0 | | | RTL, Icarus | logic |
+| Counter testbench, checks made | at least 100 | 276 | | | RTL, Icarus | logic |
+| Counter outputs unknown after reset | 0 | 0 | | | RTL, Icarus | logic |
+| Counter setup slack, worse of slow and fast, 5% derate, ns | at least 0 | 2.744 | | | routed counter | flow |
+| Counter hold slack, worse of slow and fast, 5% derate, ns | at least 0 | 0.123 | | | routed counter | flow |
+| Counter detailed-route violations | 0 | 0 | | | routed counter | flow |
 | Core swing, drawn core alone, Vpp | at least 0.6 | 1.465 | 1.368 | 1.534 | extracted core | swing (vco_core) |
-| Model against transistors | at most 1% | not built | | | | model |
-| Counter bench, reset test and flow | | not built | | | | logic, flow |
 
 The core's tail holds at least 0.189 V across the mirror at slow (0.278 V at tt,
 0.358 V at fast), and the loop gain at the low-frequency end is 2.32 at slow
@@ -61,19 +70,25 @@ The drawn core measures 72.0 by 382.9 um (27,565 um2, from LVS). It passes the
 kit's DRC deck with no error and matches its schematic in LVS, and the project's
 own kit-rule script finds every N+ area within 13.1 um of a substrate tie
 (LU.b, at most 20 um) and no wide-line spacing violation. Magic extracts
-1.19 pF of wiring capacitance in all. The layout is shown in
-doc/vco_core_layout.png.
+1.19 pF of wiring capacitance in all.
 
 ![Core layout](doc/vco_core_layout.png)
 
 Every figure above comes from the whole sign-off run that CI made on a clean
-clone on 2026-12-25 at commit 1d1ca87, which the later commits change in
-their documents only. The corners are tt (1.2 V, 27 C), slow
-(ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-The four crossings of process, supply, temperature and passives are recorded in
-doc/crossings.rst, where every row also holds. Both planted faults of the core
-are caught: a tail mirror with about a quarter of its fingers fails the swing
-row, and a missing via on a pair drain fails LVS.
+clone on 2026-12-25 at commit eaded5b, except the detector slope at slow. That
+run did not measure it, because the detector bench's new curve levels failed a
+settling check (doc/design_notes.rst, Large swings not settled in the curve's
+run), and the figure comes from `signoff sim signoff/vco.toml detector --corner
+slow` after the fix. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
+process, supply, temperature and passives are recorded in doc/crossings.rst,
+where every row also holds.
+
+The four planted faults are caught in CI. A tail mirror with about a quarter of
+its fingers fails the swing row, a missing via on a pair drain fails LVS, a
+bank MSB with half its units fails the model row (1.48% at tt in a one-off
+signoff sim of the patched copy), and a counting window one reference cycle
+long fails the counter testbench.
 
 Rows still unmet, and parts not built yet, are listed in signoff/pending,
 which CI prints. The sign-off reports are build/signoff/vco/report.json and
@@ -102,10 +117,17 @@ Longer runs are make targets outside CI.
 | `make kitrules` | measures the LU.b tie distance and the wide-line spacing on the core's GDS |
 | `make crossings` | runs band, swing, startup, buffer, detector and top at the four crossings (doc/crossings.rst) |
 | `make settle` | runs code 0, VTUNE 0 for 300 ns at slow against the band run's window |
+| `make model` | compiles model/vco.va with OpenVAF into build/model/vco.osdi (also part of `make all`) |
+| `make sweep` | fits the model at tt, slow and fast and runs every code with VTUNE in 50 mV steps (build/sweep/) |
+| `make logic` | runs the counter's self-checking testbench and reset test in Icarus |
+| `make flow` | takes the counter through the kit's OpenROAD flow and times it at slow and fast |
+| `make datasheet RUN=... SWEEP_RUN=... LABEL=...` | writes the datasheet's tables and plots from a sign-off run's records (`SIGNOFF_RECORDS`, default build/signoff) and the sweep |
 
-The build needs ngspice 45, Icarus Verilog, KLayout, Magic and netgen, the IHP
-SG13G2 kit under `$PDK_ROOT` and Python 3.11 with numpy, pytest, gdstk and the
-klayout module (`requirements.txt`).
+The build needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic and netgen,
+Yosys, OpenROAD and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP
+SG13G2 kit under `$PDK_ROOT` and Python 3.11 with numpy, pytest, gdstk, the
+klayout module and matplotlib (`requirements.txt`, matplotlib only for
+`make datasheet`).
 
 ## Run time
 
@@ -160,15 +182,17 @@ for CI).
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a file, hand-written except where the file says which script wrote it |
-| benches/ | ngspice decks, one for each bench of the sign-off |
+| benches/ | ngspice decks, one for each bench of the sign-off, the model bench's decks in benches/model/ and the counter's testbenches in benches/logic/ |
 | rtl/ | the window counter in SystemVerilog |
 | tank/ | the inductor's element values and the tank budget |
-| tools/ | the tank tool, the gm/ID and delay table scripts, the bank writer, the bench figures and the kit-rule script |
+| tools/ | the tank tool, the gm/ID and delay table scripts, the bank writer, the bench figures, the model bench and sweep, the counter's bench and flow report, and the kit-rule script |
 | tests/ | pytest tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (vco.toml for the macro, vco_core.toml for the drawn core), the locked limits and the pending list |
 | layout/ | the core's layout script and the script that draws its picture |
-| crossings/ | configuration of the runs outside CI (crossings and settling) |
-| doc/ | design review, design notes, crossing runs and the layout picture |
+| model/ | the Verilog-A model of the core with its inductor and loads |
+| flow/ | the counter's OpenROAD-flow-scripts configuration, constraints and flow script |
+| crossings/, sweep/ | configurations of the runs outside CI (crossings and settling, the model sweep) |
+| doc/ | datasheet and its generator, design review, design notes, crossing runs and the plots |
 
 The sizing tables are made by `make tables` into build/tables/ and are not
 committed. Each transistor in spice/ cites the table entry that sized it.
