@@ -40,8 +40,12 @@ buffer, prescaler and detector as schematics.
 The figures were made on 2026-12-25 by ``make crossings``, which runs
 ``signoff sim crossings/crossings.toml band swing startup buffer detector top
 --corner ff_low_hot_bcs,ss_low_hot_wcs,ss_low_cold_bcs,ff_high_hot_wcs -j 8
---out build/crossings``, with the design of the commit that holds this page.
-They were copied from build/crossings.log by reading each record.
+--out build/crossings``, with the core and blocks as they stand in this
+release, unchanged since commit 1d1ca87. Two benches changed after the run and
+were not run again at the crossings: the detector bench gained five levels for
+the datasheet's curve (its slope levels are the same) and the top bench's
+largest time step went from 5 to 10 ps. The figures were copied from
+build/crossings.log by reading each record.
 
 Results
 -------

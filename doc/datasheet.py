@@ -117,7 +117,7 @@ def limit_text(spec):
 
 
 def number(value):
-    return "no value" if value is None else f"{value:.5g}"
+    return "no value" if value is None else f"{value:.6g}"
 
 
 def table(headers, rows):
@@ -141,7 +141,8 @@ def spec_table(configurations):
 def spec_row(spec, found, netlist=None):
     """One row of the specification table from its values by corner."""
     bench = spec["figure"].split(".")[0]
-    expected = spec.get("corners", CORNERS)
+    # Mismatch samples run at the typical corner only
+    expected = spec.get("corners") or (["tt"] if "samples" in spec else CORNERS)
     by_corner = [corner_value(spec, found, corner) for corner in CORNERS]
     measured = [value for value in by_corner if value is not None]
     missing = [corner for corner, value in zip(CORNERS, by_corner) if corner in expected and value is None]
@@ -208,7 +209,7 @@ def current_table(spec_dir):
         rows["prescaler"].append(prescaler)
         rows["total"].append(top["idd_ma"])
     labels = {"core": "core, with the 50 uA reference", "buffers": "two clock buffers",
-              "detector": "detector (test mode)", "prescaler": "prescaler and dummy load, by difference",
+              "detector": "detector, TM low", "prescaler": "prescaler and dummy load, by difference",
               "total": "whole circuit (top bench)"}
     return table(["Block", "tt (mA)", "slow (mA)", "fast (mA)"],
                  [[labels[name], *[f"{v:.3f}" for v in values]] for name, values in rows.items()])
@@ -325,7 +326,7 @@ def write_tables(args, limits):
         f"Transistor figures from the model bench's fit runs and the top bench of {args.run}, "
         "at code 0 with VTUNE at VDD.\n",
         current_table(spec_dir),
-        f"\nThe drawn core is {area_text(args.signoff):.0f} um2 (signoff/vco_core.toml in {args.run}).\n",
+        f"\nThe drawn core is {area_text(args.signoff):,.0f} um2 (signoff/vco_core.toml in {args.run}).\n",
     ]
     (DOC / "datasheet_tables.rst").write_text("\n".join(parts))
     print("datasheet: wrote doc/datasheet_tables.rst", flush=True)

@@ -301,3 +301,9 @@ Varactor knee fit on a flat grid point
    The knee search of make sweep divided by zero where both tanh terms saturate
    (a centre of -1 V with a 50 mV width). Such points are skipped.
 
+Run times of command benches
+   tools/bench_times.py read each run's run.log and its command file, but a
+   command bench (model, logic, flow) leaves command.log instead, so the CI run
+   at commit eaded5b failed after its sign-off had finished. The script now
+   times either kind of run.
+

@@ -8,8 +8,8 @@ slow corner added findings 10 to 12. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
 Figures in the status column come from the whole sign-off run that CI made on a
-clean clone on 2026-12-25, with the core extracted from its layout and the
-buffer and detector as schematic loads.
+clean clone on 2026-12-25 at commit f11cd28, with the core extracted from its
+layout and the buffer and detector as schematic loads.
 
 Findings
 --------
@@ -105,7 +105,7 @@ Findings
      - Top bench runs both tuning extremes and prints the worse ratio and larger
        current. Buffers sized for 0.3 Vpp per node at ss, 1.08 V.
      - Top bench at every corner in CI.
-     - Met at every corner (15.9988 worst) and at the four crossings
+     - Met at every corner (15.9990 worst) and at the four crossings
        (doc/crossings.rst).
    * - 9
      - CI time was not budgeted.
@@ -113,8 +113,9 @@ Findings
      - Kicked 20 ns core runs at 5 ps steps (about 4,000 time points), mismatch
        at typical only.
      - CPU time of each bench in the CI run, recorded in the README.
-     - Recorded in the README from the CI run: 9,945 s of runs, 1,572 s on
-       8 cores for both sign-off configurations at once.
+     - Recorded in the README from the CI run at commit f11cd28: 9,574 s of
+       runs, 1,539 s on 8 cores for both sign-off configurations at once, and
+       1,653 s for the whole CI run.
    * - R1
      - With DIV dead, a START without RST_N leaves the previous code's count
        valid, so a dead code passes the frequency screen.

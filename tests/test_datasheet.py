@@ -78,3 +78,13 @@ def test_spec_row_margin_and_status():
     late = ds.spec_row({"name": "startup", "figure": "startup.t90_ns", "max": 20}, values["startup"])
     assert late[-1] == "missed, not measured at fast"
     assert late[5] == "-5.7"
+
+
+def test_mismatch_rows_are_typical_only():
+    print("a row with samples is expected at tt alone", flush=True)
+    values = ds.read_values(CASES / "datasheet_values.csv")
+    row = ds.spec_row({"name": "swing_mismatch", "figure": "swing.vpp_min", "min": 0.6, "samples": 10},
+                      values["swing_mismatch"])
+    assert row[0] == "swing_mismatch (worst of 2 mismatch samples)"
+    assert row[2:5] == ["1.4603", "", ""]
+    assert row[-1] == "met"

@@ -45,7 +45,7 @@ current by block and the main curves.
 | Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.460 (worst) | | | extracted core | swing |
 | Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.485 (worst) | | | extracted core | carry |
 | Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.8 | -121.2 | -118.7 | extracted core | pnoise |
-| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9997 | 15.9988 | 16.0001 | extracted core | top |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9997 | 15.9990 | 16.0001 | extracted core | top |
 | Supply current, whole circuit, mA | at most 4 | 2.26 | | | extracted core | top |
 | Counting run, error, counts | at most 1 | 0.010 | | | extracted core | count |
 | Detector slope, V/Vpp | at least 0.12 | 0.170 | 0.182 | 0.158 | schematic | detector |
@@ -75,23 +75,21 @@ own kit-rule script finds every N+ area within 13.1 um of a substrate tie
 ![Core layout](doc/vco_core_layout.png)
 
 Every figure above comes from the whole sign-off run that CI made on a clean
-clone on 2026-12-25 at commit eaded5b, except the detector slope at slow. That
-run did not measure it, because the detector bench's new curve levels failed a
-settling check (doc/design_notes.rst, Large swings not settled in the curve's
-run), and the figure comes from `signoff sim signoff/vco.toml detector --corner
-slow` after the fix. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
+clone on 2026-12-25 at commit f11cd28, in which both configurations end in
+SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
 process, supply, temperature and passives are recorded in doc/crossings.rst,
 where every row also holds.
 
 The four planted faults are caught in CI. A tail mirror with about a quarter of
 its fingers fails the swing row, a missing via on a pair drain fails LVS, a
 bank MSB with half its units fails the model row (1.48% at tt in a one-off
-signoff sim of the patched copy), and a counting window one reference cycle
+`signoff sim` of the patched copy), and a counting window one reference cycle
 long fails the counter testbench.
 
-Rows still unmet, and parts not built yet, are listed in signoff/pending,
-which CI prints. The sign-off reports are build/signoff/vco/report.json and
+Rows still unmet, and parts not built yet, would be listed in signoff/pending,
+which CI prints. In this release every row is met and every part is built, so
+the list is empty. The sign-off reports are build/signoff/vco/report.json and
 build/signoff/vco_core/report.json.
 
 ## Commands
@@ -132,33 +130,39 @@ klayout module and matplotlib (`requirements.txt`, matplotlib only for
 ## Run time
 
 CI aims at 30 minutes on 8 cores, or 14,400 core-seconds, with a hard limit of
-120 minutes. The CI run on a clean clone of 2026-12-25 took 1,678 s in all. The
-two sign-off configurations run at once and both finished 1,572 s after they
-started, and the build, tests and kit-rule script took the rest. The table
-gives each bench's runs (corners, supply points and mismatch samples) and their
-time in that run, as CI prints it with tools/bench_times.py (`make times` after
-`make signoff`). Each time is the wall time of one single-threaded ngspice run,
+120 minutes. The CI run on a clean clone at commit f11cd28 took 1,653 s in all.
+The two sign-off configurations run at once and both finished 1,539 s after
+they started (1,386 s for the rows and 152 s for the four faults of
+signoff/vco.toml), and the build, tests and kit-rule script took the rest. The
+table gives each bench's runs (corners, supply points and mismatch samples) and
+their time in that run, as CI prints it with tools/bench_times.py
+(`make times` after `make signoff`). Each time is the wall time of one run,
 from its command file to the end of its log, with up to 8 runs at once on 8
-cores, and stands for its CPU time.
+cores. Every ngspice run is single-threaded, so its time stands for its CPU
+time. The flow bench runs OpenROAD with two threads.
 
 | Bench | Plan, transients x ns per run | Runs | Seconds, all runs | Longest run, s |
 |---|---|---|---|---|
-| band | 32 x 28 | 6 | 4,562 | 786 |
-| startup | 2 x 120 | 3 | 1,274 | 436 |
-| swing | 2 x 20 | 13 | 444 | 36 |
-| carry | 4 x 28 | 10 | 1,052 | 111 |
-| pnoise | 2 x 20 and .noise | 3 | 126 | 44 |
-| top | 2 x 150 | 3 | 1,816 | 618 |
-| count | 1 x 445 | 1 | 476 | 476 |
-| detector | 2 x 100 | 3 | 15 | 5 |
-| buffer | ac and 1 x 200 | 3 | 30 | 15 |
-| swing, signoff/vco_core.toml | 2 x 20 | 3 | 149 | 56 |
-| total | | 48 | 9,945 | |
+| band | 32 x 28 | 6 | 4,374 | 750 |
+| startup | 2 x 120 | 3 | 1,249 | 435 |
+| swing | 2 x 20 | 13 | 410 | 33 |
+| carry | 4 x 28 | 10 | 876 | 93 |
+| pnoise | 2 x 20 and .noise | 3 | 103 | 35 |
+| top | 2 x 150 | 3 | 1,535 | 521 |
+| count | 1 x 445 | 1 | 445 | 445 |
+| detector | 7 x 120 | 3 | 48 | 16 |
+| buffer | ac and 1 x 200 | 3 | 28 | 15 |
+| model | 6 x 16 on transistors, then twice 9 x 28 on the model | 3 | 252 | 86 |
+| logic | Icarus, two testbenches | 1 | 7 | 7 |
+| flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 77 | 77 |
+| swing, signoff/vco_core.toml | 2 x 20 | 3 | 169 | 62 |
+| total | | 53 | 9,574 | |
 
 The core benches run on the extracted core, where Magic gives every gate finger
 its own transistor. A band setting costs about three times its schematic time,
 so the fingers were drawn wide (doc/design_notes.rst, Extracted core too slow
-for CI).
+for CI). In this run the sign-off started the runs in the order of the rows in the locked
+limits, so the whole-circuit and counting runs started late and ended it.
 
 ## Pins
 
