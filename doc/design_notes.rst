@@ -39,7 +39,7 @@ Frequency error of the integration method
 
 Tail mirror headroom
    A 4 um / 0.5 um diode with a 30x tail kept only 1.30 mA at 0.2 V of tail Vds.
-   Doubling the unit width lowered the diode's |Vgs| to 0.55 V and kept 1.36 mA
+   Doubling the unit width lowered the diode's \|Vgs\| to 0.55 V and kept 1.36 mA
    there. The oscillating core holds 0.17 V of tail Vds at its highest setting.
 
 Simulator
