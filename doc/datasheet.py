@@ -3,7 +3,6 @@
 import argparse
 import csv
 import json
-import math
 import pathlib
 import re
 import subprocess
@@ -12,6 +11,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+from model_bench import point_at  # noqa: E402
 from vcomeas import MeasureError, leeson_dbc, noise_factor, read_points  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -82,11 +82,7 @@ def worst(spec, values):
     """The value nearest to failing among several, by the row's bound."""
     if not values:
         raise DatasheetError(f"{spec['name']}: no values")
-    if "min" in spec and "max" in spec:
-        return min(values, key=lambda v: min(v - spec["min"], spec["max"] - v))
-    if "min" in spec:
-        return min(values)
-    return max(values)
+    return min(values, key=lambda value: margin(spec, value))
 
 
 def margin(spec, value):
@@ -168,6 +164,13 @@ def spec_row(spec, found, netlist=None):
             margin_text, spec.get("unit", ""), netlist or SOURCES.get(bench, bench), status]
 
 
+def figure_table(names, bench_dir):
+    """A command bench's figures at each corner, as (key, label, unit) rows."""
+    figures = {corner: read_figures(bench_dir / corner / "command.log") for corner in CORNERS}
+    rows = [[label, *[number(figures[c].get(key)) for c in CORNERS], unit] for key, label, unit in names]
+    return table(["Figure", "tt", "slow", "fast", "Unit"], rows)
+
+
 def model_table(spec_dir):
     names = [("freq_error_pct", "frequency error at codes 5 and 10", "%"),
              ("vpp_error_pct", "swing error at codes 5 and 10", "%"),
@@ -175,9 +178,7 @@ def model_table(spec_dir):
              ("fit_error_pct", "frequency error at the fit points", "%"),
              ("edge_t90_ns", "model start-up from an EN edge to 90%", "ns"),
              ("c0_pf", "C0", "pF"), ("clsb_ff", "Clsb", "fF"), ("cvar_ff", "Cvar", "fF")]
-    figures = {corner: read_figures(spec_dir / "model" / corner / "command.log") for corner in CORNERS}
-    rows = [[label, *[number(figures[c].get(key)) for c in CORNERS], unit] for key, label, unit in names]
-    return table(["Figure", "tt", "slow", "fast", "Unit"], rows)
+    return figure_table(names, spec_dir / "model")
 
 
 def sweep_table(sweep_dir):
@@ -186,9 +187,7 @@ def sweep_table(sweep_dir):
              ("step_min_mhz", "bank step, least", "MHz"), ("step_max_mhz", "bank step, greatest", "MHz"),
              ("vmid_v", "varactor knee centre", "V"), ("vknee_v", "varactor knee width", "V"),
              ("failed_points", "points that did not settle", "count")]
-    figures = {corner: read_figures(sweep_dir / corner / "command.log") for corner in CORNERS}
-    rows = [[label, *[number(figures[c].get(key)) for c in CORNERS], unit] for key, label, unit in names]
-    return table(["Figure", "tt", "slow", "fast", "Unit"], rows)
+    return figure_table(names, sweep_dir)
 
 
 def current_table(spec_dir):
@@ -196,12 +195,12 @@ def current_table(spec_dir):
     rows = {name: [] for name in ("core", "buffers", "detector", "prescaler", "total")}
     for corner in CORNERS:
         points = read_points((spec_dir / "model" / corner / "transistor.log").read_text(), "transistor_point")
-        fit = [p for p in points if p["bank"] == 0 and p["tune"] == 1]
+        fit = point_at(points, 0, 1)
         top = [p for p in read_points((spec_dir / "top" / corner / "run.log").read_text(), "top_point")
                if p["setting"] == 0]
-        if len(fit) != 1 or len(top) != 1:
-            raise DatasheetError(f"{corner}: no single point at code 0, VTUNE = VDD")
-        fit, top = fit[0], top[0]
+        if len(top) != 1:
+            raise DatasheetError(f"{corner}: {len(top)} top runs at code 0, VTUNE = VDD, where one was expected")
+        top = top[0]
         prescaler = top["idd_ma"] - fit["idd_ma"] - fit["buffers_ma"] - fit["detector_ma"] - fit["loads_ma"] / 2
         rows["core"].append(fit["idd_ma"])
         rows["buffers"].append(fit["buffers_ma"])

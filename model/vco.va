@@ -62,9 +62,9 @@ module vco(vp, vn, en, iref, code0, code1, code2, code3, vtune, vdd, vss);
         I(tank) <+ ddt(capacitance * V(tank)) + V(tank) / r;
 
         // Limiting negative conductance
-        ilim = (ilim0 + (ilim15 - ilim0) * code / 15) * enable;
-        vlim = (ilim0 + (ilim15 - ilim0) * code / 15) * r / gain;
-        I(tank) <+ -ilim * tanh(V(tank) / vlim);
+        ilim = ilim0 + (ilim15 - ilim0) * code / 15;
+        vlim = ilim * r / gain;
+        I(tank) <+ -ilim * enable * tanh(V(tank) / vlim);
 
         // Start terms, an EN edge and a current that decays from time zero
         I(tank) <+ -cedge * ddt(V(en, vss)) - istart * exp(-$abstime / tstart);

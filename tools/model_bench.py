@@ -73,10 +73,15 @@ def limit_current(amplitude, gain=LOOP_GAIN, resistance=TANK_R_OHM):
     return amplitude * gain / (x * resistance)
 
 
+def fit_points(points):
+    """The runs at the four fit points, in the order of FIT_POINTS."""
+    return [point_at(points, code, tune) for code, tune in FIT_POINTS]
+
+
 def fit(points):
     """Model parameters from the transistor runs at codes 0 and 15, both tuning ends."""
-    cap = {(code, tune): capacitance(point_at(points, code, tune)["f_ghz"])
-           for code in FIT_CODES for tune in TUNE_ENDS}
+    fitted = fit_points(points)
+    cap = {key: capacitance(point["f_ghz"]) for key, point in zip(FIT_POINTS, fitted)}
     low, high = FIT_CODES
     span = high - low
 
@@ -95,7 +100,6 @@ def fit(points):
         vpp = sum(point_at(points, code, tune)["win_vpp"] for tune in TUNE_ENDS) / len(TUNE_ENDS)
         ilim[code] = limit_current(vpp / 2)
 
-    fitted = [point_at(points, code, tune) for code in FIT_CODES for tune in TUNE_ENDS]
     idd = sum(p["idd_ma"] for p in fitted) / len(fitted) * 1e-3 - IREF_A
     vcm = sum(p["vcm"] for p in fitted) / len(fitted)
     if not idd > 0:
@@ -164,7 +168,7 @@ def agreement(transistor, model, points=CHECK_POINTS):
 
 def block_currents(points):
     """Mean supply current of each block over the fit points, in mA."""
-    fitted = [point_at(points, code, tune) for code, tune in FIT_POINTS]
+    fitted = fit_points(points)
     names = {"core_ma": "idd_ma", "buffers_ma": "buffers_ma", "loads_ma": "loads_ma", "detector_ma": "detector_ma"}
     return {name: sum(p[key] for p in fitted) / len(fitted) for name, key in names.items()}
 
@@ -208,8 +212,6 @@ def spiceinit(folder):
 
 def run_deck(folder, deck, log_name):
     print(f"model_bench: running {deck}", file=sys.stderr, flush=True)
-    for source in DECKS.iterdir():
-        (folder / source.name).write_text(source.read_text())
     with open(folder / log_name, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 timeout=SIM_TIMEOUT_S)
@@ -235,6 +237,8 @@ def setup(folder):
     (folder / "header.spice").write_text(pathlib.Path(header).read_text())
     (folder / "cells.spice").write_text(pathlib.Path(netlist).read_text())
     (folder / "model_header.spice").write_text(f".param vdd={float(vdd):g}\n")
+    for source in DECKS.iterdir():
+        (folder / source.name).write_text(source.read_text())
     spiceinit(folder)
     return float(vdd)
 

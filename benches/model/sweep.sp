@@ -3,20 +3,11 @@ VCO Verilog-A model tuning curve, every code with VTUNE in 50 mV steps up to VDD
 .include model_params.spice
 .param code=0 step=0
 
-* supply and reference
+* supply
 vdd vdd 0 {vdd}
-iref iref 0 50u
-rirefout iref 0 1meg
 
-* control pins through source resistance, EN high from time zero
-vc0 c0s 0 {vdd*(code - 2*floor(code/2))}
-rc0 c0s code0 1k
-vc1 c1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-rc1 c1s code1 1k
-vc2 c2s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-rc2 c2s code2 1k
-vc3 c3s 0 {vdd*floor(code/8)}
-rc3 c3s code3 1k
+* reference, code and other pins through source resistance, EN high from time zero
+.include pins.inc
 vtune vts 0 {min(0.05*step, vdd)}
 rtune vts vtune 1k
 ven ens 0 {vdd}
