@@ -164,7 +164,9 @@ so the fingers were drawn wide (doc/design_notes.rst, Extracted core too slow
 for CI). In this run the sign-off started the runs in the order of the rows in the locked
 limits, so the whole-circuit and counting runs started late and ended it.
 CI on a clean clone at commit b5ef515, which adds the datasheet, gave the same
-figures in every row and took 1,628 s.
+figures in every row and took 1,628 s, and CI at commit 4ca25df, which
+simplifies the model bench and the datasheet generator, gave them again in
+1,517 s.
 
 ## Pins
 
