@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all tank bank tables rtl model generated layout layout-png kitrules test main signoff times crossings settle sweep logic flow datasheet clean
+.PHONY: all tank bank tables rtl model generated layout layout-png kitrules test main signoff times crossings kick-settle sweep logic flow datasheet clean
 
 all: generated tables rtl model layout
 
@@ -67,12 +67,12 @@ signoff: all
 # shortest bench of each block at the four crossings, outside CI
 CROSSINGS := ff_low_hot_bcs,ss_low_hot_wcs,ss_low_cold_bcs,ff_high_hot_wcs
 crossings: all
-	$(SIGNOFF) sim crossings/crossings.toml band swing startup buffer detector top \
+	$(SIGNOFF) sim crossings/crossings.toml band swing startup buffer detector top settle pnoise \
 	  --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 # code 0 at VTUNE 0 for 300 ns at slow, against the band run's window
-settle: all
-	$(SIGNOFF) sim crossings/crossings.toml settle --corner slow --out $(BUILD)/settle | tee $(BUILD)/settle.log
+kick-settle: all
+	$(SIGNOFF) sim crossings/crossings.toml kick_settle --corner slow --out $(BUILD)/kick_settle | tee $(BUILD)/kick_settle.log
 
 # counter testbenches in Icarus, and its place and route at slow and fast
 logic: rtl

@@ -1,5 +1,5 @@
 * Core fixture: supply, reference, pins, inductor and the loads of the next stages
-.param code0=0 code1=0 code2=0 code3=0 tune=0
+.param code0=0 code1=0 code2=0 code3=0 tune=0 tunev=0
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -15,7 +15,8 @@ vc2 c2s 0 {code2*vdd}
 rc2 c2s code2 1k
 vc3 c3s 0 {code3*vdd}
 rc3 c3s code3 1k
-vtune vts 0 {tune*vdd}
+* VTUNE as a share of VDD, plus volts that hold it when VDD moves
+vtune vts 0 {tune*vdd + tunev}
 rtune vts vtune 1k
 vtm tms 0 0
 rtm tms tm 1k

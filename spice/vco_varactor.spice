@@ -1,17 +1,29 @@
-* VCO MOS varactor
-.subckt vco_varactor VP VN VTUNE VDD VSS
+* VCO MOS varactor, two sections with VSS-referenced gate biases
+.subckt vco_varactor VP VN VTUNE IREF VBB VDD VSS
 
-* coupling MIMs
-xcp VP GP cap_cmim w=23u l=23u ; 0.8 pF, about 3x the varactor maximum
-xcn VN GN cap_cmim w=23u l=23u ; matches xcp
+* low bias from a resistor-fed diode
+xra VDD VBA VSS rppd w=0.5u l=24u b=0 ; 13 kohm from VDD, a current source of lower noise than a mirror copy
+xdiodea VBA VBA VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 50 uA, VBA 0.53 V at every corner, 8 nV at 1 MHz
+xcba VBA VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
-* inversion-mode varactors, channel on VTUNE
-xvp VTUNE GP VTUNE VSS sg13_lv_nmos w=50u l=0.5u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u ; cgg 5.0 fF/um inverted at L 0.5 (nmos_tt), 0.31 pF to 0.07 pF
-xvn VTUNE GN VTUNE VSS sg13_lv_nmos w=50u l=0.5u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u ; matches xvp
+* high bias from an IREF copy into a long diode
+xcopyb VBB IREF VDD VDD sg13_lv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; two tail units, 100 uA
+xdiodeb VBB VBB VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; 42 uA/um at L 2, 0.87 to 0.96 V from slow to fast, so that the upper knee rises with the supply range
+xcbb VBB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
-* gate bias at 3/4 VDD, knee near VTUNE 0.45 V
-xrtop VDD VB VSS rhigh w=0.5u l=12u b=0 ; divider top, 39 kohm
-xrbot VB VSS VSS rhigh w=0.5u l=36u b=0 ; divider bottom, 117 kohm
-xrgp VB GP VSS rhigh w=0.5u l=40u b=0 ; gate feed, 130 kohm keeps tank loading under 1%
-xrgn VB GN VSS rhigh w=0.5u l=40u b=0 ; matches xrgp
+* section A, knee near VTUNE 0.1 V
+xcpa VP GPA cap_cmim w=16.3u l=16.3u ; 0.4 pF, about 3x the section maximum
+xcna VN GNA cap_cmim w=16.3u l=16.3u ; matches xcpa
+xvpa VTUNE GPA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; half of the first varactor, 0.16 to 0.04 pF
+xvna VTUNE GNA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; matches xvpa
+xrpa VBA GPA VSS rppd w=0.5u l=11.5u b=0 ; 6 kohm, 8 nV/rtHz common to the two gates at 85 C
+xrna VBA GNA VSS rppd w=0.5u l=11.5u b=0 ; matches xrpa
+
+* section B, knee near VTUNE 0.5 V
+xcpb VP GPB cap_cmim w=16.3u l=16.3u ; as xcpa
+xcnb VN GNB cap_cmim w=16.3u l=16.3u ; matches xcpb
+xvpb VTUNE GPB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; as xvpa
+xvnb VTUNE GNB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; matches xvpb
+xrpb VBB GPB VSS rppd w=0.5u l=11.5u b=0 ; as xrpa
+xrnb VBB GNB VSS rppd w=0.5u l=11.5u b=0 ; matches xrpb
 .ends vco_varactor

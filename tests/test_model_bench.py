@@ -22,11 +22,10 @@ C0, CLSB, CVAR = 1.2e-12, 30e-15, 70e-15
 def synthetic(c0=C0, clsb=CLSB, cvar=CVAR, codes=(0, 15, 5, 10), vpp=1.6, idd_ma=1.65, vcm=0.44):
     """Transistor points that follow the model's capacitance law exactly."""
     points = []
-    for code in codes:
-        for tune in (0, 1):
-            c = c0 + code * clsb + (1 - tune) * cvar
-            points.append({"bank": code, "tune": tune, "f_ghz": mb.frequency_ghz(c), "pre_vpp": vpp,
-                           "win_vpp": vpp, "vcm": vcm, "idd_ma": idd_ma})
+    for code, tune in [(code, tune) for code in codes for tune in (0, 1)] + [(0, 0.5)]:
+        c = c0 + code * clsb + (1 - tune) * cvar
+        points.append({"bank": code, "tune": tune, "f_ghz": mb.frequency_ghz(c), "pre_vpp": vpp,
+                       "win_vpp": vpp, "vcm": vcm, "idd_ma": idd_ma})
     return points
 
 
@@ -72,19 +71,23 @@ def test_limit_current_balances_the_tank():
         mb.limit_current(amplitude, gain=0.9)
 
 
-def test_agreement_takes_the_worst_in_either_order():
-    print("worst frequency error over the check codes, both orders", flush=True)
+@pytest.mark.parametrize("errors", [(1.005, 0.992, 0.996), (0.992, 1.005, 0.996), (0.996, 1.005, 0.992)])
+def test_agreement_takes_the_worst_in_either_order(errors):
+    print(f"worst frequency error over the three check points, ratios {errors}", flush=True)
     transistor = synthetic()
-    for first, second in ((1.005, 0.992), (0.992, 1.005)):
-        model = [dict(p) for p in transistor]
-        for point in model:
-            if point["bank"] == 5 and point["tune"] == 0:
-                point["f_ghz"] *= first
-            if point["bank"] == 10 and point["tune"] == 1:
-                point["f_ghz"] *= second
-        figures = mb.agreement(transistor, model)
-        assert figures["freq_error_pct"] == pytest.approx(0.8, rel=1e-6)
-        assert figures["vpp_error_pct"] == 0
+    model = [dict(p) for p in transistor]
+    for point in model:
+        for (code, tune), ratio in zip(mb.CHECK_POINTS, errors):
+            if point["bank"] == code and point["tune"] == tune:
+                point["f_ghz"] *= ratio
+    figures = mb.agreement(transistor, model)
+    assert figures["freq_error_pct"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["vpp_error_pct"] == 0
+
+
+def test_check_points_cover_the_knee():
+    assert (0, 0.5) in mb.CHECK_POINTS
+    assert not set(mb.CHECK_POINTS) & set(mb.FIT_POINTS)
 
 
 def test_calibrate_scales_capacitance_by_frequency_squared():

@@ -1,4 +1,5 @@
 """Oscillator bench figures."""
+import math
 import pathlib
 import subprocess
 import sys
@@ -261,7 +262,7 @@ def test_pnoise_known_answer_and_worse_end():
 
     model = tank.load_model(ROOT / "tank" / "inductor.toml")
     points = vcomeas.read_points(pnoise_log(), "pnoise_point")
-    figures = vcomeas.pnoise_figures(points, model, 27)
+    figures = vcomeas.band_end_figures(points, model, 27)
     expected = []
     for point in points:
         rp = tank.parallel_rlc(model, point["f_hz"])["r"]
@@ -271,8 +272,206 @@ def test_pnoise_known_answer_and_worse_end():
     assert figures["pn_1mhz_dbc"] == pytest.approx(max(expected), abs=1e-9)
     swapped = vcomeas.read_points(pnoise_log(density=(1.41e-22, 1.33e-22), freq=(2.21e9, 2.68e9)),
                                   "pnoise_point")
-    assert vcomeas.pnoise_figures(swapped, model, 27)["pn_1mhz_dbc"] == pytest.approx(
+    assert vcomeas.band_end_figures(swapped, model, 27)["pn_1mhz_dbc"] == pytest.approx(
         max(expected), abs=1e-9)
+
+
+def test_fm_known_answer():
+    print("fm: 161 MHz/V and 26 nV/rtHz at 1 MHz give -110.6 dBc/Hz")
+    assert vcomeas.fm_dbc(161e6, 26e-9 ** 2) == pytest.approx(-110.6, abs=0.05)
+    assert vcomeas.fm_dbc(80.5e6, 26e-9 ** 2) == pytest.approx(-110.6 - 6.0206, abs=0.05)
+    assert vcomeas.fm_dbc(161e6, 26e-9 ** 2, offset_hz=2e6) == pytest.approx(-110.6 - 6.0206, abs=0.05)
+    with pytest.raises(vcomeas.MeasureError, match="positive"):
+        vcomeas.fm_dbc(161e6, 0.0)
+    with pytest.raises(vcomeas.MeasureError, match="positive"):
+        vcomeas.fm_dbc(-161e6, 26e-9 ** 2)
+
+
+def test_sum_of_sidebands():
+    assert vcomeas.sum_dbc(-120.0, -120.0) == pytest.approx(-116.9897, abs=1e-4)
+    assert vcomeas.sum_dbc(-110.0, -130.0) == pytest.approx(-109.9568, abs=1e-4)
+
+
+KNOWN_CURVE = [0.0, 2.0, 6.0, 20.0, 30.0, 14.0, 6.0, 2.0, 0.0]
+
+
+def curve_lines(rises=KNOWN_CURVE, vdd=1.2, start=2.5e9, tag="kvco_point"):
+    lines, freq = [], start
+    for step in range(len(rises)):
+        freq += rises[step] * 1e6 if step else 0.0
+        lines.append(f"{tag} step {step} f_hz {freq:.1f} pre_vpp 1.6 win_vpp 1.6 "
+                     f"vtune_v {step * vdd / 8:.6g} vdd_v {vdd}")
+    return lines
+
+
+def test_kvco_known_answer():
+    print("kvco: 30 MHz in the steepest 0.15 V step, 80 MHz over 1.2 V")
+    curve = vcomeas.kvco_curve(vcomeas.read_points("\n".join(curve_lines()), "kvco_point"))
+    assert curve["peak"] == pytest.approx(200e6, rel=1e-6)
+    assert curve["mean"] == pytest.approx(80e6 / 1.2, rel=1e-6)
+    assert curve["ratio"] == pytest.approx(3.0, rel=1e-6)
+    assert curve["vtune"] == pytest.approx(0.525, abs=1e-9)
+
+
+@pytest.mark.parametrize("place", [1, 6])
+def test_kvco_steepest_either_place_and_order(place):
+    rises = [0.0] + [10.0] * 8
+    rises[place] = 25.0
+    lines = curve_lines(rises)
+    for ordered in (lines, list(reversed(lines))):
+        curve = vcomeas.kvco_curve(vcomeas.read_points("\n".join(ordered), "kvco_point"))
+        assert curve["peak"] == pytest.approx(25e6 / 0.15, rel=1e-6)
+        assert curve["vtune"] == pytest.approx((place - 0.5) * 0.15, abs=1e-9)
+
+
+def test_kvco_falling_curve_fails():
+    falling = [-rise for rise in KNOWN_CURVE]
+    with pytest.raises(vcomeas.MeasureError, match="does not rise"):
+        vcomeas.kvco_curve(vcomeas.read_points("\n".join(curve_lines(falling)), "kvco_point"))
+
+
+def test_kvco_missing_step_fails():
+    lines = curve_lines()
+    del lines[4]
+    with pytest.raises(vcomeas.MeasureError, match="where 0 to 8 are needed"):
+        vcomeas.kvco_curve(vcomeas.read_points("\n".join(lines), "kvco_point"))
+
+
+def test_kvco_repeated_step_fails():
+    lines = curve_lines()
+    lines[5] = lines[4]
+    with pytest.raises(vcomeas.MeasureError, match="measured twice"):
+        vcomeas.kvco_curve(vcomeas.read_points("\n".join(lines), "kvco_point"))
+
+
+def push_lines(slopes=(5.0, -12.0, 3.0), vtunes=(0.0, 0.525, 1.2), vdd=1.2):
+    lines = []
+    for vtune, slope in zip(vtunes, slopes):
+        for side in (-1, 1):
+            supply = vdd + 0.05 * side
+            freq = 2.6e9 + slope * 1e6 * 0.05 * side
+            lines.append(f"push_point f_hz {freq:.1f} pre_vpp 1.6 win_vpp 1.6 vtune_v {vtune} vdd_v {supply:.4f}")
+    return lines
+
+
+@pytest.mark.parametrize("slopes", [(5.0, -12.0, 3.0), (12.0, 3.0, -5.0), (-3.0, 5.0, 11.5)])
+def test_pushing_largest_magnitude_both_orders(slopes):
+    print(f"pushing: {slopes} MHz/V at the three VTUNE points")
+    lines = push_lines(slopes)
+    for ordered in (lines, list(reversed(lines))):
+        pushed = vcomeas.pushing(vcomeas.read_points("\n".join(ordered), "push_point"))
+        assert pushed["worst"] == pytest.approx(max(abs(s) for s in slopes) * 1e6, rel=1e-6)
+        assert [pushed["slopes"][v] / 1e6 for v in sorted(pushed["slopes"])] == pytest.approx(list(slopes))
+
+
+def test_pushing_needs_two_supplies_each():
+    lines = push_lines()
+    del lines[3]
+    with pytest.raises(vcomeas.MeasureError, match="two runs"):
+        vcomeas.pushing(vcomeas.read_points("\n".join(lines), "push_point"))
+    with pytest.raises(vcomeas.MeasureError, match="3 are needed"):
+        vcomeas.pushing(vcomeas.read_points("\n".join(push_lines()[:4]), "push_point"))
+
+
+def tuning_log(gate_v2hz=26e-9 ** 2, peak_vtune=0.525, pushes=(0.0, 0.525, 1.2)):
+    lines = pnoise_log().splitlines() + curve_lines()
+    lines.append(f"peak_point f_hz 2.525e9 pre_vpp 1.6 win_vpp 1.6 vtune_v {peak_vtune} vdd_v 1.2 vcm 0.47 "
+                 f"density_a2hz 1.4e-22 loop_gain 3.0 gate_v2hz {gate_v2hz} bias_v2hz 4e-16")
+    return "\n".join(lines + push_lines(vtunes=pushes))
+
+
+def test_tuning_total_known_answer():
+    import tank
+
+    print("tuning: total at the KVCO peak is the Leeson term plus the FM term")
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    figures = vcomeas.tuning_figures(tuning_log(), model, 27)
+    leeson = figures["pn_peak_leeson_dbc"]
+    fm = vcomeas.fm_dbc(200e6, 26e-9 ** 2)
+    assert figures["fm_1mhz_dbc"] == pytest.approx(fm, abs=1e-9)
+    assert figures["pn_total_1mhz_dbc"] == pytest.approx(10 * math.log10(10 ** (leeson / 10) + 10 ** (fm / 10)),
+                                                         abs=1e-9)
+    assert figures["pn_total_1mhz_dbc"] > max(leeson, fm)
+    assert figures["gate_noise_nv"] == pytest.approx(26.0, rel=1e-6)
+    assert figures["bias_noise_nv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["kvco_peak_ratio"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["pushing_peak_mhz_per_v"] == pytest.approx(-12.0, rel=1e-6)
+
+
+def test_tuning_peak_elsewhere_fails():
+    import tank
+
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    with pytest.raises(vcomeas.MeasureError, match="not the steepest step"):
+        vcomeas.tuning_figures(tuning_log(peak_vtune=0.675), model, 27)
+    with pytest.raises(vcomeas.MeasureError, match="not measured at the KVCO peak"):
+        vcomeas.tuning_figures(tuning_log(pushes=(0.0, 0.675, 1.2)), model, 27)
+
+
+def test_tuning_without_gate_noise_fails():
+    import tank
+
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    with pytest.raises(vcomeas.MeasureError, match="positive"):
+        vcomeas.tuning_figures(tuning_log(gate_v2hz=0.0), model, 27)
+    text = "\n".join(line for line in tuning_log().splitlines() if not line.startswith("peak_point"))
+    with pytest.raises(vcomeas.MeasureError, match="no 'peak_point' lines"):
+        vcomeas.tuning_figures(text, model, 27)
+
+
+def test_tuning_garbled():
+    import tank
+
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    text = (CASES / "pnoise_garbled.log").read_text()
+    with pytest.raises(vcomeas.MeasureError, match="not a number"):
+        vcomeas.tuning_figures(text, model, 27)
+
+
+def settle_log(early=2.6026e9, late=2.6e9, noise=1.0, early_vpp=1.6, late_vpp=1.6, early_to=138.0):
+    return (f"settle_point noise_rms {noise} early_hz {early} late_hz {late} early_vpp {early_vpp} "
+            f"late_vpp {late_vpp} early_from_ns 120.2 early_to_ns {early_to} early_end_ns 140 "
+            f"late_from_ns 180.1 late_to_ns 197.5 late_end_ns 200")
+
+
+@pytest.mark.parametrize("early", [2.6026e9, 2.5974e9])
+def test_settle_known_answer_either_sign(early):
+    print(f"settle: {early / 1e9} GHz early against 2.6 GHz late")
+    figures = vcomeas.settle_figures(vcomeas.read_points(settle_log(early=early), "settle_point"))
+    assert figures["settle_error_pct"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["settle_shift_pct"] == pytest.approx(100 * (early - 2.6e9) / 2.6e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("noise", [0.0, 0.5, 2.0])
+def test_settle_fails_without_its_noise(noise):
+    with pytest.raises(vcomeas.MeasureError, match="noise source"):
+        vcomeas.settle_figures(vcomeas.read_points(settle_log(noise=noise), "settle_point"))
+
+
+def test_settle_without_oscillation_fails():
+    with pytest.raises(vcomeas.MeasureError, match="no oscillation"):
+        vcomeas.settle_figures(vcomeas.read_points(settle_log(early_vpp=0.01, late_vpp=0.01), "settle_point"))
+
+
+def test_settle_growing_into_window_fails():
+    with pytest.raises(vcomeas.MeasureError, match="not settled"):
+        vcomeas.settle_figures(vcomeas.read_points(settle_log(early_vpp=0.8), "settle_point"))
+
+
+def test_settle_cycles_past_window_fail():
+    with pytest.raises(vcomeas.MeasureError, match="outside their window"):
+        vcomeas.settle_figures(vcomeas.read_points(settle_log(early_to=141.0), "settle_point"))
+
+
+def test_settle_needs_one_run():
+    with pytest.raises(vcomeas.MeasureError, match="one run"):
+        vcomeas.settle_figures(vcomeas.read_points(settle_log() + "\n" + settle_log(), "settle_point"))
+
+
+def test_settle_failed_run_has_no_line():
+    with pytest.raises(vcomeas.MeasureError, match="no 'settle_point' lines"):
+        vcomeas.read_points("settle bench: meas failed", "settle_point")
 
 
 def count_log(noise=1.0, count=33, f_ghz=2.7, error=0.75):

@@ -16,7 +16,7 @@ OSDI = ROOT / "build" / "model" / "vco.osdi"
 FIT_CODES = (0, 15)
 TUNE_ENDS = (0, 1)
 FIT_POINTS = tuple((code, tune) for code in FIT_CODES for tune in TUNE_ENDS)
-CHECK_POINTS = ((5, 0), (10, 1))
+CHECK_POINTS = ((5, 0), (10, 1), (0, 0.5))
 IREF_A = 50e-6
 SIM_TIMEOUT_S = 1800
 
@@ -243,17 +243,16 @@ def setup(folder):
     return float(vdd)
 
 
-def fit_model(folder, vdd, shape=False):
-    """Transistor runs, fit and one calibration pass; returns the parameters and the runs."""
+def fit_model(folder, vdd):
+    """Transistor runs, fit of the tank and the varactor knee, and one calibration pass."""
     transistor = read_points(run_deck(folder, "transistor.sp", "transistor.log"), "transistor_point")
     for point in transistor:
         check_settled(point)
     params = fit(transistor)
-    if shape:
-        between = read_points(run_deck(folder, "shape.sp", "shape.log"), "shape_point")
-        for point in between:
-            check_settled(point)
-        params.update(fit_shape(transistor, between, vdd))
+    between = read_points(run_deck(folder, "shape.sp", "shape.log"), "shape_point")
+    for point in between:
+        check_settled(point)
+    params.update(fit_shape(transistor, between, vdd))
 
     # Calibrate once on the model
     (folder / "model_params.spice").write_text(model_card(params))
@@ -286,6 +285,8 @@ def main():
     figures["c0_pf"] = params["c0"] * 1e12
     figures["clsb_ff"] = params["clsb"] * 1e15
     figures["cvar_ff"] = params["cvar"] * 1e15
+    figures["vmid_v"] = params["vmid"]
+    figures["vknee_v"] = params["vknee"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -72,7 +72,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or mb.ROOT / "build" / "sweep" / "run")
     try:
         vdd = mb.setup(folder)
-        params, _ = mb.fit_model(folder, vdd, shape=True)
+        params, _ = mb.fit_model(folder, vdd)
         (folder / "model_params.spice").write_text(mb.model_card(params))
         table = tuning_points(read_points(mb.run_deck(folder, "sweep.sp", "sweep.log"), "sweep_point"), vdd)
         write_table(table, folder / "tuning.csv")

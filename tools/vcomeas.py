@@ -9,6 +9,9 @@ BOLTZMANN = 1.380649e-23
 CODES = 16
 SETTLED_SHARE = 0.9
 STARTED_VPP = 0.1
+OFFSET_HZ = 1e6
+KVCO_STEPS = 8
+PEAK_MATCH_V = 1e-3
 
 
 class MeasureError(Exception):
@@ -58,11 +61,11 @@ def check_noise(point, low=0.9, high=1.1):
         raise MeasureError(f"noise source rms {rms} is outside {low} to {high} of its sized level")
 
 
-def check_started(point, floor=STARTED_VPP):
+def check_started(point, floor=STARTED_VPP, key="win_vpp"):
     """Fail a run from EN whose core never left its noise floor."""
-    if not point["win_vpp"] >= floor:
-        raise MeasureError(f"setting {point['setting']:g}: no oscillation, "
-                           f"{point['win_vpp']:.4g} Vpp in the window against {floor} Vpp")
+    if not point[key] >= floor:
+        raise MeasureError(f"setting {point.get('setting', 0):g}: no oscillation, "
+                           f"{point[key]:.4g} Vpp in the window against {floor} Vpp")
 
 
 def tuning_table(points, codes=range(CODES)):
@@ -196,21 +199,23 @@ def leeson_dbc(f0_hz, offset_hz, qd, factor, vpp_diff, rp_ohm, temp_c):
     return 10 * math.log10(2 * factor * kt / power * (f0_hz / (2 * qd * offset_hz)) ** 2)
 
 
-def pnoise_figures(points, model, temp_c, offset_hz=1e6):
-    """Leeson estimate at each band end from the core's .noise, worse end kept."""
+def leeson_point(point, model, temp_c, offset_hz):
+    """Leeson estimate of one settled run, with the tank's Qd and Rp at its frequency."""
     import tank
 
+    check_settled(point)
+    frequency = point["f_hz"]
+    qd = tank.differential_q(model, frequency)
+    rp = tank.parallel_rlc(model, frequency)["r"]
+    factor = noise_factor(point["density_a2hz"], rp, temp_c)
+    return {"pn": leeson_dbc(frequency, offset_hz, qd, factor, point["win_vpp"], rp, temp_c),
+            "factor": factor, "loop_gain": point["loop_gain"], "vpp": point["win_vpp"], "qd": qd}
+
+
+def band_end_figures(points, model, temp_c, offset_hz=OFFSET_HZ):
+    """Leeson estimate at each band end from the core's .noise, worse end kept."""
     check_both_ends(points, "pnoise")
-    ends = []
-    for point in points:
-        check_settled(point)
-        frequency = point["f_hz"]
-        qd = tank.differential_q(model, frequency)
-        rp = tank.parallel_rlc(model, frequency)["r"]
-        factor = noise_factor(point["density_a2hz"], rp, temp_c)
-        ends.append({
-            "pn": leeson_dbc(frequency, offset_hz, qd, factor, point["win_vpp"], rp, temp_c),
-            "factor": factor, "loop_gain": point["loop_gain"], "vpp": point["win_vpp"], "qd": qd})
+    ends = [leeson_point(point, model, temp_c, offset_hz) for point in points]
     worst = max(ends, key=lambda end: end["pn"])
     return {
         "pn_1mhz_dbc": worst["pn"],
@@ -220,6 +225,113 @@ def pnoise_figures(points, model, temp_c, offset_hz=1e6):
         "tank_qd": worst["qd"],
         "loop_gain_min": min(end["loop_gain"] for end in ends),
     }
+
+
+def fm_dbc(kvco_hz_per_v, noise_v2_per_hz, offset_hz=OFFSET_HZ):
+    """Sideband of a tuning-voltage noise density through KVCO, in dBc/Hz."""
+    if not (kvco_hz_per_v > 0 and noise_v2_per_hz > 0 and offset_hz > 0):
+        raise MeasureError(f"FM term needs a positive KVCO ({kvco_hz_per_v}), noise ({noise_v2_per_hz}) "
+                           f"and offset ({offset_hz})")
+    return 10 * math.log10(kvco_hz_per_v ** 2 * noise_v2_per_hz / (2 * offset_hz ** 2))
+
+
+def sum_dbc(*terms):
+    """Sum of uncorrelated sidebands given in dBc/Hz."""
+    return 10 * math.log10(sum(10 ** (term / 10) for term in terms))
+
+
+def kvco_curve(points, steps=KVCO_STEPS):
+    """Steepest step, mean slope and their ratio from the VTUNE steps of one code."""
+    by_step = {}
+    for point in points:
+        check_settled(point)
+        step = point["step"]
+        if step != int(step) or step in by_step:
+            raise MeasureError(f"step {step:g} is not a whole step or was measured twice")
+        by_step[int(step)] = point
+    if sorted(by_step) != list(range(steps + 1)):
+        raise MeasureError(f"steps {sorted(by_step)} measured, where 0 to {steps} are needed")
+    curve = [by_step[step] for step in range(steps + 1)]
+    slopes = []
+    for low, high in zip(curve, curve[1:]):
+        span = high["vtune_v"] - low["vtune_v"]
+        if not span > 0:
+            raise MeasureError(f"VTUNE does not rise from step {low['step']:g} to {high['step']:g}")
+        slopes.append(((high["f_hz"] - low["f_hz"]) / span, 0.5 * (low["vtune_v"] + high["vtune_v"])))
+    mean = (curve[-1]["f_hz"] - curve[0]["f_hz"]) / (curve[-1]["vtune_v"] - curve[0]["vtune_v"])
+    if not mean > 0:
+        raise MeasureError(f"frequency does not rise with VTUNE (mean KVCO {mean / 1e6:.4g} MHz/V)")
+    peak, where = max(slopes)
+    return {"peak": peak, "mean": mean, "ratio": peak / mean, "vtune": where}
+
+
+def pushing(points, count=3):
+    """Supply pushing at each held VTUNE from runs either side of VDD, in Hz/V; the largest magnitude."""
+    groups = {}
+    for point in points:
+        check_settled(point)
+        groups.setdefault(round(point["vtune_v"], 6), []).append(point)
+    if len(groups) != count:
+        raise MeasureError(f"pushing measured at {len(groups)} VTUNE values, where {count} are needed")
+    slopes = {}
+    for vtune, pair in groups.items():
+        if len(pair) != 2 or pair[0]["vdd_v"] == pair[1]["vdd_v"]:
+            raise MeasureError(f"VTUNE {vtune} V needs two runs at different supplies, got {len(pair)}")
+        low, high = sorted(pair, key=lambda point: point["vdd_v"])
+        slopes[vtune] = (high["f_hz"] - low["f_hz"]) / (high["vdd_v"] - low["vdd_v"])
+    worst = max(slopes, key=lambda vtune: abs(slopes[vtune]))
+    return {"worst": abs(slopes[worst]), "vtune": worst, "slopes": slopes}
+
+
+def tuning_figures(text, model, temp_c, offset_hz=OFFSET_HZ):
+    """Band-end Leeson figures, then KVCO, pushing and the total at the KVCO peak of code 0."""
+    figures = band_end_figures(read_points(text, "pnoise_point"), model, temp_c, offset_hz)
+    curve = kvco_curve(read_points(text, "kvco_point"))
+    peaks = read_points(text, "peak_point")
+    if len(peaks) != 1:
+        raise MeasureError(f"{len(peaks)} runs at the KVCO peak, where one was expected")
+    peak = peaks[0]
+    if abs(peak["vtune_v"] - curve["vtune"]) > PEAK_MATCH_V:
+        raise MeasureError(f"the deck's KVCO peak at {peak['vtune_v']:.4g} V is not the steepest step, "
+                           f"centred at {curve['vtune']:.4g} V")
+    leeson = leeson_point(peak, model, temp_c, offset_hz)
+    fm = fm_dbc(curve["peak"], peak["gate_v2hz"], offset_hz)
+    pushed = pushing(read_points(text, "push_point"))
+    held = sorted(pushed["slopes"])
+    if abs(held[1] - peak["vtune_v"]) > PEAK_MATCH_V:
+        raise MeasureError(f"pushing was not measured at the KVCO peak, {peak['vtune_v']:.4g} V")
+    figures.update({
+        "pn_total_1mhz_dbc": sum_dbc(leeson["pn"], fm),
+        "pn_peak_leeson_dbc": leeson["pn"],
+        "fm_1mhz_dbc": fm,
+        "gate_noise_nv": math.sqrt(peak["gate_v2hz"]) * 1e9,
+        "bias_noise_nv": math.sqrt(peak["bias_v2hz"]) * 1e9,
+        "kvco_peak_mhz_per_v": curve["peak"] / 1e6,
+        "kvco_mean_mhz_per_v": curve["mean"] / 1e6,
+        "kvco_peak_ratio": curve["ratio"],
+        "kvco_peak_vtune_v": curve["vtune"],
+        "pushing_mhz_per_v": pushed["worst"] / 1e6,
+        "pushing_low_mhz_per_v": pushed["slopes"][held[0]] / 1e6,
+        "pushing_peak_mhz_per_v": pushed["slopes"][held[1]] / 1e6,
+        "pushing_high_mhz_per_v": pushed["slopes"][held[2]] / 1e6,
+    })
+    return figures
+
+
+def settle_figures(points):
+    """Frequency 120 to 140 ns after EN against 180 to 200 ns, in percent of the later one."""
+    if len(points) != 1:
+        raise MeasureError(f"settle needs one run, got {len(points)}")
+    point = points[0]
+    check_noise(point)
+    check_started(point, key="late_vpp")
+    check_settled({"pre_vpp": point["early_vpp"], "win_vpp": point["late_vpp"]})
+    for window in ("early", "late"):
+        if not point[f"{window}_from_ns"] < point[f"{window}_to_ns"] <= point[f"{window}_end_ns"]:
+            raise MeasureError(f"the {window} cycles run from {point[window + '_from_ns']:.4g} to "
+                               f"{point[window + '_to_ns']:.4g} ns, outside their window")
+    shift = 100 * (point["early_hz"] - point["late_hz"]) / point["late_hz"]
+    return {"settle_error_pct": abs(shift), "settle_shift_pct": shift, "f_late_ghz": point["late_hz"] / 1e9}
 
 
 def run_log():
@@ -235,7 +347,7 @@ def run_log():
     return path.read_text(errors="replace")
 
 
-def pnoise_with_tank(points):
+def pnoise_with_tank(text):
     """pnoise figures with the product inductor at the run's temperature."""
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
     import tank
@@ -247,25 +359,29 @@ def pnoise_with_tank(points):
         model = tank.load_model(pathlib.Path(__file__).resolve().parents[1] / "tank" / "inductor.toml")
     except tank.TankError as error:
         raise MeasureError(str(error)) from None
-    return pnoise_figures(points, model, float(temp))
+    return tuning_figures(text, model, float(temp))
+
+
+def from_points(tag, figures):
+    return lambda text: figures(read_points(text, tag))
 
 
 def main():
     benches = {
-        "band": ("band_point", band_figures),
-        "carry": ("carry_point", carry_figures),
-        "swing": ("swing_point", swing_figures),
-        "startup": ("startup_point", startup_figures),
-        "pnoise": ("pnoise_point", pnoise_with_tank),
-        "top": ("top_point", top_figures),
-        "count": ("count_point", count_figures),
+        "band": from_points("band_point", band_figures),
+        "carry": from_points("carry_point", carry_figures),
+        "swing": from_points("swing_point", swing_figures),
+        "startup": from_points("startup_point", startup_figures),
+        "pnoise": pnoise_with_tank,
+        "top": from_points("top_point", top_figures),
+        "count": from_points("count_point", count_figures),
+        "settle": from_points("settle_point", settle_figures),
     }
     if len(sys.argv) < 2 or sys.argv[1] not in benches:
         print(f"usage: vcomeas.py {{{'|'.join(benches)}}} [run.log]", file=sys.stderr)
         return 2
-    tag, figures = benches[sys.argv[1]]
     try:
-        results = figures(read_points(run_log(), tag))
+        results = benches[sys.argv[1]](run_log())
     except MeasureError as error:
         print(f"vcomeas: {error}", file=sys.stderr)
         return 1

@@ -20,29 +20,31 @@ nvco vp vn en iref code0 code1 code2 code3 vtune vdd 0 vcomodel
 set num_threads=1
 save vp vn vdd#branch
 
-* fit points at codes 0 and 15, then the check points at 5 and 10
-foreach code 0 15 5 10
- foreach t 0 1
-  alterparam code=$code
-  alterparam tune=$t
-  reset
-  tran 5p 28n
-  let vd = v(vp) - v(vn)
-  let vcm = (v(vp) + v(vn))/2
-  meas tran tfirst when vd=0 rise=1 from=20n
-  meas tran tlast when vd=0 rise=15 from=20n
-  meas tran apre pp vd from=17n to=20n
-  meas tran awin pp vd from=20n to=28n
-  meas tran cm avg vcm from=20n to=28n
-  meas tran isupply avg vdd#branch from=20n to=28n
-  let level = 0.45*awin
-  meas tran tcross when vd=$&level rise=1
-  let fghz = 14/(tlast - tfirst)/1e9
-  let ima = -isupply*1e3
-  let t90 = tcross*1e9
-  echo "model_point bank $code tune $t edge 0 f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima t90_ns $&t90"
-  destroy all
- end
+* fit points at codes 0 and 15, then the check points at 5, 10 and code 0 at VDD/2
+set codes = ( 0 0 15 15 5 10 0 )
+set tunes = ( 0 1 0 1 0 1 0.5 )
+foreach index 1 2 3 4 5 6 7
+ set code = $codes[$index]
+ set t = $tunes[$index]
+ alterparam code=$code
+ alterparam tune=$t
+ reset
+ tran 5p 28n
+ let vd = v(vp) - v(vn)
+ let vcm = (v(vp) + v(vn))/2
+ meas tran tfirst when vd=0 rise=1 from=20n
+ meas tran tlast when vd=0 rise=15 from=20n
+ meas tran apre pp vd from=17n to=20n
+ meas tran awin pp vd from=20n to=28n
+ meas tran cm avg vcm from=20n to=28n
+ meas tran isupply avg vdd#branch from=20n to=28n
+ let level = 0.45*awin
+ meas tran tcross when vd=$&level rise=1
+ let fghz = 14/(tlast - tfirst)/1e9
+ let ima = -isupply*1e3
+ let t90 = tcross*1e9
+ echo "model_point bank $code tune $t edge 0 f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima t90_ns $&t90"
+ destroy all
 end
 
 * EN edge at 2 ns, code 5 at VTUNE 0

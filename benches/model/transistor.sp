@@ -11,45 +11,34 @@ ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 set num_threads=1
 save vp vn vddc#branch vddb#branch vddl#branch vddd#branch
 
-* fit points at codes 0 and 15, then code 5 at VTUNE 0 and code 10 at VDD
-foreach code 0 15 5 10
- foreach t 0 1
-  set skip = 0
-  if $code = 5
-   if $t = 1
-    set skip = 1
-   end
-  end
-  if $code = 10
-   if $t = 0
-    set skip = 1
-   end
-  end
-  if $skip = 0
-   alterparam code=$code
-   alterparam tune=$t
-   reset
-   tran 5p 16n
-   let vd = v(vp) - v(vn)
-   let vcm = (v(vp) + v(vn))/2
-   meas tran tfirst when vd=0 rise=1 from=10n
-   meas tran tlast when vd=0 rise=13 from=10n
-   meas tran apre pp vd from=7n to=10n
-   meas tran awin pp vd from=10n to=16n
-   meas tran cm avg vcm from=10n to=16n
-   meas tran icore avg vddc#branch from=10n to=16n
-   meas tran ibuffers avg vddb#branch from=10n to=16n
-   meas tran iloads avg vddl#branch from=10n to=16n
-   meas tran idetector avg vddd#branch from=10n to=16n
-   let fghz = 12/(tlast - tfirst)/1e9
-   let ima = -icore*1e3
-   let bma = -ibuffers*1e3
-   let lma = -iloads*1e3
-   let dma = -idetector*1e3
-   echo "transistor_point bank $code tune $t f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima buffers_ma $&bma loads_ma $&lma detector_ma $&dma"
-   destroy all
-  end
- end
+* fit points at codes 0 and 15, then code 5 at VTUNE 0, code 10 at VDD and code 0 at VDD/2
+set codes = ( 0 0 15 15 5 10 0 )
+set tunes = ( 0 1 0 1 0 1 0.5 )
+foreach index 1 2 3 4 5 6 7
+ set code = $codes[$index]
+ set t = $tunes[$index]
+ alterparam code=$code
+ alterparam tune=$t
+ reset
+ tran 5p 16n
+ let vd = v(vp) - v(vn)
+ let vcm = (v(vp) + v(vn))/2
+ meas tran tfirst when vd=0 rise=1 from=10n
+ meas tran tlast when vd=0 rise=13 from=10n
+ meas tran apre pp vd from=7n to=10n
+ meas tran awin pp vd from=10n to=16n
+ meas tran cm avg vcm from=10n to=16n
+ meas tran icore avg vddc#branch from=10n to=16n
+ meas tran ibuffers avg vddb#branch from=10n to=16n
+ meas tran iloads avg vddl#branch from=10n to=16n
+ meas tran idetector avg vddd#branch from=10n to=16n
+ let fghz = 12/(tlast - tfirst)/1e9
+ let ima = -icore*1e3
+ let bma = -ibuffers*1e3
+ let lma = -iloads*1e3
+ let dma = -idetector*1e3
+ echo "transistor_point bank $code tune $t f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima buffers_ma $&bma loads_ma $&lma detector_ma $&dma"
+ destroy all
 end
 .endc
 .end
