@@ -25,11 +25,11 @@ ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 egatea gatea 0 poly(2) xcore.xvar.gpa 0 xcore.xvar.gna 0 0 0.5 0.5
 egateb gateb 0 poly(2) xcore.xvar.gpb 0 xcore.xvar.gnb 0 0 0.5 0.5
 ebiasa biasa 0 xcore.xvar.vba 0 1
-ebiasb biasb 0 xcore.xvar.vbb 0 1
+ebiasb biasb 0 xcore.vbb 0 1
 
 * small currents into the biases, for each section's share of KVCO
 ishifta 0 xcore.xvar.vba dc {shifta}
-ishiftb 0 xcore.xvar.vbb dc {shiftb}
+ishiftb 0 xcore.vbb dc {shiftb}
 
 .control
 set num_threads=1

@@ -307,3 +307,84 @@ Run times of command benches
    at commit eaded5b failed after its sign-off had finished. The script now
    times either kind of run.
 
+
+Tuning network
+--------------
+
+The notes below come from the pnoise, settle and model benches of this
+release, run one corner at a time with ``signoff sim`` on 2026-12-25. The
+first-release figures are from the extracted core of commit 6cdedc3 under the
+new benches. The experiments marked "schematic" ran on copies of the
+project with the schematic core at typical, slow or fast.
+
+First release at the knee
+   Under the new benches the first release misses every tuning-network row.
+   Its varactor bias, VB = 0.75 VDD from an rhigh divider behind 130 kohm
+   feeds, follows the supply and relaxes for hundreds of nanoseconds after the
+   enable edge. The repaired figures are in the next section's table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, first release, extracted
+        - tt
+        - slow
+        - fast
+      * - Total phase noise at the KVCO peak, estimate from .noise, dBc/Hz
+        - -111.01
+        - -113.23
+        - -109.92
+      * - FM term at the KVCO peak, dBc/Hz
+        - -111.61
+        - -113.96
+        - -110.53
+      * - Gate common-mode noise, nV/rtHz
+        - 25.4
+        - 19.3
+        - 29.4
+      * - Noise of VB itself, nV/rtHz
+        - 20.7
+        - 20.9
+        - 19.7
+      * - KVCO peak / mean, MHz/V
+        - 146.1 / 63.9
+        - 146.5 / 64.3
+        - 143.4 / 63.5
+      * - KVCO peak ratio
+        - 2.289
+        - 2.278
+        - 2.257
+      * - Pushing at VTUNE 0 / peak / VDD, MHz/V
+        - 14.8 / -83.9 / 24.6
+        - -6.2 / -96.4 / 9.7
+        - 22.3 / -77.4 / 30.3
+      * - Settling error 120 to 140 ns against 180 to 200 ns, %
+        - 0.225
+        - 0.208
+        - 0.202
+
+Pushing at the VTUNE rails
+   The supply pushing at VTUNE = VDD stayed near 25 to 30 MHz/V with VB fixed,
+   so the divider was not its only source. Schematic runs at tt that held one
+   part at a time on a fixed 1.2 V split the 37 MHz/V of that point: the bank's
+   off-state terminal bias, tied to VDD through its drivers, gave +10.6 MHz/V,
+   the buffer and detector loads -7.7 MHz/V, and the tail block about
+   +33 MHz/V. VBP follows VDD one for one, so the PMOS pair's headroom and the
+   swing follow it too (1.71 to 1.79 Vpp per 100 mV). The bank's terminal bias
+   now comes from the VSS-referenced rail VBB.
+
+Bias noise of mirror copies
+   A diode-connected NMOS fed by a mirror copy of IREF gave 19 to 48 nV/rtHz
+   at 1 MHz in a bias-only run at the three corners, because the copy's and the
+   reference diode's current noise flows into the diode's 1/gm. An RC filter of
+   about 100 kohm and 1.35 pF on the copies' gate made it worse (34 to
+   120 nV/rtHz), since its corner sits near 1 MHz and the resistor's own noise
+   reaches the gate. A diode fed by a 13 kohm rppd from VDD gave 7.5 to
+   9.2 nV/rtHz, with 0.17 to 0.19 V/V of supply sensitivity.
+
+Probe on a port read as an inner node
+   The pnoise bench first read section B's bias as ``xcore.xvar.vbb``. VBB is a
+   port of the varactor, so the node of that name did not exist, ngspice made
+   a new floating node, and the bench printed zero bias noise. The bench now
+   reads the core net ``xcore.vbb``, and the post script fails when a section's
+   bias is under 0.1 V or its noise is zero.

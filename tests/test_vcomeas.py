@@ -283,7 +283,7 @@ def test_fm_known_answer():
     assert vcomeas.fm_dbc(161e6, 26e-9 ** 2, offset_hz=2e6) == pytest.approx(-110.6 - 6.0206, abs=0.05)
     with pytest.raises(vcomeas.MeasureError, match="positive"):
         vcomeas.fm_dbc(161e6, 0.0)
-    with pytest.raises(vcomeas.MeasureError, match="positive"):
+    with pytest.raises(vcomeas.MeasureError, match="at least 0"):
         vcomeas.fm_dbc(-161e6, 26e-9 ** 2)
 
 
@@ -373,30 +373,57 @@ def test_pushing_needs_two_supplies_each():
         vcomeas.pushing(vcomeas.read_points("\n".join(push_lines()[:4]), "push_point"))
 
 
-def tuning_log(gate_v2hz=26e-9 ** 2, peak_vtune=0.525, pushes=(0.0, 0.525, 1.2)):
+def tuning_log(gates=(26e-9 ** 2, 10e-9 ** 2), lifts=((2.49e9, 0.02), (2.52e9, 0.01)), peak_vtune=0.525,
+               pushes=(0.0, 0.525, 1.2)):
     lines = pnoise_log().splitlines() + curve_lines()
     lines.append(f"peak_point f_hz 2.525e9 pre_vpp 1.6 win_vpp 1.6 vtune_v {peak_vtune} vdd_v 1.2 vcm 0.47 "
-                 f"density_a2hz 1.4e-22 loop_gain 3.0 gate_v2hz {gate_v2hz} bias_v2hz 4e-16")
+                 f"density_a2hz 1.4e-22 loop_gain 3.0")
+    for section, (gate, (freq, lift)) in enumerate(zip(gates, lifts), 1):
+        lines.append(f"section_point section {section} gate_v2hz {gate} bias_v2hz {(20e-9 / section) ** 2} "
+                     f"bias_v {0.4 * section}")
+        lines.append(f"shift_point section {section} f_hz {freq} pre_vpp 1.6 win_vpp 1.6 vtune_v {peak_vtune} "
+                     f"vdd_v 1.2 bias_v {0.4 * section + lift}")
     return "\n".join(lines + push_lines(vtunes=pushes))
 
 
 def test_tuning_total_known_answer():
     import tank
 
-    print("tuning: total at the KVCO peak is the Leeson term plus the FM term")
+    print("tuning: sections of 1750 and 500 MHz/V with 26 and 10 nV, Leeson plus FM at the peak")
     model = tank.load_model(ROOT / "tank" / "inductor.toml")
     figures = vcomeas.tuning_figures(tuning_log(), model, 27)
     leeson = figures["pn_peak_leeson_dbc"]
-    fm = vcomeas.fm_dbc(200e6, 26e-9 ** 2)
+    fm = 10 * math.log10(((1750e6 * 26e-9) ** 2 + (500e6 * 10e-9) ** 2) / 2e12)
+    assert figures["kvco_section1_mhz_per_v"] == pytest.approx(1750.0, rel=1e-6)
+    assert figures["kvco_section2_mhz_per_v"] == pytest.approx(500.0, rel=1e-6)
     assert figures["fm_1mhz_dbc"] == pytest.approx(fm, abs=1e-9)
     assert figures["pn_total_1mhz_dbc"] == pytest.approx(10 * math.log10(10 ** (leeson / 10) + 10 ** (fm / 10)),
                                                          abs=1e-9)
     assert figures["pn_total_1mhz_dbc"] > max(leeson, fm)
     assert figures["gate_noise_nv"] == pytest.approx(26.0, rel=1e-6)
     assert figures["bias_noise_nv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["bias_noise_section2_nv"] == pytest.approx(10.0, rel=1e-6)
     assert figures["kvco_peak_ratio"] == pytest.approx(3.0, rel=1e-6)
     assert figures["pushing_mhz_per_v"] == pytest.approx(12.0, rel=1e-6)
     assert figures["pushing_peak_mhz_per_v"] == pytest.approx(-12.0, rel=1e-6)
+
+
+def test_fm_sections_add_in_power():
+    single = vcomeas.fm_dbc(100e6, 10e-9 ** 2)
+    assert vcomeas.fm_sections_dbc([(100e6, 10e-9 ** 2), (100e6, 10e-9 ** 2)]) == pytest.approx(
+        single + 3.0103, abs=1e-3)
+    assert vcomeas.fm_sections_dbc([(100e6, 10e-9 ** 2), (0.0, 50e-9 ** 2)]) == pytest.approx(single, abs=1e-9)
+
+
+@pytest.mark.parametrize("gates", [(26e-9 ** 2, 10e-9 ** 2), (10e-9 ** 2, 26e-9 ** 2)])
+def test_tuning_sections_either_order(gates):
+    import tank
+
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    text = tuning_log(gates=gates)
+    for ordered in (text, "\n".join(reversed(text.splitlines()))):
+        figures = vcomeas.tuning_figures(ordered, model, 27)
+        assert figures["gate_noise_nv"] == pytest.approx(26.0, rel=1e-6)
 
 
 def test_tuning_peak_elsewhere_fails():
@@ -414,9 +441,24 @@ def test_tuning_without_gate_noise_fails():
 
     model = tank.load_model(ROOT / "tank" / "inductor.toml")
     with pytest.raises(vcomeas.MeasureError, match="positive"):
-        vcomeas.tuning_figures(tuning_log(gate_v2hz=0.0), model, 27)
+        vcomeas.tuning_figures(tuning_log(gates=(0.0, 0.0)), model, 27)
     text = "\n".join(line for line in tuning_log().splitlines() if not line.startswith("peak_point"))
     with pytest.raises(vcomeas.MeasureError, match="no 'peak_point' lines"):
+        vcomeas.tuning_figures(text, model, 27)
+
+
+def test_tuning_bias_that_did_not_move_fails():
+    import tank
+
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    with pytest.raises(vcomeas.MeasureError, match="bias moved"):
+        vcomeas.tuning_figures(tuning_log(lifts=((2.49e9, 0.02), (2.52e9, -0.01))), model, 27)
+    unbiased = tuning_log().replace("bias_v2hz 1.0000000000000001e-16 bias_v 0.8", "bias_v2hz 0 bias_v 0")
+    with pytest.raises(vcomeas.MeasureError, match="unbiased node"):
+        vcomeas.tuning_figures(unbiased, model, 27)
+    text = "\n".join(line for line in tuning_log().splitlines()
+                     if not line.startswith("shift_point section 2"))
+    with pytest.raises(vcomeas.MeasureError, match="shifted runs"):
         vcomeas.tuning_figures(text, model, 27)
 
 

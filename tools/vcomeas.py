@@ -12,6 +12,8 @@ STARTED_VPP = 0.1
 OFFSET_HZ = 1e6
 KVCO_STEPS = 8
 PEAK_MATCH_V = 1e-3
+MIN_SHIFT_V = 1e-3
+MIN_BIAS_V = 0.1
 
 
 class MeasureError(Exception):
@@ -229,10 +231,49 @@ def band_end_figures(points, model, temp_c, offset_hz=OFFSET_HZ):
 
 def fm_dbc(kvco_hz_per_v, noise_v2_per_hz, offset_hz=OFFSET_HZ):
     """Sideband of a tuning-voltage noise density through KVCO, in dBc/Hz."""
-    if not (kvco_hz_per_v > 0 and noise_v2_per_hz > 0 and offset_hz > 0):
-        raise MeasureError(f"FM term needs a positive KVCO ({kvco_hz_per_v}), noise ({noise_v2_per_hz}) "
-                           f"and offset ({offset_hz})")
-    return 10 * math.log10(kvco_hz_per_v ** 2 * noise_v2_per_hz / (2 * offset_hz ** 2))
+    return fm_sections_dbc([(kvco_hz_per_v, noise_v2_per_hz)], offset_hz)
+
+
+def fm_sections_dbc(sections, offset_hz=OFFSET_HZ):
+    """Sideband of independent noise densities, each through its own share of KVCO, in dBc/Hz."""
+    total = 0.0
+    for kvco_hz_per_v, noise_v2_per_hz in sections:
+        if not (kvco_hz_per_v >= 0 and noise_v2_per_hz > 0 and offset_hz > 0):
+            raise MeasureError(f"FM term needs a KVCO share of at least 0 ({kvco_hz_per_v}), a positive "
+                               f"noise ({noise_v2_per_hz}) and a positive offset ({offset_hz})")
+        total += kvco_hz_per_v ** 2 * noise_v2_per_hz
+    if not total > 0:
+        raise MeasureError("FM term needs a positive KVCO in at least one section")
+    return 10 * math.log10(total / (2 * offset_hz ** 2))
+
+
+def section_shares(peak, sections, shifts):
+    """Each varactor section's gate noise and its share of KVCO, from a run with its bias lifted."""
+    by_section = {}
+    for point in sections:
+        key = int(point["section"])
+        if key in by_section:
+            raise MeasureError(f"section {key} has two noise points")
+        by_section[key] = dict(point)
+    shifted = {}
+    for point in shifts:
+        check_settled(point)
+        key = int(point["section"])
+        if key in shifted:
+            raise MeasureError(f"section {key} has two shifted runs")
+        shifted[key] = point
+    if not by_section or sorted(by_section) != sorted(shifted):
+        raise MeasureError(f"noise points for sections {sorted(by_section)}, shifted runs for {sorted(shifted)}")
+    for key, section in by_section.items():
+        if not (section["bias_v"] >= MIN_BIAS_V and section["bias_v2hz"] > 0):
+            raise MeasureError(f"section {key}: bias {section['bias_v']:.4g} V with noise "
+                               f"{section['bias_v2hz']:.4g} V2/Hz, so the deck read an unbiased node")
+        lift = shifted[key]["bias_v"] - section["bias_v"]
+        if not lift >= MIN_SHIFT_V:
+            raise MeasureError(f"section {key}: the bias moved {lift * 1e3:.3g} mV, "
+                               f"where at least {MIN_SHIFT_V * 1e3:g} mV up is needed")
+        section["kvco"] = abs(peak["f_hz"] - shifted[key]["f_hz"]) / lift
+    return [by_section[key] for key in sorted(by_section)]
 
 
 def sum_dbc(*terms):
@@ -295,7 +336,8 @@ def tuning_figures(text, model, temp_c, offset_hz=OFFSET_HZ):
         raise MeasureError(f"the deck's KVCO peak at {peak['vtune_v']:.4g} V is not the steepest step, "
                            f"centred at {curve['vtune']:.4g} V")
     leeson = leeson_point(peak, model, temp_c, offset_hz)
-    fm = fm_dbc(curve["peak"], peak["gate_v2hz"], offset_hz)
+    sections = section_shares(peak, read_points(text, "section_point"), read_points(text, "shift_point"))
+    fm = fm_sections_dbc([(section["kvco"], section["gate_v2hz"]) for section in sections], offset_hz)
     pushed = pushing(read_points(text, "push_point"))
     held = sorted(pushed["slopes"])
     if abs(held[1] - peak["vtune_v"]) > PEAK_MATCH_V:
@@ -304,8 +346,8 @@ def tuning_figures(text, model, temp_c, offset_hz=OFFSET_HZ):
         "pn_total_1mhz_dbc": sum_dbc(leeson["pn"], fm),
         "pn_peak_leeson_dbc": leeson["pn"],
         "fm_1mhz_dbc": fm,
-        "gate_noise_nv": math.sqrt(peak["gate_v2hz"]) * 1e9,
-        "bias_noise_nv": math.sqrt(peak["bias_v2hz"]) * 1e9,
+        "gate_noise_nv": max(math.sqrt(section["gate_v2hz"]) for section in sections) * 1e9,
+        "bias_noise_nv": max(math.sqrt(section["bias_v2hz"]) for section in sections) * 1e9,
         "kvco_peak_mhz_per_v": curve["peak"] / 1e6,
         "kvco_mean_mhz_per_v": curve["mean"] / 1e6,
         "kvco_peak_ratio": curve["ratio"],
@@ -315,6 +357,10 @@ def tuning_figures(text, model, temp_c, offset_hz=OFFSET_HZ):
         "pushing_peak_mhz_per_v": pushed["slopes"][held[1]] / 1e6,
         "pushing_high_mhz_per_v": pushed["slopes"][held[2]] / 1e6,
     })
+    for number, section in enumerate(sections, 1):
+        figures[f"kvco_section{number}_mhz_per_v"] = section["kvco"] / 1e6
+        figures[f"gate_noise_section{number}_nv"] = math.sqrt(section["gate_v2hz"]) * 1e9
+        figures[f"bias_noise_section{number}_nv"] = math.sqrt(section["bias_v2hz"]) * 1e9
     return figures
 
 
