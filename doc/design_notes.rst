@@ -268,7 +268,10 @@ Extracted core too slow for CI
    devices, so the fingers were widened: the pair to 10 um, the tail mirror to
    16 um, the enable switch to 20 um and the bias and varactor devices to
    12.5 um, with every W and L unchanged. KLU in place of the default sparse
-   solver was slower on this netlist (46 s against 37 s a setting).
+   solver was slower on this netlist (46 s against 37 s a setting). The tail
+   mirror and its copies were later cut to one 32 um finger a unit and the
+   enable switch to 40 um fingers, which leaves 156 transistors in the extracted
+   core with the sectioned varactor.
 
 Band above its trim after extraction
    The extracted core read 4.3% lower than the schematic at the top of the band
@@ -284,6 +287,41 @@ Kit PCells in two builds at once
    and one build stopped because the kit's PCell library deletes
    bondpad_code_pre.py from the shared temporary folder while it loads. The
    layout script now gives the library a temporary folder of its own.
+
+Tail gates open with single-finger units
+   With one 32 um finger a tail unit, signoff extract of the core found the
+   first unit of each mirror row with its gate on a net of its own. A narrow
+   unit's gate via sits in the gap to its left, which for the first unit lies
+   outside the row, where the IREF bus did not reach. The row buses now start
+   at the first narrow unit's via.
+
+Varactor gates short of their drops
+   In the same extraction of the first sectioned varactor, the four varactor
+   gates were open. Each gate bus extension ended 0.2 um on the axis side of
+   its Metal3 drop's centre, so the drop's Via2 had no Metal2 under it. The
+   extensions now run 0.2 um past the drop on the outer side.
+
+CFIX top plate apart from VP
+   The next extraction left CFIX's top plate on a net of its own. Its
+   TopMetal1 strap from the VP coupling MIMs met CFIX only on the 0.04 um rim of
+   TopMetal1 that the PCell draws beyond the MIM, and Magic did not join the
+   two. The strap now reaches 1 um into CFIX, as the single-section drawing's
+   strap did.
+
+Mirror fingers past the LU.a distance
+   The first DRC run of the redrawn core (signoff run signoff/vco_core.toml
+   --only drc,lvs) flagged LU.a, P+ Activ in NWell more than 20 um from an
+   NWell tie, on the upper part of both mirror rows and at the far end of the
+   VBB copy, whose well was tied at one end only. The deck counts only a tie in
+   the same well, so the lower row could not use the upper row's tie. The two
+   rows now share one NWell with a further tie above the top row's buses, and
+   the copy has a tie along its whole length.
+
+Contact bars in the copy's well tie
+   The next run failed CntB.a1, CntB.b, CntB.b2 and Cnt.b at the copy's end,
+   where the new tie strip had been drawn over the end tie and their contacts
+   merged into bars. The new strip now meets the end tie through Activ and
+   Metal1 alone.
 
 Model
 -----

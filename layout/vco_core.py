@@ -16,12 +16,12 @@ PAIR_P = dict(w=80, l=0.13, ng=8, units=4)
 PAIR_N = dict(w=40, l=0.3, ng=4, units=2)
 PAIR_CC = 21.6
 PAIR_RG = 23.0
-TAIL = dict(w=960, l=0.5, ng=60, units=30)
-DIODE = dict(w=32, l=0.5, ng=2)
-SWITCH = dict(w=400, l=0.13, ng=20, units=2)
+TAIL = dict(w=960, l=0.5, ng=30, units=30)
+DIODE = dict(w=32, l=0.5, ng=1)
+SWITCH = dict(w=400, l=0.13, ng=10, units=2)
 INV_P = dict(w=4, l=0.13, ng=1)
 INV_N = dict(w=2, l=0.13, ng=1)
-COPY = dict(w=32, l=0.5, ng=2)
+COPY = dict(w=32, l=0.5, ng=1)
 SINK = dict(w=50, l=1.0, ng=4)
 REPLICA = dict(w=5, l=0.13, ng=2)
 DROP = 9.7
@@ -31,11 +31,19 @@ BANK_CAP = 7.0
 BANK_R = 40.0
 DRIVER_P = dict(w=2, l=0.13, ng=1)
 DRIVER_N = dict(w=1, l=0.13, ng=1)
-VAR_CAP = 23.0
-VARACTOR = dict(w=50, l=0.5, ng=4)
-VAR_R = dict(top=12.0, bottom=36.0, feed=40.0)
 CFIX = 21.5
 RES_W = 0.5
+
+# Varactor sections and their biases (um)
+VAR_CAP = 16.3
+VARACTOR = dict(w=25, l=0.5, ng=2)
+VAR_FEED = 11.5
+BIAS_R = 24.0
+BIAS_DIODE_A = dict(w=4, l=1.0, ng=1)
+BIAS_DIODE_B = dict(w=2.4, l=2.0, ng=1)
+BIAS_COPY = dict(w=64, l=0.5, ng=2)
+BIAS_CAP_A = 18.2
+BIAS_CAP_B = 18.2
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "layout" / "vco_core.gds"
@@ -304,8 +312,10 @@ class Row:
 
     def hookups(self, buses, nets):
         """M3 from each unit's drain and gate to its bus; buses are name: (y0, y1), nets map a slot to (drain, gate)."""
+        # Reach a narrow first unit's gate via, which sits left of the row
+        left = min([0.0] + [x - 0.6 for slot, x, device in self.slots if slot != "dummy" and device.width < 2])
         for name, (y0, y1) in buses.items():
-            box(self.cell, "m2", 0, y0, self.width, y1)
+            box(self.cell, "m2", left, y0, self.width, y1)
         for slot, x, device in self.slots:
             if slot == "dummy":
                 continue
@@ -407,6 +417,13 @@ BANK_ROWS = [None, 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, None]
 TRUNK_X = -17.34
 GROUND_X = 2.05
 SPINE_X = 35.0
+DRIVER_PITCH = 8.1
+VBA_X = -1.0
+VBB_X = 1.0
+IREF_X = 33.4
+COUPLING_X = 31.5
+COUPLING_GAP = 2.4
+BIAS_GAP = 2.4
 
 
 def trunk(bit, inverted):
@@ -493,35 +510,60 @@ def draw_bank(top, y_top):
 
 
 def draw_drivers(top, y0, y_top):
-    """Two inverters a bit below the bank, outputs under the trunks; returns the input pads."""
+    """Per bit xib and xid under the BITB and BIT trunks, xin a row below; returns the CODE pads."""
     nmos = mos("nmos", DRIVER_N["w"], DRIVER_N["l"], DRIVER_N["ng"])
     pmos = mos("pmos", DRIVER_P["w"], DRIVER_P["l"], DRIVER_P["ng"])
-    inputs = []
+    y_code = y0 - DRIVER_PITCH
+    y_jog = y0 - 1.9
+    rail = (y0 + 4.6, y0 + 5.0)
+    pads = []
     for bit in range(4):
-        for inverted in (True, False):
-            x = trunk(bit, inverted) - 0.66
-            inverter(top, nmos, pmos, x, y0)
+        x_bias, x_drive = trunk(bit, True) - 0.66, trunk(bit, False) - 0.66
+        x_code = x_drive - 1.01
+
+        # Draw xib with its source on the VBB rail and xid with its source on VDD
+        inverter(top, nmos, pmos, x_bias, y0, stub=0.5)
+        stack(top, x_bias + pmos.stripes[0], 0.5 * sum(rail), "m1", "m2")
+        inverter(top, nmos, pmos, x_drive, y0, stub=1.4)
+        for x in (x_bias, x_drive):
             out = x + 0.66
             box(top, "m3", out - 0.15, y0 + 3.7, out + 0.15, y_top - 0.3)
             cuts(top, "m2", out - 0.15, y0 + 3.7, out + 0.15, y0 + 4.1)
-            if inverted:
-                inputs.append((x - 0.35, y0 + 1.65))
-            else:
-                box(top, "m2", x - 2.0 + 0.66, y0 + 1.45, x - 0.15, y0 + 1.85)
 
-    # Run the rails out to the spines and the VSS trunk down from the bank
+        # Draw xin a row below, CODEB up to the xid input
+        inverter(top, nmos, pmos, x_code, y_code)
+        codeb = x_code + 0.66
+        cuts(top, "m2", codeb - 0.15, y_code + 3.7, codeb + 0.15, y_code + 4.1)
+        box(top, "m3", codeb - 0.15, y_code + 3.7, codeb + 0.15, y0 + 1.8)
+        cuts(top, "m2", codeb - 0.15, y0 + 1.5, codeb + 0.15, y0 + 1.8)
+
+        # Run CODE from the xin input to the xib input on Metal3
+        x_in, x_out = x_code - 0.35, x_bias - 0.35
+        stack(top, x_in, y_code + 1.65, "m2", "m3")
+        box(top, "m3", x_in - 0.15, y_code + 1.5, x_in + 0.15, y_jog + 0.15)
+        box(top, "m3", x_out - 0.15, y_jog - 0.15, x_in + 0.15, y_jog + 0.15)
+        box(top, "m3", x_out - 0.15, y_jog - 0.15, x_out + 0.15, y0 + 1.8)
+        cuts(top, "m2", x_out - 0.15, y0 + 1.5, x_out + 0.15, y0 + 1.8)
+        pads.append((x_in, y_code + 1.65))
+
+    # Run the VBB rail over the xib sources to the riser
+    box(top, "m2", trunk(0, True) - 0.86, rail[0], VBB_X + 0.2, rail[1])
+    stack(top, VBB_X, 0.5 * sum(rail), "m2", "m4")
+
+    # Run the rails of both rows out to the spines and the VSS trunk down from the bank
     left, right = TRUNK_X - 1.5, trunk(3, False) + 1.0
-    tie(top, left, y0 - 1.2, SPINE_X, y0 - 0.6, substrate=True)
-    tie(top, -SPINE_X, y0 + 4.9, right, y0 + 5.5)
-    box(top, "nwell", -SPINE_X - 0.3, y0 + 1.99, right + 0.3, y0 + 5.8)
-    stack(top, SPINE_X, y0 - 0.9, "m1", "m4", width=2.0)
-    stack(top, -SPINE_X, y0 + 5.2, "m1", "m4", width=2.0)
+    for y, tie_y in ((y0, y0 + 5.4), (y_code, y_code + 4.9)):
+        tie(top, left, y - 1.2, SPINE_X, y - 0.6, substrate=True)
+        tie(top, -SPINE_X, tie_y, right, tie_y + 0.6)
+        box(top, "nwell", -SPINE_X - 0.3, y + 1.99, right + 0.3, tie_y + 0.9)
+        stack(top, SPINE_X, y - 0.9, "m1", "m4", width=2.0)
+        stack(top, -SPINE_X, tie_y + 0.3, "m1", "m4", width=2.0)
     box(top, "m3", GROUND_X - 0.3, y0 - 1.2, GROUND_X + 0.3, y_top)
     stack(top, GROUND_X, y0 - 0.9, "m1", "m3")
-    return inputs
+    return pads
 
 
-def inverter(top, nmos, pmos, x, y0, pitch_up=4.3):
+def inverter(top, nmos, pmos, x, y0, pitch_up=4.3, stub=0.9):
     """NMOS below, PMOS flipped above, gates joined on Metal1 to the left, output on Metal2 at x + 0.66."""
     place(top, nmos.cell, x, y0)
     place(top, pmos.cell, x, y0 + pitch_up, x_reflection=True)
@@ -531,7 +573,7 @@ def inverter(top, nmos, pmos, x, y0, pitch_up=4.3):
     source_n, drain_n = nmos.stripes
     source_p, drain_p = pmos.stripes
     box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
-    box(top, "m1", x + source_p - 0.08, y0 + pitch_up - 0.2, x + source_p + 0.08, y0 + pitch_up + 0.9)
+    box(top, "m1", x + source_p - 0.08, y0 + pitch_up - 0.2, x + source_p + 0.08, y0 + pitch_up + stub)
     out = x + drain_n
     for y_lo, y_hi in ((y0 + 0.1, y0 + nmos.finger - 0.1), (y0 + pitch_up - pmos.finger + 0.1, y0 + pitch_up - 0.1)):
         box(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
@@ -539,29 +581,69 @@ def inverter(top, nmos, pmos, x, y0, pitch_up=4.3):
     box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + pitch_up - 0.1)
 
 
-def draw_varactor(top, y0):
-    """Varactor pair and its bias divider above, coupling MIMs below; returns the lowest M5 edge."""
-    t1, t2, t3, t4 = (y0 + 0.75 + 1.35 * index for index in range(4))
+def draw_varactor(top, y_top):
+    """Bias devices, varactor sections and feeds below the drivers, coupling MIMs and CFIX at the bottom.
 
-    # Draw the divider and gate feeds, VB ends joined on Metal4
-    resistor(top, "rhigh", VAR_R["feed"], -21.0, t1, 1)
-    resistor(top, "rhigh", VAR_R["feed"], 21.0, t2, -1)
-    resistor(top, "rhigh", VAR_R["top"], -21.0, t3, 1)
-    resistor(top, "rhigh", VAR_R["bottom"], 21.0, t4, -1)
-    for x, y in ((19.56, t1), (-19.56, t2), (-21.0 + VAR_R["top"] + 0.56, t3), (21.0 - VAR_R["bottom"] - 0.56, t4)):
-        stack(top, x, y, "m1", "m4")
-    box(top, "m4", -19.76, t1 - 0.2, 19.76, t4 + 0.2)
-    stack(top, -21.0, t3, "m1", "m2")
-    box(top, "m2", -SPINE_X, t3 - 0.2, -20.8, t3 + 0.2)
-    stack(top, -SPINE_X, t3, "m2", "m4", width=2.0)
-    box(top, "m1", 20.85, t4, 21.15, y0 + 6.15)
+    Returns the lowest M5 edge and the heights where IREF and VBB enter the block.
+    """
+    # Lay the VBB copy on its side, source and well tie at the left end, gate and drain at the right end
+    copy = Row("bias_copy", "pmos", BIAS_COPY, ["B"], dummies=False)
+    copy.tap(well=True)
+    buses = bus_bands(copy.unit.finger + 1.0, VBB=0.4, IREF=0.4)
+    copy.hookups(buses, {"B": ("VBB", "IREF")})
+    cx, cy = snap(-0.5 * (buses["IREF"][1] - 1.4)), y_top - 1.0
+    place(top, copy.cell, cx, cy, rotation=-math.pi / 2)
+    supply = (cy - copy.width, cy)
+    supply_y = 0.5 * sum(supply)
 
-    # Place the varactor row, sources and drains on VTUNE
-    row = Row("varactor", "nmos", VARACTOR, ["P", "N"], dummies=False)
-    rx, ry = snap(-0.5 * row.width), y0 + 7.0
+    # Tie its well along the whole length as well, for LU.a
+    tie(top, cx - 1.1, supply[1] + 0.5, cx + copy.unit.finger, supply[1] + 1.0)
+    for layer in ("activ", "m1"):
+        box(top, layer, cx - 1.1, supply[1] - 0.2, cx - 0.6, supply[1] + 0.7)
+    box(top, "nwell", cx - 1.4, supply[1], cx + copy.unit.finger + 0.31, supply[1] + 1.3)
+
+    # Feed its source and well from the VDD spine, its gate from the IREF line
+    box(top, "m2", -SPINE_X, supply[0], cx, supply[1])
+    stack(top, -SPINE_X, supply_y, "m2", "m4", width=2.0)
+    box(top, "m2", cx + buses["IREF"][0], supply_y - 0.3, IREF_X + 0.3, supply_y + 0.3)
+    cuts(top, "m2", IREF_X - 0.15, supply_y - 0.3, IREF_X + 0.15, supply_y + 0.3)
+
+    # Carry its drain hookup on to the VBB riser
+    drain_y = cy - (0.5 * copy.unit.width - 0.45)
+    box(top, "m3", VBB_X - 0.15, drain_y - 0.15, cx + copy.unit.finger - 0.9, drain_y + 0.15)
+    stack(top, VBB_X, drain_y, "m3", "m4")
+
+    # Draw xra from VDD to the VBA riser
+    y_r = supply[0] - 2.0
+    x_vdd = VBA_X - BIAS_R - 0.56
+    resistor(top, "rppd", BIAS_R, x_vdd, y_r, 1)
+    stack(top, x_vdd, y_r, "m1", "m2")
+    box(top, "m2", x_vdd - 0.2, y_r, x_vdd + 0.2, supply_y)
+    stack(top, VBA_X, y_r, "m1", "m4")
+
+    # Place the two bias diodes right of the risers, buses out to them
+    diodes = Row("bias_diode", "nmos", BIAS_DIODE_A, ["A", "B"], dummies=False,
+                 others={"B": mos("nmos", BIAS_DIODE_B["w"], BIAS_DIODE_B["l"], BIAS_DIODE_B["ng"])})
+    tall = max(device.finger for _, _, device in diodes.slots)
+    buses = bus_bands(tall + 0.95, VBA=0.4, VBB=0.4)
+    dx = VBB_X + 1.5
+    diodes.tap(well=False, right=SPINE_X - dx)
+    diodes.hookups(buses, {"A": ("VBA", "VBA"), "B": ("VBB", "VBB")})
+    dy = snap(y_r - 0.8 - buses["VBB"][1])
+    place(top, diodes.cell, dx, dy)
+    stack(top, SPINE_X, dy - 0.85, "m1", "m4", width=2.0)
+    for net, x in (("VBA", VBA_X), ("VBB", VBB_X)):
+        b0, b1 = buses[net]
+        box(top, "m2", x - 0.2, dy + b0, dx, dy + b1)
+        stack(top, x, dy + 0.5 * (b0 + b1), "m2", "m4")
+
+    # Place the varactor row, sources and drains on VTUNE, gates of section A outermost
+    row = Row("varactor", "nmos", VARACTOR, ["PA", "PB", "NB", "NA"], dummies=False)
+    buses = bus_bands(row.unit.finger + 1.0, VTUNE=0.4, GPA=0.4, GNA=0.4, GPB=0.4, GNB=0.4)
+    rx = snap(-0.5 * row.width)
+    ry = snap(dy - 1.6 - max(buses.values())[1])
     row.tap(well=False, join=False, left=-9.8 - rx, right=SPINE_X - rx)
-    buses = bus_bands(row.unit.finger + 1.0, VTUNE=0.4, GP=0.4, GN=0.4)
-    row.hookups(buses, {"P": ("VTUNE", "GP"), "N": ("VTUNE", "GN")})
+    row.hookups(buses, {slot: ("VTUNE", "G" + slot) for slot in ("PA", "PB", "NB", "NA")})
     box(row.cell, "m2", -0.9, row.source_band[0], 0, row.source_band[1])
     box(row.cell, "m2", -0.9, buses["VTUNE"][0], 0, buses["VTUNE"][1])
     box(row.cell, "m3", -0.8, row.source_band[0], -0.4, buses["VTUNE"][1])
@@ -571,29 +653,80 @@ def draw_varactor(top, y0):
     stack(top, SPINE_X, ry - 0.85, "m1", "m4", width=2.0)
     pin(top, "VTUNE", "m2", rx - 0.9, ry + buses["VTUNE"][0], rx, ry + buses["VTUNE"][1])
 
-    # Place the coupling MIMs under the tank lines, gates down to their bottom plates
-    cap_top = y0 - 0.8 - 0.6
-    for side, net in ((-1, "GP"), (1, "GN")):
-        b0, b1 = buses[net]
-        x = side * 21.0
-        edge = rx if side < 0 else -rx
-        box(top, "m2", x + side * 0.2, ry + b0, edge, ry + b1)
-        cuts(top, "m2", x - 0.15, ry + b0, x + 0.15, ry + b1)
-        box(top, "m3", x - 0.15, cap_top - 0.3, x + 0.15, ry + b1)
-        stack(top, x, t1 if side < 0 else t2, "m1", "m3")
-        stack(top, x, cap_top + 0.3, "m3", "m5")
-        mim(top, VAR_CAP, -31.5 if side < 0 else 8.5, cap_top - VAR_CAP)
-        stack(top, side * TANK_X, cap_top - 0.5 * VAR_CAP, "tm1", "tm2")
+    # Lay the feeds in two rows under the varactors, bias ends joined across the axis on Metal1
+    t_a, t_b = ry - 2.2, ry - 3.55
+    outer, inner = COUPLING_X, COUPLING_X - VAR_CAP
+    drops = {"A": outer - 10.5, "B": inner - 1.1}
+    for section, y, riser in (("A", t_a, VBA_X), ("B", t_b, VBB_X)):
+        x = drops[section]
+        end = x - VAR_FEED - 0.56
+        resistor(top, "rppd", VAR_FEED, -x, y, 1)
+        resistor(top, "rppd", VAR_FEED, x, y, -1)
+        box(top, "m1", -end, y - 0.15, end, y + 0.15)
+        stack(top, riser, y, "m1", "m4")
 
-    # Place the fixed MIM, top plate to VP, bottom plate to VN
-    fix = cap_top - VAR_CAP - 1.2 - 0.6 - CFIX
+    # Drop the risers from the copy and xra to their feed rows
+    box(top, "m4", VBA_X - 0.2, t_a - 0.2, VBA_X + 0.2, y_r + 0.2)
+    box(top, "m4", VBB_X - 0.2, t_b - 0.2, VBB_X + 0.2, drain_y + 0.2)
+
+    # Place the coupling MIMs under the tank lines, section A above B
+    a_top = t_b - 2.15
+    a_bottom = a_top - VAR_CAP
+    b_top = a_bottom - COUPLING_GAP
+    b_bottom = b_top - VAR_CAP
+    for side in (-1, 1):
+        left = -outer if side < 0 else inner
+        for bottom in (a_bottom, b_bottom):
+            mim(top, VAR_CAP, left, bottom)
+            stack(top, side * TANK_X, bottom + 0.5 * VAR_CAP, "tm1", "tm2")
+
+    # Bring each gate bus out to its drop, through the feed's gate end, down to the bottom plate
+    for section, y_feed, y_cap in (("A", t_a, a_top), ("B", t_b, b_top)):
+        for side, net in ((-1, "GP" + section), (1, "GN" + section)):
+            b0, b1 = buses[net]
+            x = side * drops[section]
+            edge = rx if side < 0 else -rx
+            box(top, "m2", x + 0.2 * side, ry + b0, edge, ry + b1)
+            cuts(top, "m2", x - 0.15, ry + b0, x + 0.15, ry + b1)
+            box(top, "m3", x - 0.15, y_cap + 0.15, x + 0.15, ry + b1)
+            stack(top, x, y_feed, "m1", "m3")
+            plate = x
+            if section == "B":
+                plate = side * (inner + 0.6)
+                box(top, "m3", min(x, plate) - 0.15, y_cap + 0.15, max(x, plate) + 0.15, y_cap + 0.45)
+            stack(top, plate, y_cap + 0.3, "m3", "m5")
+
+    # Lay the bias MIMs over the bias and varactor rows, bottom plates joined on Metal5 to VSS
+    gap = 0.5 * BIAS_GAP
+    cap_bottom = t_a + 2.6
+    mim(top, BIAS_CAP_A, -gap - BIAS_CAP_A, cap_bottom)
+    mim(top, BIAS_CAP_B, gap, cap_bottom)
+    height = min(BIAS_CAP_A, BIAS_CAP_B)
+    box(top, "m5", -gap - 0.6, cap_bottom - 0.6, gap + 0.6, cap_bottom + height + 0.6)
+    vss_y = cap_bottom + 0.5 * height
+    right = gap + BIAS_CAP_B
+    box(top, "m4", right - 2.0, vss_y - 1.0, SPINE_X, vss_y + 1.0)
+    cuts(top, "m4", right + 0.05, vss_y - 1.0, right + 0.55, vss_y + 1.0)
+
+    # Tab each top plate down to an island on its riser at the VBA feed row
+    for side, riser in ((-1, VBA_X), (1, VBB_X)):
+        x = side * (gap + 1.7)
+        box(top, "tm1", x - 0.85, t_a - 0.85, x + 0.85, cap_bottom + 2.0)
+        stack(top, x, t_a, "m4", "tm1")
+        box(top, "m4", min(x, riser) - 0.2, t_a - 0.2, max(x, riser) + 0.2, t_a + 0.2)
+
+    # Place CFIX between the coupling columns, top plate to the VP MIMs, bottom plate to the VN MIMs
+    middle = 0.5 * (a_top + b_bottom)
+    fix = middle - 0.5 * CFIX
     mim(top, CFIX, -0.5 * CFIX, fix)
-    middle = fix + 0.5 * CFIX
-    box(top, "tm1", -TANK_X - 1.0, middle - 1.0, -0.5 * CFIX + 1.0, middle + 1.0)
-    stack(top, -TANK_X, middle, "tm1", "tm2")
-    box(top, "m5", 0.5 * CFIX, middle - 1.0, TANK_X + 1.0, middle + 1.0)
-    stack(top, TANK_X, middle, "m5", "tm2")
-    return fix - 0.6
+    reach = min(0.5 * (VAR_CAP + COUPLING_GAP), 0.5 * CFIX - 1.2)
+    x_via = 0.5 * CFIX + 2.7
+    for y in (middle - reach, middle + reach):
+        box(top, "tm1", -inner - 0.5, y - 1.0, -0.5 * CFIX + 1.0, y + 1.0)
+        box(top, "m5", 0.5 * CFIX, y - 1.0, x_via + 0.31, y + 1.0)
+        stack(top, x_via, y, "m5", "tm1")
+        box(top, "tm1", x_via - 0.85, y - 1.0, inner + 0.5, y + 1.0)
+    return {"bottom": min(b_bottom, fix) - 0.6, "iref": supply_y, "vbb": drain_y}
 
 
 def side_bus(top, origin, flip, band, x_to):
@@ -606,7 +739,7 @@ def side_bus(top, origin, flip, band, x_to):
 
 
 VBP_X = -0.9
-SIDES = {"TAIL": -26.5, "VDD": -27.7, "ENB": -28.9, "IREF": 26.5, "NB": 27.7, "EN": 28.9, "REP": 30.1}
+SIDES = {"TAIL": -26.5, "VDD": -27.7, "ENB": -28.9, "IREF": IREF_X, "NB": 27.7, "EN": 28.9, "REP": 30.1}
 
 
 def draw_tail(top, y0, cs_y):
@@ -639,6 +772,7 @@ def draw_tail(top, y0, cs_y):
     y = sy + 1.5
     if sum(order.count("T") for order, _ in rows) != TAIL["units"]:
         raise SystemExit("vco_core: the mirror rows do not hold every tail unit")
+    reach = 0.0
     for index, (order, extra) in enumerate(rows):
         row = Row(f"tail_{index}", "pmos", TAIL, list(order), dummies=False, others=others)
         row.tap(well=True)
@@ -649,8 +783,17 @@ def draw_tail(top, y0, cs_y):
         for net, band in buses.items():
             spans[net].append(side_bus(top, origin, 1, band, SIDES[net]))
         spans["VDD"].append(side_bus(top, origin, 1, (-1.1, row.source_band[1]), SIDES["VDD"]))
+        reach = max(reach, 0.5 * row.width)
         y += max(buses.values())[1] + 2.0
     array_top = y - 2.0
+
+    # Tie the top row's well above its buses too and merge the rows' wells, since a 32 um finger
+    # reaches past the 20 um of LU.a from the tie under its own row
+    band = (array_top + 0.6 - origin[1], array_top + 1.1 - origin[1])
+    tie(top, origin[0], origin[1] + band[0], -origin[0], origin[1] + band[1])
+    cuts(top, "m1", origin[0], origin[1] + band[0], -origin[0], origin[1] + band[1])
+    spans["VDD"].append(side_bus(top, origin, 1, band, SIDES["VDD"]))
+    box(top, "nwell", -reach - 0.6, sy + 0.1, reach + 0.6, array_top + 1.4)
 
     # Add the VBP bias NMOS and the enable inverter NMOS
     bias = Row("bias", "nmos", SINK, ["N", "K", "I"], dummies=False,
@@ -658,7 +801,7 @@ def draw_tail(top, y0, cs_y):
     bias.tap(well=False, right=SPINE_X + 0.5 * bias.width)
     buses = bus_bands(bias.unit.finger + 0.95, NB=0.4, VBP=0.4, ENB=0.4, EN=0.4)
     bias.hookups(buses, {"N": ("NB", "NB"), "K": ("VBP", "NB"), "I": ("ENB", "EN")})
-    origin = (snap(-0.5 * bias.width), array_top + 2.5)
+    origin = (snap(-0.5 * bias.width), array_top + 3.5)
     place(top, bias.cell, *origin)
     box(top, "m2", -origin[0], origin[1] - 1.1, SPINE_X, origin[1] + bias.source_band[1])
     stack(top, SPINE_X, origin[1] - 0.85, "m1", "m4", width=2.0)
@@ -717,11 +860,16 @@ def main():
     # Draw the bank, its drivers and the varactor below
     bank_top = pair["bottom"] - 1.4
     bank_bottom = draw_bank(top, bank_top)
-    driver_y = bank_bottom - 7.3
+    driver_y = bank_bottom - 8.1
     inputs = draw_drivers(top, driver_y, bank_top)
     for bit, (x, y) in enumerate(inputs):
         pin(top, f"CODE{bit}", "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    bottom = draw_varactor(top, driver_y - 25.5) - 1.0
+    block = draw_varactor(top, driver_y - DRIVER_PITCH - 2.3)
+    bottom = block["bottom"] - 1.0
+
+    # Join VBB from the block up to the drivers' rail, and IREF from the tail down to the copy
+    box(top, "m4", VBB_X - 0.2, block["vbb"], VBB_X + 0.2, driver_y + 4.8)
+    box(top, "m3", IREF_X - 0.15, block["iref"] - 0.3, IREF_X + 0.15, edge)
 
     # Draw the tank lines, supply spines and their pins
     for side, net in ((-1, "VP"), (1, "VN")):

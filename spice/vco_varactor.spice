@@ -7,7 +7,7 @@ xdiodea VBA VBA VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xcba VBA VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
 * high bias from an IREF copy into a long diode
-xcopyb VBB IREF VDD VDD sg13_lv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; two tail units, 100 uA
+xcopyb VBB IREF VDD VDD sg13_lv_pmos w=64u l=0.5u ng=2 as=21.76p ad=12.16p ps=129.36u pd=64.76u ; two tail units on one drain, 100 uA
 xdiodeb VBB VBB VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; 42 uA/um at L 2, 0.87 to 0.96 V from slow to fast, so that the upper knee rises with the supply range
 xcbb VBB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
