@@ -1,14 +1,14 @@
 * VCO MOS varactor, two sections with VSS-referenced gate biases
 .subckt vco_varactor VP VN VTUNE IREF VBB VDD VSS
 
-* low bias from a resistor-fed diode
-xra VDD VBA VSS rppd w=0.5u l=24u b=0 ; 13 kohm from VDD, a current source of lower noise than a mirror copy
-xdiodea VBA VBA VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 50 uA, VBA 0.53 V at every corner, 8 nV at 1 MHz
+* low bias from an IREF copy into a diode
+xcopya VBA IREF VDD VDD sg13_lv_pmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; one tail unit, 50 uA; VBA moves 0.02 V per volt of VDD, where a 13 kohm feed from VDD gave 0.17
+xdiodea VBA VBA VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 12.5 uA/um at L 1, VBA 0.48 to 0.56 V from fast to slow
 xcba VBA VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
 * high bias from an IREF copy into a long diode
-xcopyb VBB IREF VDD VDD sg13_lv_pmos w=64u l=0.5u ng=2 as=21.76p ad=12.16p ps=129.36u pd=64.76u ; two tail units on one drain, 100 uA
-xdiodeb VBB VBB VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; 42 uA/um at L 2, 0.87 to 0.96 V from slow to fast, so that the upper knee rises with the supply range
+xcopyb VBB IREF VDD VDD sg13_lv_pmos w=128u l=1u ng=4 as=32.64p ad=21.76p ps=193.4u pd=128.8u ; 32 um fingers at L 1, about 115 uA, with less drain conductance in the 0.15 V left at slow
+xdiodeb VBB VBB VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; 48 uA/um at L 2, VBB 0.93 to 1.03 V from slow to fast, so that the upper knee rises with the supply range
 xcbb VBB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
 * section A, knee near VTUNE 0.1 V
