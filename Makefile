@@ -81,9 +81,10 @@ logic: rtl
 flow:
 	bash flow/run_flow.sh
 
-# every code with VTUNE in 50 mV steps on the model, fitted at each corner
+# every code with VTUNE in 50 mV steps on the model cards of the last sign-off run
+SWEEP_CARDS ?= $(CURDIR)/$(BUILD)/signoff/vco/spec
 sweep: all
-	$(SIGNOFF) sim sweep/sweep.toml sweep --corner tt,slow,fast -j 3 --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1; \
+	SWEEP_CARDS=$(SWEEP_CARDS) $(SIGNOFF) sim sweep/sweep.toml sweep --corner tt,slow,fast -j 3 --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1; \
 	  status=$$?; cat $(BUILD)/sweep.log; exit $$status
 
 # datasheet tables and plots from a sign-off run's records and make sweep; RUN,

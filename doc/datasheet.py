@@ -31,6 +31,7 @@ SOURCES = {
     "detector": "schematic",
     "buffer": "schematic",
     "model": "model against the extracted core",
+    "settle": "extracted core, schematic loads",
     "logic": "RTL in Icarus",
     "flow": "routed counter layout",
 }
@@ -164,21 +165,45 @@ def spec_row(spec, found, netlist=None):
             margin_text, spec.get("unit", ""), netlist or SOURCES.get(bench, bench), status]
 
 
-def figure_table(names, bench_dir):
-    """A command bench's figures at each corner, as (key, label, unit) rows."""
-    figures = {corner: read_figures(bench_dir / corner / "command.log") for corner in CORNERS}
+def figure_table(names, bench_dir, log="command.log"):
+    """A bench's printed figures at each corner, as (key, label, unit) rows."""
+    figures = {corner: read_figures(bench_dir / corner / log) for corner in CORNERS}
     rows = [[label, *[number(figures[c].get(key)) for c in CORNERS], unit] for key, label, unit in names]
     return table(["Figure", "tt", "slow", "fast", "Unit"], rows)
 
 
 def model_table(spec_dir):
-    names = [("freq_error_pct", "frequency error at codes 5 and 10", "%"),
-             ("vpp_error_pct", "swing error at codes 5 and 10", "%"),
-             ("idd_error_pct", "core current error at codes 5 and 10", "%"),
+    names = [("freq_error_pct", "frequency error at codes 5 and 10 and code 0 at VDD/2", "%"),
+             ("vpp_error_pct", "swing error at the same points", "%"),
+             ("idd_error_pct", "core current error at the same points", "%"),
              ("fit_error_pct", "frequency error at the fit points", "%"),
              ("edge_t90_ns", "model start-up from an EN edge to 90%", "ns"),
-             ("c0_pf", "C0", "pF"), ("clsb_ff", "Clsb", "fF"), ("cvar_ff", "Cvar", "fF")]
+             ("c0_pf", "C0", "pF"), ("clsb_ff", "Clsb", "fF"), ("cvar_ff", "Cvar", "fF"),
+             ("vmid_v", "varactor knee centre, fitted", "V"), ("vknee_v", "varactor knee width, fitted", "V")]
     return figure_table(names, spec_dir / "model")
+
+
+def tuning_network_table(spec_dir):
+    """KVCO, pushing, settling and the noise at the KVCO peak of code 0, from the benches' posts."""
+    names = [("kvco_peak_mhz_per_v", "KVCO, steepest of eight steps", "MHz/V"),
+             ("kvco_mean_mhz_per_v", "KVCO, mean over 0 to VDD", "MHz/V"),
+             ("kvco_peak_ratio", "KVCO peak over mean", "ratio"),
+             ("kvco_peak_vtune_v", "VTUNE at the KVCO peak", "V"),
+             ("pushing_low_mhz_per_v", "supply pushing, VTUNE 0", "MHz/V"),
+             ("pushing_peak_mhz_per_v", "supply pushing, KVCO peak", "MHz/V"),
+             ("pushing_high_mhz_per_v", "supply pushing, VTUNE = VDD", "MHz/V"),
+             ("pn_total_1mhz_dbc", "phase noise at 1 MHz, KVCO peak, total, estimate from .noise", "dBc/Hz"),
+             ("pn_peak_leeson_dbc", "Leeson term there, estimate from .noise", "dBc/Hz"),
+             ("fm_1mhz_dbc", "FM term of the varactor gates there, from .noise", "dBc/Hz"),
+             ("kvco_section1_mhz_per_v", "section A's share of KVCO there", "MHz/V"),
+             ("kvco_section2_mhz_per_v", "section B's share of KVCO there", "MHz/V"),
+             ("gate_noise_section1_nv", "section A gate common-mode noise", "nV/rtHz"),
+             ("gate_noise_section2_nv", "section B gate common-mode noise", "nV/rtHz"),
+             ("bias_noise_section1_nv", "VBA noise", "nV/rtHz"),
+             ("bias_noise_section2_nv", "VBB noise", "nV/rtHz")]
+    settle = [("settle_error_pct", "frequency 120 to 140 ns after EN against 180 to 200 ns", "%")]
+    return figure_table(names, spec_dir / "pnoise", "post.log") + "\n" + figure_table(
+        settle, spec_dir / "settle", "post.log")
 
 
 def sweep_table(sweep_dir):
@@ -304,8 +329,11 @@ def plot_leeson(spec_dir, temps, plt):
 def write_tables(args, limits):
     spec_dir = args.signoff / "vco" / "spec"
     core_limits = tomllib.loads((ROOT / "signoff" / "vco_core.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / "vco.toml").read_text())
+    values = read_values(spec_dir / "values.csv")
     configurations = [
-        (limits, read_values(spec_dir / "values.csv"), None),
+        (limits, values, None),
+        (own, values, None),
         (core_limits, read_values(args.signoff / "vco_core" / "spec" / "values.csv"), CORE_SOURCE),
     ]
     parts = [
@@ -318,8 +346,12 @@ def write_tables(args, limits):
         "\n.. _model-table:\n\nModel against the transistors\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n",
         f"Figures from the model bench of {args.run}.\n",
         model_table(spec_dir),
+        "\n.. _tuning-network-table:\n\nTuning network\n~~~~~~~~~~~~~~\n",
+        f"Figures from the pnoise and settle benches of {args.run}, extracted core at code 0.\n",
+        tuning_network_table(spec_dir),
         "\n.. _sweep-table:\n\nTuning curve on the model\n~~~~~~~~~~~~~~~~~~~~~~~~~\n",
-        f"Figures from {args.sweep_run}, on the model fitted at each corner.\n",
+        f"Figures from {args.sweep_run}, on the model cards that the model bench of {args.run} fitted "
+        "at each corner.\n",
         sweep_table(args.sweep),
         "\n.. _current-table:\n\nSupply current by block\n~~~~~~~~~~~~~~~~~~~~~~~\n",
         f"Transistor figures from the model bench's fit runs and the top bench of {args.run}, "

@@ -426,3 +426,16 @@ Probe on a port read as an inner node
    a new floating node, and the bench printed zero bias noise. The bench now
    reads the core net ``xcore.vbb``, and the post script fails when a section's
    bias is under 0.1 V or its noise is zero.
+
+Two sections on VSS-referenced biases, drawn
+   The varactor was split into two halves with their own coupling MIMs and
+   6 kohm rppd feeds. Section A sits on VBA, a 4 um / 1 um diode fed by
+   13 kohm from VDD, and section B on VBB, a 2.4 um / 2 um diode fed by two
+   tail units, whose VBB rises from 0.87 V at slow to 0.96 V at fast. The
+   bank's terminal bias moved to VBB. On the extracted core (development runs,
+   2026-12-25, commit 064069e) the settling error fell to 0.006% and the KVCO
+   ratio to 1.90 at tt, 2.02 at slow and 1.74 at fast, with pushing of 14.4,
+   19.7 and 19.3 MHz/V, the total at the KVCO peak -115.2, -115.6 and
+   -112.3 dBc/Hz, and VBB's noise 40, 32 and 49 nV/rtHz. The ratio misses at
+   slow, because VBB must stay about 0.2 V below the 1.08 V supply, which
+   holds the upper knee near 0.35 V there.

@@ -184,3 +184,29 @@ def test_block_currents_are_means_of_the_fit_points():
     assert currents["core_ma"] == pytest.approx(1.65)
     assert currents["buffers_ma"] == pytest.approx(0.2 + 0.1 * 1.5)
     assert currents["detector_ma"] == pytest.approx(0.01)
+
+
+def test_sweep_reads_the_sign_off_card(tmp_path):
+    import model_sweep
+
+    print("sweep: the model card that the model bench wrote, read back", flush=True)
+    params = dict(l=3.02e-9, r=330.0, gain=2.5, c0=C0, clsb=CLSB, cvar=CVAR, vmid=0.45, vknee=0.27,
+                  ilim0=2e-3, ilim15=1.8e-3, idd=1.6e-3, vcm=0.44)
+    card = tmp_path / "model_params.spice"
+    card.write_text(mb.model_card(params))
+    read = model_sweep.read_card(card)
+    assert read == pytest.approx(params, rel=1e-7)
+
+
+def test_sweep_card_missing_or_garbled(tmp_path):
+    import model_sweep
+
+    with pytest.raises(MeasureError, match="not found"):
+        model_sweep.read_card(tmp_path / "absent.spice")
+    card = tmp_path / "model_params.spice"
+    card.write_text(".model vcomodel vco c0=1.2p vmid=0.4 vknee=oops\n")
+    with pytest.raises(MeasureError, match="not a parameter"):
+        model_sweep.read_card(card)
+    card.write_text(".model vcomodel vco c0=1.2e-12\n")
+    with pytest.raises(MeasureError, match="no knee"):
+        model_sweep.read_card(card)

@@ -68,11 +68,37 @@ def write_table(table, path):
         writer.writerows(table)
 
 
+def read_card(path):
+    """Parameters of a model card that tools/model_bench.py wrote."""
+    if not path.is_file():
+        raise MeasureError(f"{path} not found; run the sign-off first or unset SWEEP_CARDS")
+    for line in path.read_text().splitlines():
+        if line.startswith(".model vcomodel vco "):
+            params = {}
+            for word in line.split()[3:]:
+                name, _, value = word.partition("=")
+                try:
+                    params[name] = float(value)
+                except ValueError:
+                    raise MeasureError(f"{path}: {word!r} is not a parameter") from None
+            if not {"vmid", "vknee", "c0"} <= set(params):
+                raise MeasureError(f"{path}: the card has no knee or C0")
+            return params
+    raise MeasureError(f"{path}: no vcomodel card")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or mb.ROOT / "build" / "sweep" / "run")
+    cards = os.environ.get("SWEEP_CARDS")
     try:
         vdd = mb.setup(folder)
-        params, _ = mb.fit_model(folder, vdd)
+
+        # Take the card that the sign-off's model bench fitted at this corner, or fit one here
+        if cards:
+            params = read_card(pathlib.Path(cards) / "model" / os.environ.get("SIGNOFF_CORNER", "") /
+                               "model_params.spice")
+        else:
+            params, _ = mb.fit_model(folder, vdd)
         (folder / "model_params.spice").write_text(mb.model_card(params))
         table = tuning_points(read_points(mb.run_deck(folder, "sweep.sp", "sweep.log"), "sweep_point"), vdd)
         write_table(table, folder / "tuning.csv")
