@@ -24,7 +24,8 @@ INV_N = dict(w=2, l=0.13, ng=1)
 COPY = dict(w=32, l=0.5, ng=1)
 SINK = dict(w=50, l=1.0, ng=4)
 REPLICA = dict(w=5, l=0.13, ng=2)
-DROP = 9.7
+DROP = 5.5
+SLOPE = 8.3
 CVBP = 18.2
 BANK_SW = dict(w=16, l=0.13, ng=2)
 BANK_CAP = 7.0
@@ -38,10 +39,10 @@ RES_W = 0.5
 VAR_CAP = 16.3
 VARACTOR = dict(w=25, l=0.5, ng=2)
 VAR_FEED = 11.5
-BIAS_R = 24.0
 BIAS_DIODE_A = dict(w=4, l=1.0, ng=1)
 BIAS_DIODE_B = dict(w=2.4, l=2.0, ng=1)
-BIAS_COPY = dict(w=64, l=0.5, ng=2)
+BIAS_COPY_A = dict(w=32, l=0.5, ng=1)
+BIAS_COPY_B = dict(w=128, l=1.0, ng=4)
 BIAS_CAP_A = 18.2
 BIAS_CAP_B = 18.2
 
@@ -310,6 +311,14 @@ class Row:
         else:
             box(self.cell, "psd", left - 0.1, y0 - 0.1, right + 0.1, y1 + 0.1)
 
+    @staticmethod
+    def vias(x, device):
+        """Row x of the drain and gate hookups of the unit at x; a narrow unit's gate via sits in the gap to its left."""
+        if device.width < 2:
+            return x + device.drains()[0], x - 0.45
+        middle = x + 0.5 * device.width
+        return middle - 0.45, middle + 0.45
+
     def hookups(self, buses, nets):
         """M3 from each unit's drain and gate to its bus; buses are name: (y0, y1), nets map a slot to (drain, gate)."""
         # Reach a narrow first unit's gate via, which sits left of the row
@@ -320,11 +329,9 @@ class Row:
             if slot == "dummy":
                 continue
             drain, gate = nets[slot]
-            middle = x + 0.5 * device.width
-            x_drain, x_gate = middle - 0.45, middle + 0.45
+            x_drain, x_gate = self.vias(x, device)
             if device.width < 2:
                 # Carry a narrow unit's gate strip out into the gap, where its via fits
-                x_drain, x_gate = x + device.drains()[0], x - 0.45
                 box(self.cell, "m1", x - 0.6, device.gate[1], x + device.gate[0] + 0.1, device.gate[3])
             _, drain_band, gate_y = self.bands(device)
             for net, xv, y in ((drain, x_drain, drain_band), (gate, x_gate, None)):
@@ -586,11 +593,12 @@ def draw_varactor(top, y_top):
 
     Returns the lowest M5 edge and the heights where IREF and VBB enter the block.
     """
-    # Lay the VBB copy on its side, source and well tie at the left end, gate and drain at the right end
-    copy = Row("bias_copy", "pmos", BIAS_COPY, ["B"], dummies=False)
+    # Lay the VBB and VBA copies on their side, sources and well tie at the left end, gates and drains at the right end
+    copy = Row("bias_copy", "pmos", BIAS_COPY_B, ["B", "A"], dummies=False,
+               others={"A": mos("pmos", BIAS_COPY_A["w"], BIAS_COPY_A["l"], BIAS_COPY_A["ng"])})
     copy.tap(well=True)
-    buses = bus_bands(copy.unit.finger + 1.0, VBB=0.4, IREF=0.4)
-    copy.hookups(buses, {"B": ("VBB", "IREF")})
+    buses = bus_bands(copy.unit.finger + 1.0, VBA=0.4, VBB=0.4, IREF=0.4)
+    copy.hookups(buses, {"A": ("VBA", "IREF"), "B": ("VBB", "IREF")})
     cx, cy = snap(-0.5 * (buses["IREF"][1] - 1.4)), y_top - 1.0
     place(top, copy.cell, cx, cy, rotation=-math.pi / 2)
     supply = (cy - copy.width, cy)
@@ -608,18 +616,14 @@ def draw_varactor(top, y_top):
     box(top, "m2", cx + buses["IREF"][0], supply_y - 0.3, IREF_X + 0.3, supply_y + 0.3)
     cuts(top, "m2", IREF_X - 0.15, supply_y - 0.3, IREF_X + 0.15, supply_y + 0.3)
 
-    # Carry its drain hookup on to the VBB riser
-    drain_y = cy - (0.5 * copy.unit.width - 0.45)
-    box(top, "m3", VBB_X - 0.15, drain_y - 0.15, cx + copy.unit.finger - 0.9, drain_y + 0.15)
-    stack(top, VBB_X, drain_y, "m3", "m4")
-
-    # Draw xra from VDD to the VBA riser
-    y_r = supply[0] - 2.0
-    x_vdd = VBA_X - BIAS_R - 0.56
-    resistor(top, "rppd", BIAS_R, x_vdd, y_r, 1)
-    stack(top, x_vdd, y_r, "m1", "m2")
-    box(top, "m2", x_vdd - 0.2, y_r, x_vdd + 0.2, supply_y)
-    stack(top, VBA_X, y_r, "m1", "m4")
+    # Carry each drain hookup on to its riser
+    drain_y = {}
+    for slot, x, device in copy.slots:
+        y = cy - copy.vias(x, device)[0]
+        riser = VBA_X if slot == "A" else VBB_X
+        box(top, "m3", riser - 0.15, y - 0.15, cx + copy.unit.finger - 0.9, y + 0.15)
+        stack(top, riser, y, "m3", "m4")
+        drain_y[slot] = y
 
     # Place the two bias diodes right of the risers, buses out to them
     diodes = Row("bias_diode", "nmos", BIAS_DIODE_A, ["A", "B"], dummies=False,
@@ -629,7 +633,7 @@ def draw_varactor(top, y_top):
     dx = VBB_X + 1.5
     diodes.tap(well=False, right=SPINE_X - dx)
     diodes.hookups(buses, {"A": ("VBA", "VBA"), "B": ("VBB", "VBB")})
-    dy = snap(y_r - 0.8 - buses["VBB"][1])
+    dy = snap(supply[0] - 1.0 - buses["VBB"][1])
     place(top, diodes.cell, dx, dy)
     stack(top, SPINE_X, dy - 0.85, "m1", "m4", width=2.0)
     for net, x in (("VBA", VBA_X), ("VBB", VBB_X)):
@@ -665,9 +669,9 @@ def draw_varactor(top, y_top):
         box(top, "m1", -end, y - 0.15, end, y + 0.15)
         stack(top, riser, y, "m1", "m4")
 
-    # Drop the risers from the copy and xra to their feed rows
-    box(top, "m4", VBA_X - 0.2, t_a - 0.2, VBA_X + 0.2, y_r + 0.2)
-    box(top, "m4", VBB_X - 0.2, t_b - 0.2, VBB_X + 0.2, drain_y + 0.2)
+    # Drop the risers from the copies to their feed rows
+    box(top, "m4", VBA_X - 0.2, t_a - 0.2, VBA_X + 0.2, drain_y["A"] + 0.2)
+    box(top, "m4", VBB_X - 0.2, t_b - 0.2, VBB_X + 0.2, drain_y["B"] + 0.2)
 
     # Place the coupling MIMs under the tank lines, section A above B
     a_top = t_b - 2.15
@@ -726,7 +730,7 @@ def draw_varactor(top, y_top):
         box(top, "m5", 0.5 * CFIX, y - 1.0, x_via + 0.31, y + 1.0)
         stack(top, x_via, y, "m5", "tm1")
         box(top, "tm1", x_via - 0.85, y - 1.0, inner + 0.5, y + 1.0)
-    return {"bottom": min(b_bottom, fix) - 0.6, "iref": supply_y, "vbb": drain_y}
+    return {"bottom": min(b_bottom, fix) - 0.6, "iref": supply_y, "vbb": drain_y["B"]}
 
 
 def side_bus(top, origin, flip, band, x_to):
@@ -821,6 +825,13 @@ def draw_tail(top, y0, cs_y):
     cuts(top, "m2", far - 0.15, vbp_y - 0.2, far + 0.15, vbp_y + 0.2)
     box(top, "m2", min(5.0, far - 0.35), vbp_y - 0.2, max(5.0, far + 0.35), vbp_y + 0.2)
     edge = drop_y + 2.0
+
+    # Run the slope resistor from VBP under the buses, its VSS end down to the bias row's tie
+    slope_y = origin[1] + buses["NB"][0] - 1.0
+    end = resistor(top, "rppd", SLOPE, far, slope_y, -1)
+    stack(top, far, slope_y, "m1", "m3")
+    box(top, "m3", far - 0.15, slope_y, far + 0.15, vbp_y)
+    box(top, "m1", end - 0.15, origin[1] - 1.1, end + 0.15, slope_y)
 
     # Join the row buses on side verticals, pins at the top edge
     for net, ys in spans.items():

@@ -7,7 +7,7 @@ xdiodea VBA VBA VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xcba VBA VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
 * high bias from an IREF copy into a long diode
-xcopyb VBB IREF VDD VDD sg13_lv_pmos w=128u l=1u ng=4 as=32.64p ad=21.76p ps=193.4u pd=128.8u ; 32 um fingers at L 1, about 115 uA, with less drain conductance in the 0.15 V left at slow
+xcopyb VBB IREF VDD VDD sg13_lv_pmos w=128u l=1u ng=4 as=33.92p ad=24.32p ps=194.12u pd=129.52u ; 32 um fingers at L 1, 130 to 140 uA from slow to fast, with less drain conductance in the 0.1 V left at slow
 xdiodeb VBB VBB VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; 48 uA/um at L 2, VBB 0.93 to 1.03 V from slow to fast, so that the upper knee rises with the supply range
 xcbb VBB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
