@@ -17,7 +17,7 @@ xcopy NB IREF VDD VDD sg13_lv_pmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.6
 xnb NB NB VSS VSS sg13_lv_nmos w=50u l=1u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u ; 1 uA/um, gm/ID 18 at L 1.0 (nmos_tt)
 xsink VBP NB VSS VSS sg13_lv_nmos w=50u l=1u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u ; matches xnb, gm/ID 22 at slow keeps it saturated at 0.16 V
 xreplica REP REP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; two pair fingers at 10 uA/um, the pair's density (pmos_tt)
-xrdrop REP VBP VSS rppd w=0.5u l=5.5u b=0 ; 2.9 kohm, about 0.2 V at tt
-xrslope VBP VSS VSS rppd w=0.5u l=8.3u b=0 ; 4.3 kohm to VSS, so that VBP moves 0.6 V per volt of VDD and the pair's headroom and swing follow the supply less
+xrdrop REP VBP VSS rppd w=0.5u l=5.5u b=0 ; 2.9 kohm, about 0.31 V at tt
+xrslope VBP VSS VSS rppd w=0.5u l=8.3u b=0 ; 4.3 kohm to VSS, so that VBP moves about 0.46 V per volt of VDD at tt and the pair's headroom and swing follow the supply less
 xcvbp VBP VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF, holds VBP against the gate kick at the enable edge
 .ends vco_tail

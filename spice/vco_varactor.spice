@@ -7,11 +7,11 @@ xdiodea VBA VBA VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xcba VBA VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
 * high bias from an IREF copy into a long diode
-xcopyb VBB IREF VDD VDD sg13_lv_pmos w=128u l=1u ng=4 as=33.92p ad=24.32p ps=194.12u pd=129.52u ; 32 um fingers at L 1, 130 to 140 uA from slow to fast, with less drain conductance in the 0.1 V left at slow
-xdiodeb VBB VBB VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; 48 uA/um at L 2, VBB 0.93 to 1.03 V from slow to fast, so that the upper knee rises with the supply range
+xcopyb VBB IREF VDD VDD sg13_lv_pmos w=128u l=1u ng=4 as=33.92p ad=24.32p ps=194.12u pd=129.52u ; 32 um fingers at L 1, 130 to 140 uA from slow to fast; only about 0.1 V is left across it at slow, so VBB follows VDD there
+xdiodeb VBB VBB VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; about 54 uA/um at L 2, VBB 0.94 to 1.00 V at slow, 1.03 to 1.07 at tt, 1.10 to 1.15 at fast, so that the upper knee rises with the supply range
 xcbb VBB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
-* section A, knee near VTUNE 0.1 V
+* section A, the lower knee, set by VBA
 xcpa VP GPA cap_cmim w=16.3u l=16.3u ; 0.4 pF, about 3x the section maximum
 xcna VN GNA cap_cmim w=16.3u l=16.3u ; matches xcpa
 xvpa VTUNE GPA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; half of the first varactor, 0.16 to 0.04 pF
@@ -19,7 +19,7 @@ xvna VTUNE GNA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.3
 xrpa VBA GPA VSS rppd w=0.5u l=11.5u b=0 ; 6 kohm, 8 nV/rtHz common to the two gates at 85 C
 xrna VBA GNA VSS rppd w=0.5u l=11.5u b=0 ; matches xrpa
 
-* section B, knee near VTUNE 0.5 V
+* section B, the upper knee, set by VBB
 xcpb VP GPB cap_cmim w=16.3u l=16.3u ; as xcpa
 xcnb VN GNB cap_cmim w=16.3u l=16.3u ; matches xcpb
 xvpb VTUNE GPB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; as xvpa
