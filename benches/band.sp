@@ -7,7 +7,9 @@ ren ens en 1k
 ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 
 * The window opens 20 ns after the kick, when the PMOS gates and VBP have taken up
-* the oscillation's own bias, so that the frequency is within 0.1% of a 300 ns run.
+* the oscillation's own bias, so that the frequency is within 0.1% of a 300 ns run
+* at the same step (make kick-settle). The largest step of 10 ps reads every code
+* 0.12 to 0.16% low against 5 ps at slow, a tenth of the margin at the band's top.
 
 .control
 set num_threads=1
@@ -23,7 +25,7 @@ foreach b3 0 1
      alterparam code3=$b3
      alterparam tune=$t
      reset
-     tran 5p 28n
+     tran 10p 28n
      let vd = v(vp) - v(vn)
      meas tran tfirst when vd=0 rise=1 from=20n
      meas tran tlast when vd=0 rise=15 from=20n

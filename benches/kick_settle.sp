@@ -3,7 +3,7 @@ VCO settling: code 0 at VTUNE 0 for 300 ns against the band run's window
 ven ens 0 {vdd}
 ren ens en 1k
 
-* kick from the EN-high operating point, as in the band run
+* kick from the EN-high operating point, and the step, as in the band run
 ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 
 .control
@@ -11,7 +11,7 @@ set num_threads=1
 save vp vn
 alterparam tune=0
 reset
-tran 5p 300n
+tran 10p 300n
 let vd = v(vp) - v(vn)
 
 * band run's window, then the last 20 ns

@@ -10,7 +10,7 @@ ren ens en 1k
 * A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
 * voltage drives a transconductance instead. The run reads the transconductance's own
 * current, so a missing drive fails it.
-vnoise unit 0 dc 0 trrandom(2 10p 0.99u 1 0)
+vnoise unit 0 dc 0 trrandom(2 20p 0.99u 1 0)
 gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run
@@ -46,7 +46,7 @@ foreach setting 0 1
  reset
  noise v(vp,vn) vnoiseref lin 1 2.44e9 2.44e9
  let density = onoise_spectrum^2/4
- let sigma = sqrt(density/(2*10e-12))
+ let sigma = sqrt(density/(2*20e-12))
  echo "startup_noise setting $setting density_a2hz $&density sigma_a $&sigma"
 
  * grow from noise after the enable edge
@@ -55,7 +55,7 @@ foreach setting 0 1
  alterparam nsigma=$sigma
  reset
  save vp vn en i(vdd) @gnoise[i]
- tran 10p 1.12u 0 1n
+ tran 20p 1.12u 0 1n
  let vd = v(vp) - v(vn)
  let supply = -i(vdd)
  meas tran awin pp vd from=1.11u to=1.12u

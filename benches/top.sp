@@ -36,7 +36,7 @@ cdref dref 0 10p
 * current, so a missing drive fails it.
 * Its steps start 5 ps off the grid of the EN edge, because a noise step that falls on
 * the edge's breakpoint stopped the run at slow with "timestep too small".
-vnoise unit 0 dc 0 trrandom(2 10p 4.005n 1 0)
+vnoise unit 0 dc 0 trrandom(2 20p 4.005n 1 0)
 gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run
@@ -69,7 +69,7 @@ foreach setting 0 1
  reset
  noise v(vp,vn) vnoiseref lin 1 2.44e9 2.44e9
  let density = onoise_spectrum^2/4
- let sigma = sqrt(density/(2*10e-12))
+ let sigma = sqrt(density/(2*20e-12))
  set sigma = "$&sigma"
  destroy all
 
@@ -79,7 +79,7 @@ foreach setting 0 1
  alterparam nsigma=$sigma
  reset
  save vp vn div i(vdd) @gnoise[i]
- tran 5p 150n 0 10p
+ tran 10p 150n 0 20p
  let vd = v(vp) - v(vn)
  let supply = -i(vdd)
  meas tran apre pp vd from=60n to=70n

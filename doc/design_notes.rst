@@ -439,3 +439,114 @@ Two sections on VSS-referenced biases, drawn
    -112.3 dBc/Hz, and VBB's noise 40, 32 and 49 nV/rtHz. The ratio misses at
    slow, because VBB must stay about 0.2 V below the 1.08 V supply, which
    holds the upper knee near 0.35 V there.
+
+Biases from IREF copies, VBP on a divider (attempt 2)
+   VBA now comes from one tail unit's PMOS copy of IREF into the 4 um / 1 um
+   diode, which moves 0.02 V per volt of VDD against 0.17 V/V from the 13 kohm
+   feed, and VBB from a 128 um copy at L 1 into the 2.4 um / 2 um diode, which
+   lifts VBB to 0.94 to 1.00 V at slow and the upper knee away from the lower
+   one. VBP follows VDD at about 0.46 V/V through a rppd divider to VSS. On the
+   extracted core the KVCO ratio fell to 1.331, 1.670 and 1.394 at tt, slow and
+   fast, and the total at the KVCO peak to -116.50, -118.70 and -114.84 dBc/Hz,
+   but pushing at slow rose to 44.4 MHz/V at the KVCO peak, because the 128 um
+   copy keeps only about 0.1 V at slow and VBB follows VDD there. The bias
+   noise stayed at 18 to 38 nV/rtHz. Its record is "Tuning network, attempt 2"
+   in doc/attempts.
+
+VBB lowered at slow (attempt 3)
+   A schematic sweep of VBB at slow (half the copy, a wider diode, and steps
+   between) traded pushing against the KVCO ratio: at VBB 0.80 V pushing fell to
+   22.3 MHz/V with the ratio at 2.13, and at 0.92 V it was 44.1 MHz/V at 1.83.
+   The tail has only 0.19 V at slow, so the amplitude follows VDD and gives
+   -15 to -21 MHz/V at the VTUNE rails by itself; even a VBB that did not move
+   would leave about 21 MHz/V at the knee. No VBB level meets both rows, so
+   the design keeps attempt 2's biases and supply pushing at slow stays in
+   signoff/pending with three recorded attempts, as does the bias noise.
+   Its record is "Tuning network, attempt 3" in doc/attempts, beside that of
+   attempt 1.
+
+Gate-feed loading
+   The 6 kohm feeds were sized for noise and settling alone. Through the 0.4 pF
+   coupling MIM, with k = Cc/(Cc + Cgate) up to 0.91 where the section is at its
+   smallest capacitance, each section's pair of feeds puts about 2R/k^2 =
+   14.5 kohm across the tank, and the two sections 7.3 kohm, only 15 times the
+   inductor's 483 ohm parallel resistance at 2.4 GHz (tank tool report), where
+   the plan asks for 30. Each feed is now three 6 kohm rppd segments in series,
+   folded over three rows (18 kohm, about 22 kohm for both sections, 45 times),
+   so the core grew from 449.4 to 454.8 um in height. The gates' time constant
+   rises to about 11 ns, still short against the settle bench's 120 ns, and
+   the feeds' own noise common to the two gates to about 13 nV/rtHz at 85 C. In
+   a pnoise run at fast on the extracted core (development run,
+   2026-12-25) the swing rose from 1.559 to 1.594 Vpp, the loop gain at the low
+   end from 2.54 to 2.65, the Leeson estimate from -117.63 to -117.86 dBc/Hz and
+   the total at the KVCO peak went from -114.84 to -114.73 dBc/Hz. At tt the
+   KVCO peak then fell on section B's knee at VTUNE 0.525 V, where pushing reads
+   -24.2 MHz/V. An 80 ns run there read -22.1 MHz/V from a window at 70 ns,
+   against -24.2 from the bench's window at 12 ns: VBB, and with it section B's
+   gates, moves 0.44 V per volt of VDD at tt, so the pushing is the circuit's
+   and not the bench's. The frequency in the 12 ns window was within 0.42 MHz of
+   the 70 ns one with the 18 kohm feeds, and within 0.29 MHz with the 6 kohm
+   feeds at fast, so the longer time constant does not call for a later window.
+
+A planted fault whose sections became twins
+   The first planted fault tied section B's gate feeds to VBA. Both sections
+   were then identical, netgen matched their gate nets only by symmetry, and
+   the extracted netlist carried no name for them; the pnoise bench's probes on
+   ``xcore.xvar.gpb`` read a new floating node, and its post failed with zero
+   gate noise and no figure, so the flatness row was not measured rather than
+   missed. The fault now shortens VBB's diode to L 0.2 um (a slip for 2), which
+   keeps the sections distinct: VBB falls toward VBA and the schematic's KVCO
+   ratio at tt reads 2.436.
+
+Run time of the new sign-off
+   With the pnoise and settle benches added, an estimate from the benches'
+   single runs put the sign-off near 12,400 core-seconds, over the plan's
+   11,000. Each change of step below was compared with the finer step at one
+   corner on the extracted core (development runs, 2026-12-25, copies of
+   commit 6e98f31 run with ``signoff sim`` at about eight runs on eight cores),
+   and kept only where no figure moved by more than a tenth of its margin. The
+   measurement windows are unchanged. Where a bench's noise drive steps at the
+   new time step, its sized level follows (sigma from the density over twice
+   the step).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Finer / coarser step
+        - Seconds, finer / coarser
+        - Figures, finer / coarser
+        - A tenth of the margin
+      * - band, slow at 1.08 and 1.0 V
+        - largest step 5 / 10 ps
+        - 1,232 / 763
+        - highest frequency 2.57539 / 2.57123 GHz (1.0 V: 2.57772 /
+          2.57352); lowest 2.15058 / 2.14812 GHz; overlap 1.0357 / 1.0352
+          steps
+        - 5.5 MHz; 21 MHz; 0.070 steps
+      * - startup, slow
+        - noise and step 10 / 20 ps
+        - 330 / 186
+        - t90 22.04 / 21.48 ns
+        - 7.8 ns
+      * - top, tt
+        - noise and largest step 10 / 20 ps
+        - 474 / 290
+        - f_osc / f_DIV 15.9996 / 15.9998; supply current 2.4669 /
+          2.4674 mA
+        - 0.00096; 0.153 mA
+      * - settle, slow
+        - noise and step 10 / 20 ps
+        - 348 / 222
+        - settling error 0.00547 / 0.00587 %
+        - 0.0095 %
+      * - pnoise, fast
+        - largest step 5 / 10 ps
+        - 436 / 467
+        - no time saved, so the bench keeps 5 ps
+        -
+
+   The band bench at 10 ps reads every code 0.12 to 0.16% low against 5 ps, a
+   bias of the trapezoidal step that lowers the highest frequency by 4.2 MHz at
+   slow, within a tenth of its 55 MHz margin there; the margins at tt and fast
+   are larger.

@@ -39,6 +39,7 @@ RES_W = 0.5
 VAR_CAP = 16.3
 VARACTOR = dict(w=25, l=0.5, ng=2)
 VAR_FEED = 11.5
+FEED_PITCH = 1.35
 BIAS_DIODE_A = dict(w=4, l=1.0, ng=1)
 BIAS_DIODE_B = dict(w=2.4, l=2.0, ng=1)
 BIAS_COPY_A = dict(w=32, l=0.5, ng=1)
@@ -657,24 +658,32 @@ def draw_varactor(top, y_top):
     stack(top, SPINE_X, ry - 0.85, "m1", "m4", width=2.0)
     pin(top, "VTUNE", "m2", rx - 0.9, ry + buses["VTUNE"][0], rx, ry + buses["VTUNE"][1])
 
-    # Lay the feeds in two rows under the varactors, bias ends joined across the axis on Metal1
-    t_a, t_b = ry - 2.2, ry - 3.55
+    # Lay each feed as three segments in series, folded over three rows under the varactors,
+    # gate end on the first row, bias ends joined across the axis on Metal1 on the third
+    t_a = ry - 2.2
+    rows = {"A": [t_a - FEED_PITCH * k for k in range(3)],
+            "B": [t_a - FEED_PITCH * (k + 3) for k in range(3)]}
     outer, inner = COUPLING_X, COUPLING_X - VAR_CAP
     drops = {"A": outer - 10.5, "B": inner - 1.1}
-    for section, y, riser in (("A", t_a, VBA_X), ("B", t_b, VBB_X)):
+    for section, riser in (("A", VBA_X), ("B", VBB_X)):
         x = drops[section]
         end = x - VAR_FEED - 0.56
-        resistor(top, "rppd", VAR_FEED, -x, y, 1)
-        resistor(top, "rppd", VAR_FEED, x, y, -1)
-        box(top, "m1", -end, y - 0.15, end, y + 0.15)
-        stack(top, riser, y, "m1", "m4")
+        y1, y2, y3 = rows[section]
+        for side in (-1, 1):
+            resistor(top, "rppd", VAR_FEED, side * x, y1, -side)
+            box(top, "m1", side * end - 0.15, y2 - 0.15, side * end + 0.15, y1 + 0.15)
+            resistor(top, "rppd", VAR_FEED, side * end, y2, side)
+            box(top, "m1", side * x - 0.15, y3 - 0.15, side * x + 0.15, y2 + 0.15)
+            resistor(top, "rppd", VAR_FEED, side * x, y3, -side)
+        box(top, "m1", -end, y3 - 0.15, end, y3 + 0.15)
+        stack(top, riser, y3, "m1", "m4")
 
-    # Drop the risers from the copies to their feed rows
-    box(top, "m4", VBA_X - 0.2, t_a - 0.2, VBA_X + 0.2, drain_y["A"] + 0.2)
-    box(top, "m4", VBB_X - 0.2, t_b - 0.2, VBB_X + 0.2, drain_y["B"] + 0.2)
+    # Drop the risers from the copies to their bias rows
+    box(top, "m4", VBA_X - 0.2, rows["A"][2] - 0.2, VBA_X + 0.2, drain_y["A"] + 0.2)
+    box(top, "m4", VBB_X - 0.2, rows["B"][2] - 0.2, VBB_X + 0.2, drain_y["B"] + 0.2)
 
     # Place the coupling MIMs under the tank lines, section A above B
-    a_top = t_b - 2.15
+    a_top = rows["B"][2] - 2.15
     a_bottom = a_top - VAR_CAP
     b_top = a_bottom - COUPLING_GAP
     b_bottom = b_top - VAR_CAP
@@ -685,7 +694,7 @@ def draw_varactor(top, y_top):
             stack(top, side * TANK_X, bottom + 0.5 * VAR_CAP, "tm1", "tm2")
 
     # Bring each gate bus out to its drop, through the feed's gate end, down to the bottom plate
-    for section, y_feed, y_cap in (("A", t_a, a_top), ("B", t_b, b_top)):
+    for section, y_feed, y_cap in (("A", rows["A"][0], a_top), ("B", rows["B"][0], b_top)):
         for side, net in ((-1, "GP" + section), (1, "GN" + section)):
             b0, b1 = buses[net]
             x = side * drops[section]

@@ -16,14 +16,22 @@ xcpa VP GPA cap_cmim w=16.3u l=16.3u ; 0.4 pF, about 3x the section maximum
 xcna VN GNA cap_cmim w=16.3u l=16.3u ; matches xcpa
 xvpa VTUNE GPA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; half of the first varactor, 0.16 to 0.04 pF
 xvna VTUNE GNA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; matches xvpa
-xrpa VBA GPA VSS rppd w=0.5u l=11.5u b=0 ; 6 kohm, 8 nV/rtHz common to the two gates at 85 C
-xrna VBA GNA VSS rppd w=0.5u l=11.5u b=0 ; matches xrpa
+xrpa1 GPA FPA1 VSS rppd w=0.5u l=11.5u b=0 ; feed of 18 kohm in three 6 kohm segments: 2R/k^2 of about 44 kohm a section through the coupling MIM, 22 kohm for both, 45 times the inductor's 483 ohm; 13 nV/rtHz common to the two gates at 85 C
+xrpa2 FPA1 FPA2 VSS rppd w=0.5u l=11.5u b=0 ; second segment, folded back
+xrpa3 FPA2 VBA VSS rppd w=0.5u l=11.5u b=0 ; third segment, to the bias
+xrna1 GNA FNA1 VSS rppd w=0.5u l=11.5u b=0 ; matches xrpa1
+xrna2 FNA1 FNA2 VSS rppd w=0.5u l=11.5u b=0 ; matches xrpa2
+xrna3 FNA2 VBA VSS rppd w=0.5u l=11.5u b=0 ; matches xrpa3
 
 * section B, the upper knee, set by VBB
 xcpb VP GPB cap_cmim w=16.3u l=16.3u ; as xcpa
 xcnb VN GNB cap_cmim w=16.3u l=16.3u ; matches xcpb
 xvpb VTUNE GPB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; as xvpa
 xvnb VTUNE GNB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; matches xvpb
-xrpb VBB GPB VSS rppd w=0.5u l=11.5u b=0 ; as xrpa
-xrnb VBB GNB VSS rppd w=0.5u l=11.5u b=0 ; matches xrpb
+xrpb1 GPB FPB1 VSS rppd w=0.5u l=11.5u b=0 ; as xrpa1
+xrpb2 FPB1 FPB2 VSS rppd w=0.5u l=11.5u b=0 ; as xrpa2
+xrpb3 FPB2 VBB VSS rppd w=0.5u l=11.5u b=0 ; as xrpa3
+xrnb1 GNB FNB1 VSS rppd w=0.5u l=11.5u b=0 ; matches xrpb1
+xrnb2 FNB1 FNB2 VSS rppd w=0.5u l=11.5u b=0 ; matches xrpb2
+xrnb3 FNB2 VBB VSS rppd w=0.5u l=11.5u b=0 ; matches xrpb3
 .ends vco_varactor
