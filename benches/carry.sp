@@ -24,7 +24,7 @@ foreach code 0111 1000
   end
   alterparam tune=$t
   reset
-  tran 5p 28n
+  tran 10p 28n
   let vd = v(vp) - v(vn)
   meas tran tfirst when vd=0 rise=1 from=20n
   meas tran tlast when vd=0 rise=15 from=20n

@@ -26,7 +26,7 @@ foreach setting 0 1
   alterparam tune=0
  end
  reset
- tran 5p 20n
+ tran 10p 20n
  let vd = v(vp) - v(vn)
  let vds = v(vdd) - v(xcore.xtail.tail)
  meas tran apre pp vd from=9n to=12n

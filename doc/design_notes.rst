@@ -503,7 +503,8 @@ Run time of the new sign-off
    single runs put the sign-off near 12,400 core-seconds, over the plan's
    11,000. Each change of step below was compared with the finer step at one
    corner on the extracted core (development runs, 2026-12-25, copies of
-   commit 6e98f31 run with ``signoff sim`` at about eight runs on eight cores),
+   commits 6e98f31 and f78c13c run with ``signoff sim`` at about eight runs on
+   eight cores),
    and kept only where no figure moved by more than a tenth of its margin. The
    measurement windows are unchanged. Where a bench's noise drive steps at the
    new time step, its sized level follows (sigma from the density over twice
@@ -540,6 +541,17 @@ Run time of the new sign-off
         - 348 / 222
         - settling error 0.00547 / 0.00587 %
         - 0.0095 %
+      * - carry, tt, 10 mismatch samples
+        - largest step 5 / 10 ps
+        - 706 / 482 (CPU, three at once)
+        - worst overlap 1.3134 / 1.3081 steps
+        - 0.098 steps
+      * - swing, slow, with 10 mismatch samples
+        - largest step 5 / 10 ps
+        - 273 / 176 (CPU)
+        - swing 1.2937 / 1.2937 Vpp; worst sample 1.2881 / 1.2883 Vpp; tail
+          Vds 0.1657 / 0.1659 V
+        - 0.069 Vpp
       * - pnoise, fast
         - largest step 5 / 10 ps
         - 436 / 467

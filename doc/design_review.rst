@@ -4,12 +4,15 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 worked concrete cases through it. A second reading of the plan and the
 specification added four cases (R1 to R4), and a review of the first cut's
-slow corner added findings 10 to 12. The table keeps each failing case, its
+slow corner added findings 10 to 12. A third review, of the landed design as a
+radio team would use it, added findings 13 to 16, and a fourth, of the plan's
+new sections, findings 17 to 21. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
 Figures in the status column come from the whole sign-off run that CI made on a
-clean clone on 2026-12-25 at commit f11cd28, with the core extracted from its
-layout and the buffer and detector as schematic loads.
+clean clone on 2026-12-25 at commit CIRUN, with the core extracted from its
+layout and the buffer and detector as schematic loads, and from the crossing
+runs of doc/crossings.rst.
 
 Findings
 --------
@@ -34,8 +37,8 @@ Findings
      - tests/test_tank.py (table-derived pair, negative MIM); band bench at tt,
        slow and fast.
      - Tank tests pass. Band met at every corner on the extracted core, with
-       the lowest frequency at most 2.301 GHz and the highest at least
-       2.576 GHz.
+       the lowest frequency at most 2.294 GHz and the highest at least
+       2.568 GHz.
    * - 2
      - Varactor range falls below 1.333 LSB at the slow corner, so the overlap
        rows fail there.
@@ -44,9 +47,9 @@ Findings
        kit resistors keeps the C-V knee inside 0 to VDD. The tank tool reports the
        range in steps at each corner.
      - Band and carry benches at slow; the crossing ss, cap wcs, 1.08 V, 85 C.
-     - Overlap met at every corner, 1.15 steps at slow, and under mismatch
-       (carry, 1.485 steps worst). The crossing gives 1.118 steps
-       (doc/crossings.rst).
+     - Overlap met at every corner, 0.98 steps at slow, and under mismatch
+       (carry, CARRYMM steps worst). The crossing gives XOVL steps
+       (doc/crossings.rst). The gate bias is now VSS-referenced (finding 13).
    * - 3
      - Enable by switching the tail gate is slew-limited and misses 100 ns at
        slow.
@@ -55,8 +58,8 @@ Findings
        between the tail drain and the pair.
      - Startup bench (EN low for 1 us, IREF from a source with 1 Mohm output
        resistance), t90 and time to 90% supply current reported.
-     - Met at every corner, 25.7 ns at slow. The crossing ss, 1.08 V,
-       85 C gives 28.1 ns.
+     - Met at every corner, 21.5 ns at slow. The crossing ss, 1.08 V,
+       85 C gives XSTART ns.
    * - 4
      - Swing, loop gain and noise were not derived together.
      - high
@@ -64,8 +67,8 @@ Findings
      - Swing bench prints the minimum tail Vds; pnoise bench prints loop gain,
        noise factor and swing.
      - Swing and phase noise met at every corner, and swing under mismatch at
-       tt. At slow the core holds 1.368 Vpp with 0.189 V across the
-       tail, and the loop gain at the low end is 2.32.
+       tt. At slow the core holds 1.294 Vpp with 0.166 V across the
+       tail, and the loop gain at the low end is 2.24.
    * - 5
      - Counter window spanned two clock domains, up to 7.6 counts of error.
      - high
@@ -75,7 +78,7 @@ Findings
        phases of CLK_REF and non-integer DIV ratios against the floor and
        ceiling of 2^WIN x T_REF x f_DIV; count bench at tt.
      - Met in CI: 276 checks with no failure, and the counting run within
-       0.010 counts.
+       0.135 counts.
    * - 6
      - Counter hangs without DIV, and a reset while DIV is idle leaves DIV-domain
        flops unknown.
@@ -105,7 +108,7 @@ Findings
      - Top bench runs both tuning extremes and prints the worse ratio and larger
        current. Buffers sized for 0.3 Vpp per node at ss, 1.08 V.
      - Top bench at every corner in CI.
-     - Met at every corner (15.9990 worst) and at the four crossings
+     - Met at every corner (15.9986 worst) and at the four crossings
        (doc/crossings.rst).
    * - 9
      - CI time was not budgeted.
@@ -113,9 +116,9 @@ Findings
      - Kicked 20 ns core runs at 5 ps steps (about 4,000 time points), mismatch
        at typical only.
      - CPU time of each bench in the CI run, recorded in the README.
-     - Recorded in the README from the CI run at commit f11cd28: 9,574 s of
-       runs, 1,539 s on 8 cores for both sign-off configurations at once, and
-       1,653 s for the whole CI run.
+     - Recorded in the README from the CI run at commit CIRUN: CORESEC
+       core-seconds of runs, CIFIN s on 8 cores for both sign-off
+       configurations at once, and CIWALL s for the whole CI run (finding 21).
    * - R1
      - With DIV dead, a START without RST_N leaves the previous code's count
        valid, so a dead code passes the frequency screen.
@@ -163,7 +166,7 @@ Findings
        common mode.
      - Swing bench printing the tail Vds and pnoise bench printing the loop
        gain at every corner, the crossings.
-     - Met. Smallest tail Vds 0.189 V and low-end loop gain 2.32 at
+     - Met. Smallest tail Vds 0.166 V and low-end loop gain 2.24 at
        slow. Every crossing oscillates (doc/crossings.rst).
    * - 11
      - An .ic kick charges every coupling capacitor, so the varactor and PMOS
@@ -172,11 +175,12 @@ Findings
      - Kicked runs start from the EN-high operating point with a 100 ps
        differential current pulse at the tank pins.
      - Band, swing, carry and pnoise benches kicked that way. The settling run
-       (``make settle``) holds code 0, VTUNE 0 for 300 ns at slow.
+       (``make kick-settle``) holds code 0, VTUNE 0 for 300 ns at slow.
      - Met. The first settling run read the 12 to 20 ns window 0.13% low,
        because the gates and VBP take up the oscillation's bias over about
        40 ns. After a stiffer VBP and a band window from 20 to 28 ns the
-       settling run reads -0.05% against the band window (doc/crossings.rst).
+       settling run reads -0.02% against the band window at the band's 10 ps
+       step (doc/crossings.rst).
    * - 12
      - An open-loop VBP cannot hold the tail in saturation, and the enable
        switch sized for 1.2 V of drive drops 35 mV at slow.
@@ -185,8 +189,96 @@ Findings
        fed from IREF. Tail twice as wide, switch 400 um.
      - Swing bench at slow and at the crossing ss, 1.08 V, 85 C with wcs
        passives. Stretch rows at 1.0 V.
-     - Met. The crossing holds 1.227 Vpp with 0.197 V across the tail.
+     - Met. The crossing holds XSWING Vpp with XVDS V across the tail.
        The stretch rows at 1.0 V are met on the extracted core.
+   * - 13
+     - The varactor's gate bias (0.75 VDD from an rhigh divider behind
+       130 kohm, no capacitor) is noisy and follows VDD, and the phase-noise
+       bench looked only at the band ends, where KVCO is small.
+     - high
+     - Two varactor sections on VSS-referenced biases VBA and VBB, each a diode
+       fed by a mirror copy of IREF with a 0.5 pF MIM to VSS, behind 18 kohm rppd
+       feeds; the knees are offset so that the KVCO peak stays within twice the
+       mean.
+     - pnoise bench: code 0 at 9 VTUNE points, .noise of the core and of the
+       gates' common mode at the KVCO peak, pushing at three VTUNE points, with
+       rows phase_noise_total, kvco_flatness, supply_pushing and bias_noise at
+       every corner.
+     - Total at the KVCO peak (estimate from .noise) -116.76, -118.43 and
+       -114.73 dBc/Hz at tt, slow and fast, KVCO ratio 1.361, 1.731 and 1.379,
+       met. Pushing 24.2, 50.1 and 10.3 MHz/V: missed at tt and slow. Bias
+       noise 23.1, 18.0 and 38.0 nV/rtHz: missed at every corner. Both misses
+       are in signoff/pending with three recorded attempts.
+   * - 14
+     - EN low does not put the macro to sleep: 0.67 mA at tt with EN low and
+       IREF flowing.
+     - high
+     - Sleep mode (EN gates the periphery), not built in this release.
+     - Sleep bench, not written.
+     - Not built; listed in signoff/pending (sleep_bench, sleep_gating).
+   * - 15
+     - The model's knee was never fitted: the model bench kept the default knee
+       and checked only the VTUNE ends.
+     - high
+     - The model bench fits the knee at every corner from the shape runs at
+       code 0 and checks a third point, code 0 at VTUNE = VDD/2.
+     - Model bench, model_agreement row at every corner.
+     - Met in CI (model row 0.071, 0.049 and 0.102 % at tt, slow and fast,
+       worst of its three check points), with the fitted knee (centre 0.37,
+       0.31 and 0.43 V) in the datasheet's model table.
+   * - 16
+     - The enable edge kicks both varactor gates by about 0.4 V through the
+       coupling MIMs, and they relax with a time constant near 190 ns, which at
+       the knee is about two bank steps.
+     - high
+     - Gate feeds of 18 kohm rppd on biases held by 0.5 pF MIMs, so that the
+       gates settle with a time constant of about 11 ns.
+     - settle bench from EN at code 0, VTUNE = VDD/2, 120 to 140 ns against
+       180 to 200 ns, row enable_settling at every corner.
+     - Met in CI: 0.0057, 0 and 0 % at tt, slow and fast (0 within the
+       bench's printed resolution of 0.0004%), against 0.225, 0.208 and
+       0.202 % for the first release.
+   * - 17
+     - Asleep, the buffers' self-bias resistors would carry about 10 uA each.
+     - high
+     - Gated first inverter or opened resistor, with the sleep mode.
+     - Sleep bench and a planted fault without the buffer's gating, not written.
+     - Not built; listed in signoff/pending (sleep_gating, sleep_buffer_fault).
+   * - 18
+     - Low current by switching tail gates would kill the oscillation when LP
+       falls.
+     - high
+     - Drain switches on a third of the tail units, with the low-current mode.
+     - lp bench at slow, not written.
+     - Not built; listed in signoff/pending (lp_mode, lp_sweep).
+   * - 19
+     - The knee rows first looked at code 8, and VTUNE set as a fraction of VDD
+       would add about 60 MHz/V of false pushing.
+     - high
+     - KVCO, FM term, pushing and settling at code 0; pushing holds VTUNE in
+       volts at 0, at the KVCO peak and at VDD.
+     - pnoise and settle benches at code 0; tests/test_vcomeas.py checks the
+       pushing figure on a known curve, the worst of unequal points in both
+       orders, and missing and garbled logs.
+     - Covered as planned; figures as in findings 13 and 16.
+   * - 20
+     - The FM and loading budgets left no room for resistor spread.
+     - medium
+     - Gate feeds in rppd, 18 kohm in three segments, so that the loading
+       through the coupling MIM, about 2R/k^2, is about 22 kohm for both
+       sections, 45 times the inductor's 483 ohm; VB's own noise budgeted at
+       5 nV/rtHz.
+     - pnoise bench's FM term at every corner, and at the crossings with wcs and
+       bcs passives (doc/crossings.rst).
+     - FM term met at every corner and crossing (CROSSRUN); VB's own noise
+       missed, as in finding 13.
+   * - 21
+     - The new benches would push CI past 30 minutes on 8 cores.
+     - high
+     - Sign-off budgeted at 11,000 core-seconds; tuning merged into pnoise;
+       settle runs 200 ns; coarser steps where a recorded comparison allows.
+     - CI's run-time table in core-seconds (README, Run time).
+     - CORESEC core-seconds in the CI run at commit CIRUN.
 
 No limit of the specification was eased by the review.
 

@@ -6,13 +6,16 @@ wearable patch, built from sg13_lv devices on IHP SG13G2 for a 1.2 V supply
 made of an external 3 nH spiral, a 4-bit cap_cmim bank and a MOS varactor. The
 PMOS gates are coupled from the opposite tank node through MIM capacitors and
 biased from a replica, so that the stack fits a 1.08 V supply at -40 C. It
-covers 2.36 to 2.52 GHz at every corner. A test mode reports the amplitude on DC
-pins and counts the divided clock over a reference window, so that a tester can
-screen every band code.
+covers 2.36 to 2.52 GHz at every corner. The varactor is split into two
+sections on VSS-referenced gate biases with offset knees, so that a PLL that
+locks it anywhere in the VTUNE range sees KVCO within twice its mean. A test
+mode reports the amplitude on DC pins and counts the divided clock over a
+reference window, so that a tester can screen every band code.
 
 ```
    IREF --> [ diode | tail 1:30 ] --[ EN series switch ]--+ (1.5 mA)
-        \-> [ replica | 5 kohm ] --> VBP                  |
+        \-> [ replica | rppd divider ] --> VBP            |
+        \-> [ copies | diodes + MIM ] --> VBA, VBB (varactor gates, 18 kohm feeds)
                                       [ PMOS pair, gates Cc-coupled, biased at VBP ]
                           VP o--------------+-------------o VN
                           |   [ bank 4b ] [ varactor ] [ inductor pi, outside ]
@@ -37,60 +40,90 @@ current by block and the main curves.
 
 | Row | Specification | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 2.36 | 2.220 | 2.149 | 2.301 | extracted core | band |
-| Highest frequency, GHz | at least 2.52 | 2.646 | 2.576 | 2.727 | extracted core | band |
-| Overlap of adjacent codes, steps | at least 0.3334 | 1.42 | 1.15 | 1.72 | extracted core | band |
-| Start-up, enable to 90%, ns | at most 100 | 15.1 | 25.7 | 10.3 | extracted core | startup |
-| Differential swing, Vpp | at least 0.6 | 1.465 | 1.368 | 1.534 | extracted core | swing |
-| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.460 (worst) | | | extracted core | swing |
-| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.485 (worst) | | | extracted core | carry |
-| Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.8 | -121.2 | -118.7 | extracted core | pnoise |
-| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9997 | 15.9990 | 16.0001 | extracted core | top |
-| Supply current, whole circuit, mA | at most 4 | 2.26 | | | extracted core | top |
-| Counting run, error, counts | at most 1 | 0.010 | | | extracted core | count |
+| Lowest frequency, GHz | at most 2.36 | 2.215 | 2.148 | 2.294 | extracted core | band |
+| Highest frequency, GHz | at least 2.52 | 2.633 | 2.568 | 2.708 | extracted core | band |
+| Overlap of adjacent codes, steps | at least 0.3334 | 1.23 | 0.98 | 1.51 | extracted core | band |
+| Start-up, enable to 90%, ns | at most 100 | 11.9 | 21.5 | 9.7 | extracted core | startup |
+| Differential swing, Vpp | at least 0.6 | 1.369 | 1.294 | 1.385 | extracted core | swing |
+| Swing, 10 mismatch samples, Vpp | at least 0.6 | SWINGMM (worst) | | | extracted core | swing |
+| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | CARRYMM (worst) | | | extracted core | carry |
+| Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.4 | -121.1 | -117.9 | extracted core | pnoise |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9994 | 15.9986 | 16.0000 | extracted core | top |
+| Supply current, whole circuit, mA | at most 4 | 2.47 | | | extracted core | top |
+| Counting run, error, counts | at most 1 | 0.135 | | | extracted core | count |
 | Detector slope, V/Vpp | at least 0.12 | 0.170 | 0.182 | 0.158 | schematic | detector |
 | Buffer self-bias loop, phase margin, deg | at least 60 | 86.3 | 79.3 | 89.2 | schematic | buffer |
 | Buffer self-bias start-up, ns | at most 100 | 0.85 | 3.32 | 2.90 | schematic | buffer |
-| Model against transistors, frequency at codes 5 and 10, % | at most 1 | 0.069 | 0.054 | 0.076 | model against extracted core | model |
+| Model against transistors, codes 5 and 10 and code 0 at VDD/2, % | at most 1 | 0.071 | 0.049 | 0.102 | model against extracted core | model |
 | Counter testbench, failed checks | 0 | 0 | | | RTL, Icarus | logic |
 | Counter testbench, checks made | at least 100 | 276 | | | RTL, Icarus | logic |
 | Counter outputs unknown after reset | 0 | 0 | | | RTL, Icarus | logic |
 | Counter setup slack, worse of slow and fast, 5% derate, ns | at least 0 | 2.744 | | | routed counter | flow |
 | Counter hold slack, worse of slow and fast, 5% derate, ns | at least 0 | 0.123 | | | routed counter | flow |
 | Counter detailed-route violations | 0 | 0 | | | routed counter | flow |
-| Core swing, drawn core alone, Vpp | at least 0.6 | 1.465 | 1.368 | 1.534 | extracted core | swing (vco_core) |
+| Core swing, drawn core alone, Vpp | at least 0.6 | CORESWING | | | extracted core | swing (vco_core) |
 
-The core's tail holds at least 0.189 V across the mirror at slow (0.278 V at tt,
-0.358 V at fast), and the loop gain at the low-frequency end is 2.32 at slow
-(2.24 at tt, 2.17 at fast), both printed by the swing and pnoise benches. At
-1.0 V the band covers 2.149 to 2.575 GHz at the worst corners with 1.10 steps
+The tuning network's own rows (signoff/vco.toml) are taken at code 0, the
+highest band, where KVCO is largest. Phase noise figures are estimates from
+.noise; the total adds the FM term of the noise common to the varactor gates,
+at the KVCO peak, to the Leeson estimate there.
+
+| Own row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Total phase noise at the KVCO peak, 1 MHz, estimate, dBc/Hz | at most -108 (stretch -114) | -116.76 | -118.43 | -114.73 | pnoise |
+| KVCO peak / mean, MHz/V | | 79.3 / 58.2 | 100.8 / 58.2 | 79.9 / 58.0 | pnoise |
+| KVCO peak over mean | at most 2 | 1.361 | 1.731 | 1.379 | pnoise |
+| VTUNE of the KVCO peak, V | | 0.525 | 0.3375 | 0.2475 | pnoise |
+| Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 24.2 (missed) | 50.1 (missed) | 10.3 | pnoise |
+| Pushing at VTUNE 0 / peak / VDD, MHz/V | | 1.7 / -24.2 / 1.7 | -16.0 / -50.1 / -17.4 | 9.9 / 6.9 / 10.3 | pnoise |
+| Noise of a gate bias at 1 MHz, the larger, nV/rtHz | at most 5 | 23.1 (missed) | 18.0 (missed) | 38.0 (missed) | pnoise |
+| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0057 | 0 | 0 | settle |
+
+A settling error of 0 means that the two windows' frequencies agree to the six
+digits that the bench prints, within 0.0004%. Supply pushing and the bias noise
+are unmet after three recorded attempts (doc/attempts, and the design notes'
+section Tuning network), and stand in signoff/pending with their best figures.
+The first release's figures on the same benches were -111.0, -113.2 and
+-109.9 dBc/Hz for the total, 2.29, 2.28 and 2.26 for the KVCO ratio, 84, 96 and
+77 MHz/V of pushing at the knee, and 0.225, 0.208 and 0.202 % of settling error
+(design notes, First release at the knee).
+
+The model bench fits the varactor's knee at each corner from transistor runs
+at code 0: centre 0.37, 0.31 and 0.43 V and width 0.52, 0.36 and 0.72 V at tt,
+slow and fast.
+
+The core's tail holds at least 0.166 V across the mirror at slow (0.304 V at tt,
+0.440 V at fast), and the loop gain at the low-frequency end is 2.24 at slow
+(2.17 at tt, 2.10 at fast), both printed by the swing and pnoise benches. At
+1.0 V the band covers 2.149 to 2.571 GHz at the worst corners with 0.98 steps
 of overlap (stretch rows, met).
 
-The drawn core measures 72.0 by 382.9 um (27,565 um2, from LVS). It passes the
+The drawn core measures 72.0 by 454.8 um (32,746 um2, from LVS). It passes the
 kit's DRC deck with no error and matches its schematic in LVS, and the project's
 own kit-rule script finds every N+ area within 13.1 um of a substrate tie
-(LU.b, at most 20 um) and no wide-line spacing violation. Magic extracts
-1.19 pF of wiring capacitance in all.
+(LU.b, at most 20 um) and no wide-line spacing violation.
 
 ![Core layout](doc/vco_core_layout.png)
 
 Every figure above comes from the whole sign-off run that CI made on a clean
-clone on 2026-12-25 at commit f11cd28, in which both configurations end in
-SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+clone on 2026-12-25 at commit CIRUN, in which signoff/vco.toml ends in SIGNOFF
+OPEN (every failure is in signoff/pending) and signoff/vco_core.toml in SIGNOFF
+PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
-process, supply, temperature and passives are recorded in doc/crossings.rst,
-where every row also holds.
+process, supply, temperature and passives are recorded in doc/crossings.rst.
 
-The four planted faults are caught in CI. A tail mirror with about a quarter of
+The five planted faults are caught in CI. A tail mirror with about a quarter of
 its fingers fails the swing row, a missing via on a pair drain fails LVS, a
-bank MSB with half its units fails the model row (1.48% at tt in a one-off
+bank MSB with half its units fails the model row, a VBB diode drawn at L 0.2 um
+where 2 um was meant fails the KVCO flatness row (2.50 at tt in a one-off
 `signoff sim` of the patched copy), and a counting window one reference cycle
 long fails the counter testbench.
 
-Rows still unmet, and parts not built yet, would be listed in signoff/pending,
-which CI prints. In this release every row is met and every part is built, so
-the list is empty. The sign-off reports are build/signoff/vco/report.json and
-build/signoff/vco_core/report.json.
+Rows still unmet, and parts of the plan not built yet, are listed in
+signoff/pending, which CI prints: supply pushing and the gate-bias noise of
+the tuning network, and the sleep and low-current modes and the drawn
+periphery, which are not built in this release. The sign-off reports are
+build/signoff/vco/report.json and build/signoff/vco_core/report.json.
 
 ## Commands
 
@@ -113,10 +146,10 @@ Longer runs are make targets outside CI.
 | `make layout` | draws the core into build/layout/vco_core.gds (also part of `make all`) |
 | `make layout-png` | redraws doc/vco_core_layout.png from the GDS |
 | `make kitrules` | measures the LU.b tie distance and the wide-line spacing on the core's GDS |
-| `make crossings` | runs band, swing, startup, buffer, detector and top at the four crossings (doc/crossings.rst) |
-| `make settle` | runs code 0, VTUNE 0 for 300 ns at slow against the band run's window |
+| `make crossings` | runs band, swing, startup, buffer, detector, top, settle and pnoise at the four crossings (doc/crossings.rst) |
+| `make kick-settle` | runs code 0, VTUNE 0 for 300 ns at slow against the band run's window, at the band's step |
 | `make model` | compiles model/vco.va with OpenVAF into build/model/vco.osdi (also part of `make all`) |
-| `make sweep` | fits the model at tt, slow and fast and runs every code with VTUNE in 50 mV steps (build/sweep/) |
+| `make sweep` | runs every code with VTUNE in 50 mV steps on the model cards that the last sign-off run fitted at tt, slow and fast (build/sweep/) |
 | `make logic` | runs the counter's self-checking testbench and reset test in Icarus |
 | `make flow` | takes the counter through the kit's OpenROAD flow and times it at slow and fast |
 | `make datasheet RUN=... SWEEP_RUN=... LABEL=...` | writes the datasheet's tables and plots from a sign-off run's records (`SIGNOFF_RECORDS`, default build/signoff) and the sweep |
@@ -129,44 +162,28 @@ klayout module and matplotlib (`requirements.txt`, matplotlib only for
 
 ## Run time
 
-CI aims at 30 minutes on 8 cores, or 14,400 core-seconds, with a hard limit of
-120 minutes. The CI run on a clean clone at commit f11cd28 took 1,653 s in all.
-The two sign-off configurations run at once and both finished 1,539 s after
-they started (1,386 s for the rows and 152 s for the four faults of
-signoff/vco.toml), and the build, tests and kit-rule script took the rest. The
-table gives each bench's runs (corners, supply points and mismatch samples) and
-their time in that run, as CI prints it with tools/bench_times.py
-(`make times` after `make signoff`). Each time is the wall time of one run,
+The sign-off is budgeted in core-seconds, because a later machine may have only
+2 cores: its runs must stay within 11,000 core-seconds, so that CI takes about
+30 minutes on 8 cores and stays well inside CI's 120 minutes on 2. The CI run
+on a clean clone at commit CIRUN took CIWALL s in all; both sign-off
+configurations ran at once and finished CIFIN s after they started, and the
+build, tests and kit-rule script took the rest. The table gives each bench's
+runs (corners, supply points and mismatch samples) and their time, as CI prints
+it with tools/bench_times.py (`make times` after `make signoff`), against the
+plan's budget where the plan gives one. Each time is the wall time of one run,
 from its command file to the end of its log, with up to 8 runs at once on 8
 cores. Every ngspice run is single-threaded, so its time stands for its CPU
 time. The flow bench runs OpenROAD with two threads.
 
-| Bench | Plan, transients x ns per run | Runs | Seconds, all runs | Longest run, s |
-|---|---|---|---|---|
-| band | 32 x 28 | 6 | 4,374 | 750 |
-| startup | 2 x 120 | 3 | 1,249 | 435 |
-| swing | 2 x 20 | 13 | 410 | 33 |
-| carry | 4 x 28 | 10 | 876 | 93 |
-| pnoise | 2 x 20 and .noise | 3 | 103 | 35 |
-| top | 2 x 150 | 3 | 1,535 | 521 |
-| count | 1 x 445 | 1 | 445 | 445 |
-| detector | 7 x 120 | 3 | 48 | 16 |
-| buffer | ac and 1 x 200 | 3 | 28 | 15 |
-| model | 6 x 16 on transistors, then twice 9 x 28 on the model | 3 | 252 | 86 |
-| logic | Icarus, two testbenches | 1 | 7 | 7 |
-| flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 77 | 77 |
-| swing, signoff/vco_core.toml | 2 x 20 | 3 | 169 | 62 |
-| total | | 53 | 9,574 | |
+RUNTABLE
 
-The core benches run on the extracted core, where Magic gives every gate finger
-its own transistor. A band setting costs about three times its schematic time,
-so the fingers were drawn wide (doc/design_notes.rst, Extracted core too slow
-for CI). In this run the sign-off started the runs in the order of the rows in the locked
-limits, so the whole-circuit and counting runs started late and ended it.
-CI on a clean clone at commit b5ef515, which adds the datasheet, gave the same
-figures in every row and took 1,628 s, and CI at commit 4ca25df, which
-simplifies the model bench and the datasheet generator, gave them again in
-1,517 s.
+The band, startup, top, settle, carry and swing benches run at a coarser time
+step than the first release; each change was compared with the finer step at
+one corner and moves no figure by more than a tenth of its margin (design
+notes, Run time of the new sign-off). The pnoise bench runs over its budget of
+300 core-seconds a corner: its twenty 20 ns transients (band ends, nine VTUNE
+points, the peak, six pushing points and two bias shifts) are what the rows ask
+for, and a coarser step saved no time there.
 
 ## Pins
 
