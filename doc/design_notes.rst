@@ -223,7 +223,7 @@ Frequency still moving in the band window
    (VBP rose from 0.153 to 0.184 V) through the 10 kohm drop resistor and its
    1.5 pF decoupling MIM with a time constant near 40 ns. The bias now runs at
    50 uA through a 5 kohm drop with 0.5 pF, and the band and carry windows open
-   at 20 ns. The settling run (``make settle``) then reads 2.5065 GHz in the
+   at 20 ns. The settling run (now ``make kick-settle``) then read 2.5065 GHz in the
    band window against 2.5083 GHz at 300 ns, 0.07% low.
 
 Dead core read as a late start-up
@@ -400,6 +400,44 @@ First release at the knee
         - 0.225
         - 0.208
         - 0.202
+
+First release and repaired tuning network
+   The same benches on the first release (commit 6cdedc3, development runs) and
+   on this release (the sign-off run that CI made on a clean clone at commit
+   6cf0cb5), both on the extracted core. Phase noise figures are estimates from
+   .noise.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Limit
+        - First release, tt / slow / fast
+        - This release, tt / slow / fast
+      * - Total phase noise at the KVCO peak, dBc/Hz
+        - at most -108
+        - -111.01 / -113.23 / -109.92
+        - -116.76 / -118.43 / -114.73
+      * - KVCO peak over mean
+        - at most 2
+        - 2.289 / 2.278 / 2.257
+        - 1.361 / 1.731 / 1.379
+      * - Supply pushing, worst of three VTUNE points, MHz/V
+        - at most 20
+        - 83.9 / 96.4 / 77.4
+        - 24.2 / 50.1 / 10.3
+      * - Settling error after the enable edge, %
+        - at most 0.1
+        - 0.225 / 0.208 / 0.202
+        - 0.0057 / 0 / 0
+      * - Noise of a gate bias at 1 MHz, nV/rtHz
+        - at most 5
+        - 20.7 / 20.9 / 19.7
+        - 23.1 / 18.0 / 38.0
+
+   A settling error of 0 is within the bench's printed resolution of 0.0004%.
+   Pushing and the bias noise are still missed; they are the open rows of
+   signoff/pending, each with three recorded attempts.
 
 Pushing at the VTUNE rails
    The supply pushing at VTUNE = VDD stayed near 25 to 30 MHz/V with VB fixed,

@@ -10,7 +10,7 @@ new sections, findings 17 to 21. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
 Figures in the status column come from the whole sign-off run that CI made on a
-clean clone on 2026-12-25 at commit CIRUN, with the core extracted from its
+clean clone on 2026-12-25 at commit 6cf0cb5, with the core extracted from its
 layout and the buffer and detector as schematic loads, and from the crossing
 runs of doc/crossings.rst.
 
@@ -48,7 +48,7 @@ Findings
        range in steps at each corner.
      - Band and carry benches at slow; the crossing ss, cap wcs, 1.08 V, 85 C.
      - Overlap met at every corner, 0.98 steps at slow, and under mismatch
-       (carry, CARRYMM steps worst). The crossing gives XOVL steps
+       (carry, 1.308 steps worst). The crossing gives 1.023 steps
        (doc/crossings.rst). The gate bias is now VSS-referenced (finding 13).
    * - 3
      - Enable by switching the tail gate is slew-limited and misses 100 ns at
@@ -59,7 +59,7 @@ Findings
      - Startup bench (EN low for 1 us, IREF from a source with 1 Mohm output
        resistance), t90 and time to 90% supply current reported.
      - Met at every corner, 21.5 ns at slow. The crossing ss, 1.08 V,
-       85 C gives XSTART ns.
+       85 C gives 23.3 ns.
    * - 4
      - Swing, loop gain and noise were not derived together.
      - high
@@ -116,9 +116,9 @@ Findings
      - Kicked 20 ns core runs at 5 ps steps (about 4,000 time points), mismatch
        at typical only.
      - CPU time of each bench in the CI run, recorded in the README.
-     - Recorded in the README from the CI run at commit CIRUN: CORESEC
-       core-seconds of runs, CIFIN s on 8 cores for both sign-off
-       configurations at once, and CIWALL s for the whole CI run (finding 21).
+     - Recorded in the README from the CI run at commit 6cf0cb5: 8,079
+       core-seconds of runs, 1,472 s on 8 cores for both sign-off
+       configurations at once, and 1,572 s for the whole CI run (finding 21).
    * - R1
      - With DIV dead, a START without RST_N leaves the previous code's count
        valid, so a dead code passes the frequency screen.
@@ -189,7 +189,7 @@ Findings
        fed from IREF. Tail twice as wide, switch 400 um.
      - Swing bench at slow and at the crossing ss, 1.08 V, 85 C with wcs
        passives. Stretch rows at 1.0 V.
-     - Met. The crossing holds XSWING Vpp with XVDS V across the tail.
+     - Met. The crossing holds 1.154 Vpp with 0.191 V across the tail.
        The stretch rows at 1.0 V are met on the extracted core.
    * - 13
      - The varactor's gate bias (0.75 VDD from an rhigh divider behind
@@ -270,15 +270,16 @@ Findings
        5 nV/rtHz.
      - pnoise bench's FM term at every corner, and at the crossings with wcs and
        bcs passives (doc/crossings.rst).
-     - FM term met at every corner and crossing (CROSSRUN); VB's own noise
-       missed, as in finding 13.
+     - Total at the KVCO peak met at every corner and crossing, -114.07 dBc/Hz
+       at worst (ff, 1.08 V, 85 C, bcs passives; doc/crossings.rst); VB's own
+       noise missed, as in finding 13.
    * - 21
      - The new benches would push CI past 30 minutes on 8 cores.
      - high
      - Sign-off budgeted at 11,000 core-seconds; tuning merged into pnoise;
        settle runs 200 ns; coarser steps where a recorded comparison allows.
      - CI's run-time table in core-seconds (README, Run time).
-     - CORESEC core-seconds in the CI run at commit CIRUN.
+     - 8,079 core-seconds in the CI run at commit 6cf0cb5.
 
 No limit of the specification was eased by the review.
 

@@ -44,9 +44,9 @@ current by block and the main curves.
 | Highest frequency, GHz | at least 2.52 | 2.633 | 2.568 | 2.708 | extracted core | band |
 | Overlap of adjacent codes, steps | at least 0.3334 | 1.23 | 0.98 | 1.51 | extracted core | band |
 | Start-up, enable to 90%, ns | at most 100 | 11.9 | 21.5 | 9.7 | extracted core | startup |
-| Differential swing, Vpp | at least 0.6 | 1.369 | 1.294 | 1.385 | extracted core | swing |
-| Swing, 10 mismatch samples, Vpp | at least 0.6 | SWINGMM (worst) | | | extracted core | swing |
-| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | CARRYMM (worst) | | | extracted core | carry |
+| Differential swing, Vpp | at least 0.6 | 1.368 | 1.294 | 1.385 | extracted core | swing |
+| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.363 (worst) | | | extracted core | swing |
+| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.308 (worst) | | | extracted core | carry |
 | Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.4 | -121.1 | -117.9 | extracted core | pnoise |
 | Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9994 | 15.9986 | 16.0000 | extracted core | top |
 | Supply current, whole circuit, mA | at most 4 | 2.47 | | | extracted core | top |
@@ -61,7 +61,7 @@ current by block and the main curves.
 | Counter setup slack, worse of slow and fast, 5% derate, ns | at least 0 | 2.744 | | | routed counter | flow |
 | Counter hold slack, worse of slow and fast, 5% derate, ns | at least 0 | 0.123 | | | routed counter | flow |
 | Counter detailed-route violations | 0 | 0 | | | routed counter | flow |
-| Core swing, drawn core alone, Vpp | at least 0.6 | CORESWING | | | extracted core | swing (vco_core) |
+| Core swing, drawn core alone, Vpp | at least 0.6 | 1.368 | 1.294 | 1.385 | extracted core | swing (vco_core) |
 
 The tuning network's own rows (signoff/vco.toml) are taken at code 0, the
 highest band, where KVCO is largest. Phase noise figures are estimates from
@@ -106,7 +106,7 @@ own kit-rule script finds every N+ area within 13.1 um of a substrate tie
 ![Core layout](doc/vco_core_layout.png)
 
 Every figure above comes from the whole sign-off run that CI made on a clean
-clone on 2026-12-25 at commit CIRUN, in which signoff/vco.toml ends in SIGNOFF
+clone on 2026-12-25 at commit 6cf0cb5, in which signoff/vco.toml ends in SIGNOFF
 OPEN (every failure is in signoff/pending) and signoff/vco_core.toml in SIGNOFF
 PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
@@ -165,8 +165,8 @@ klayout module and matplotlib (`requirements.txt`, matplotlib only for
 The sign-off is budgeted in core-seconds, because a later machine may have only
 2 cores: its runs must stay within 11,000 core-seconds, so that CI takes about
 30 minutes on 8 cores and stays well inside CI's 120 minutes on 2. The CI run
-on a clean clone at commit CIRUN took CIWALL s in all; both sign-off
-configurations ran at once and finished CIFIN s after they started, and the
+on a clean clone at commit 6cf0cb5 took 1,572 s in all; both sign-off
+configurations ran at once and finished 1,472 s after they started, and the
 build, tests and kit-rule script took the rest. The table gives each bench's
 runs (corners, supply points and mismatch samples) and their time, as CI prints
 it with tools/bench_times.py (`make times` after `make signoff`), against the
@@ -175,7 +175,30 @@ from its command file to the end of its log, with up to 8 runs at once on 8
 cores. Every ngspice run is single-threaded, so its time stands for its CPU
 time. The flow bench runs OpenROAD with two threads.
 
-RUNTABLE
+| Bench | Plan, transients x ns per run | Runs | Core-seconds, all runs | Longest run, s | Plan's budget | First release |
+|---|---|---|---|---|---|---|
+| band | 32 x 28 | 6 | 2,245 | 442 | | 4,374 |
+| startup | 2 x 120 | 3 | 610 | 207 | | 1,249 |
+| swing | 2 x 20 | 13 | 238 | 19 | | 410 |
+| carry | 4 x 28 | 10 | 522 | 54 | | 876 |
+| pnoise | 20 x 20 and .noise | 3 | 973 | 352 | 900 (300 a corner) | 103 |
+| settle | 1 x 200 after EN | 3 | 463 | 158 | 1,050 (350 a corner) | |
+| top | 2 x 150 | 3 | 845 | 305 | | 1,535 |
+| count | 1 x 445 | 1 | 402 | 402 | | 445 |
+| detector | 7 x 120 | 3 | 42 | 14 | | 48 |
+| buffer | ac and 1 x 200 | 3 | 24 | 12 | | 28 |
+| model | transistor runs at four codes and the knee, then the model | 3 | 378 | 133 | | 252 |
+| logic | Icarus, two testbenches | 1 | 4 | 4 | | 7 |
+| flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 77 | 77 | | 77 |
+| swing, signoff/vco_core.toml | 2 x 20 | 3 | 87 | 32 | | 169 |
+| five planted faults (pnoise, model, swing, logic; LVS) | | 10 | 1,168 | 304 | | |
+| total | | 66 | 8,079 | | 11,000 | 9,574 without faults |
+
+The faults' times were read with tools/bench_times.py from each fault's run
+folder (build/signoff/vco/faults/NAME/run/spec) of the same CI run; CI prints
+the benches' times only. The faults run after the rows, and the VBB-diode
+fault's three pnoise runs end the sign-off. CI at commit f78c13c, with carry
+and swing still at 5 ps, took 1,847 s and 9,894 core-seconds with its faults.
 
 The band, startup, top, settle, carry and swing benches run at a coarser time
 step than the first release; each change was compared with the finer step at
