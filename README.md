@@ -93,7 +93,7 @@ at code 0: centre 0.37, 0.31 and 0.43 V and width 0.52, 0.36 and 0.72 V at tt,
 slow and fast.
 
 The core's tail holds at least 0.166 V across the mirror at slow (0.304 V at tt,
-0.440 V at fast), and the loop gain at the low-frequency end is 2.24 at slow
+0.440 V at fast), and the smaller loop gain of the two band ends is 2.24 at slow
 (2.17 at tt, 2.10 at fast), both printed by the swing and pnoise benches. At
 1.0 V the band covers 2.149 to 2.571 GHz at the worst corners with 0.98 steps
 of overlap (stretch rows, met).
@@ -112,12 +112,12 @@ PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
 process, supply, temperature and passives are recorded in doc/crossings.rst.
 
-The five planted faults are caught in CI. A tail mirror with about a quarter of
-its fingers fails the swing row, a missing via on a pair drain fails LVS, a
-bank MSB with half its units fails the model row, a VBB diode drawn at L 0.2 um
-where 2 um was meant fails the KVCO flatness row (2.50 at tt in a one-off
-`signoff sim` of the patched copy), and a counting window one reference cycle
-long fails the counter testbench.
+The five planted faults are caught in that CI run. A tail mirror with about a
+quarter of its fingers fails the swing row (no oscillation at any corner), a
+missing via on a pair drain fails LVS, a bank MSB with half its units fails the
+model row (1.33 to 1.48%), a VBB diode drawn at L 0.2 um where 2 um was meant
+fails the KVCO flatness row (2.38 to 2.66), and a counting window one reference
+cycle long fails the counter testbench (171 failed checks).
 
 Rows still unmet, and parts of the plan not built yet, are listed in
 signoff/pending, which CI prints: supply pushing and the gate-bias noise of
