@@ -534,7 +534,9 @@ A planted fault whose sections became twins
    gate noise and no figure, so the flatness row was not measured rather than
    missed. The fault now shortens VBB's diode to L 0.2 um (a slip for 2), which
    keeps the sections distinct: VBB falls toward VBA and the schematic's KVCO
-   ratio at tt reads 2.436.
+   ratio at tt reads 2.436. In the CI run at commit 6cf0cb5 the fault reads
+   2.38 to 2.66 on the extracted core. The short diode also leaves a Metal2
+   notch that DRC flags; the fault run judges only the flatness row.
 
 Run time of the new sign-off
    With the pnoise and settle benches added, an estimate from the benches'
