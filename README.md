@@ -199,6 +199,12 @@ folder (build/signoff/vco/faults/NAME/run/spec) of the same CI run; CI prints
 the benches' times only. The faults run after the rows, and the VBB-diode
 fault's three pnoise runs end the sign-off. CI at commit f78c13c, with carry
 and swing still at 5 ps, took 1,847 s and 9,894 core-seconds with its faults.
+CI at commit bdf4b1b, which changes only documents after 6cf0cb5, printed the
+same figure in every row but took 2,022 s and 11,169 core-seconds with its
+faults, 1.5% over the budget: band, startup, carry and swing, which run first,
+took about twice their time in the 6cf0cb5 run, and its Python tests took 78 s
+against 47 s, so the host ran slower in that run. The budget holds on the
+6cf0cb5 run with 27% to spare, but not on a host that slow.
 
 The band, startup, top, settle, carry and swing benches run at a coarser time
 step than the first release; each change was compared with the finer step at
