@@ -666,15 +666,14 @@ def draw_varactor(top, y_top):
     outer, inner = COUPLING_X, COUPLING_X - VAR_CAP
     drops = {"A": outer - 10.5, "B": inner - 1.1}
     for section, riser in (("A", VBA_X), ("B", VBB_X)):
-        x = drops[section]
-        end = x - VAR_FEED - 0.56
         y1, y2, y3 = rows[section]
         for side in (-1, 1):
-            resistor(top, "rppd", VAR_FEED, side * x, y1, -side)
-            box(top, "m1", side * end - 0.15, y2 - 0.15, side * end + 0.15, y1 + 0.15)
-            resistor(top, "rppd", VAR_FEED, side * end, y2, side)
-            box(top, "m1", side * x - 0.15, y3 - 0.15, side * x + 0.15, y2 + 0.15)
-            resistor(top, "rppd", VAR_FEED, side * x, y3, -side)
+            gate = side * drops[section]
+            fold = resistor(top, "rppd", VAR_FEED, gate, y1, -side)
+            box(top, "m1", fold - 0.15, y2 - 0.15, fold + 0.15, y1 + 0.15)
+            resistor(top, "rppd", VAR_FEED, fold, y2, side)
+            box(top, "m1", gate - 0.15, y3 - 0.15, gate + 0.15, y2 + 0.15)
+            end = resistor(top, "rppd", VAR_FEED, gate, y3, -side)
         box(top, "m1", -end, y3 - 0.15, end, y3 + 0.15)
         stack(top, riser, y3, "m1", "m4")
 
