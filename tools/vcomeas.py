@@ -247,21 +247,23 @@ def fm_sections_dbc(sections, offset_hz=OFFSET_HZ):
     return 10 * math.log10(total / (2 * offset_hz ** 2))
 
 
+def one_per_section(points, what):
+    """Points keyed by their varactor section, each section once."""
+    keyed = {}
+    for point in points:
+        key = int(point["section"])
+        if key in keyed:
+            raise MeasureError(f"section {key} has two {what}")
+        keyed[key] = dict(point)
+    return keyed
+
+
 def section_shares(peak, sections, shifts):
     """Each varactor section's gate noise and its share of KVCO, from a run with its bias lifted."""
-    by_section = {}
-    for point in sections:
-        key = int(point["section"])
-        if key in by_section:
-            raise MeasureError(f"section {key} has two noise points")
-        by_section[key] = dict(point)
-    shifted = {}
+    by_section = one_per_section(sections, "noise points")
     for point in shifts:
         check_settled(point)
-        key = int(point["section"])
-        if key in shifted:
-            raise MeasureError(f"section {key} has two shifted runs")
-        shifted[key] = point
+    shifted = one_per_section(shifts, "shifted runs")
     if not by_section or sorted(by_section) != sorted(shifted):
         raise MeasureError(f"noise points for sections {sorted(by_section)}, shifted runs for {sorted(shifted)}")
     for key, section in by_section.items():
