@@ -515,12 +515,14 @@ Gate-feed loading
    rises to about 11 ns, still short against the settle bench's 120 ns, and
    the feeds' own noise common to the two gates to about 13 nV/rtHz at 85 C. In
    a pnoise run at fast on the extracted core (development run,
-   2026-12-25) the swing rose from 1.559 to 1.594 Vpp, the loop gain at the low
-   end from 2.54 to 2.65, the Leeson estimate from -117.63 to -117.86 dBc/Hz and
+   2026-12-25) the swing rose from 1.559 to 1.594 Vpp, the bench's loop gain
+   from 2.54 to 2.65 (the smaller band end's from 2.06 to 2.10), the Leeson
+   estimate from -117.63 to -117.86 dBc/Hz and
    the total at the KVCO peak went from -114.84 to -114.73 dBc/Hz. At tt the
    KVCO peak then fell on section B's knee at VTUNE 0.525 V, where pushing reads
-   -24.2 MHz/V. An 80 ns run there read -22.1 MHz/V from a window at 70 ns,
-   against -24.2 from the bench's window at 12 ns: VBB, and with it section B's
+   -24.2 MHz/V. An 80 ns run there (ngspice run by hand on a copy of that
+   pnoise run's deck and extracted netlist, 2026-12-25) read -22.1 MHz/V from a
+   window at 70 ns, against -24.2 from the bench's window at 12 ns: VBB, and with it section B's
    gates, moves 0.44 V per volt of VDD at tt, so the pushing is the circuit's
    and not the bench's. The frequency in the 12 ns window was within 0.42 MHz of
    the 70 ns one with the 18 kohm feeds, and within 0.29 MHz with the 6 kohm
