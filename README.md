@@ -204,7 +204,10 @@ same figure in every row but took 2,022 s and 11,169 core-seconds with its
 faults, 1.5% over the budget: band, startup, carry and swing, which run first,
 took about twice their time in the 6cf0cb5 run, and its Python tests took 78 s
 against 47 s, so the host ran slower in that run. The budget holds on the
-6cf0cb5 run with 27% to spare, but not on a host that slow.
+6cf0cb5 run with 27% to spare, but not on a host that slow. CI at commit
+ef71b9b, after two changes that leave the layout's polygons and the pnoise
+figures as they were, printed the same figure in every row again in 1,571 s and
+7,967 core-seconds with its faults.
 
 The band, startup, top, settle, carry and swing benches run at a coarser time
 step than the first release; each change was compared with the finer step at
