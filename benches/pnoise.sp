@@ -1,4 +1,4 @@
-VCO noise at the band ends and at the KVCO peak of code 0, tuning curve and supply pushing, core with loads
+VCO noise at the band ends and at both varactor knees of code 0, tuning curve and supply pushing, core with loads
 .include core_fixture.inc
 .param rshort=1e12 enable=1 vmean=0.5 shifta=0 shiftb=0
 .csparam vnominal = {vdd}
@@ -38,13 +38,15 @@ set vdd0 = "$&nominal"
 alterparam tune=0
 
 * Runs 0 and 1 are the band ends, 2 to 10 step VTUNE over 0 to VDD at code 0,
-* 11 sits at the steepest of those steps, 12 to 17 move VDD 50 mV either way
-* with VTUNE held in volts at 0, at the steepest step and at VDD, and 18 and 19
-* lift each section's bias at the steepest step.
-set kvbest = -1e30
-set peakstep = 0
+* 11 and 12 sit at the steepest step below and above VDD/2 (the two knees),
+* 13 to 18 move VDD 50 mV either way with VTUNE held in volts at 0, at the
+* steeper knee and at VDD, and 19 to 22 lift each section's bias at each knee.
+set kvlow = -1e30
+set kvhigh = -1e30
+set lowstep = 0
+set highstep = 0
 set fprev = 0
-foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
  set code = 0
  set supply = $vdd0
  set noisy = 0
@@ -71,28 +73,47 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
  end
  if $run = 11
   set tag = peak_point
-  let volts = ($peakstep - 0.5)*$vdd0/8
-  set vpeak = "$&volts"
+  set knee = 0
+  let volts = ($lowstep - 0.5)*$vdd0/8
+  set vlow = "$&volts"
   set noisy = 1
+ end
+ if $run = 12
+  set tag = peak_point
+  set knee = 1
+  let volts = ($highstep - 0.5)*$vdd0/8
+  set vhigh = "$&volts"
+  set noisy = 1
+
+  * hold pushing's middle point at the steeper knee
+  set vpeak = $vlow
+  if $kvhigh > $kvlow
+   set vpeak = $vhigh
+  end
  end
  set shifta = 0
  set shiftb = 0
- if $run > 17
+ if $run > 18
   set tag = shift_point
-  let volts = $vpeak
-  let section = $run - 17
+  let knee = floor(($run - 19)/2)
+  let section = $run - 18 - 2*knee
+  set knee = "$&knee"
   set section = "$&section"
-  if $run = 18
+  let volts = $vlow
+  if $knee = 1
+   let volts = $vhigh
+  end
+  if $section = 1
    set shifta = 10u
   else
    set shiftb = 10u
   end
  end
- if $run > 11
-  if $run < 18
+ if $run > 12
+  if $run < 19
    set tag = push_point
-   let which = floor(($run - 12)/2)
-   let side = $run - 12 - 2*which
+   let which = floor(($run - 13)/2)
+   let side = $run - 13 - 2*which
    let volts = 0
    if which = 1
     let volts = $vpeak
@@ -140,13 +161,20 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
  destroy all
  set point = "f_hz $f0 pre_vpp $apre win_vpp $awin vtune_v $volts vdd_v $supply"
 
- * keep the steepest step of the tuning curve
+ * keep the steepest step below and above VDD/2
  if $run > 2
   if $run < 11
    let slope = ($f0 - $fprev)*8/$vdd0
-   if slope > $kvbest
-    set kvbest = "$&slope"
-    set peakstep = $step
+   if $step < 5
+    if slope > $kvlow
+     set kvlow = "$&slope"
+     set lowstep = $step
+    end
+   else
+    if slope > $kvhigh
+     set kvhigh = "$&slope"
+     set highstep = $step
+    end
    end
   end
  end
@@ -156,16 +184,16 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   if $run < 11
    echo "$tag step $step $point"
   end
-  if $run > 17
-   if $run = 18
-    echo "$tag section $section $point bias_v $meana"
-   else
-    echo "$tag section $section $point bias_v $meanb"
+  if $run > 12
+   if $run < 19
+    echo "$tag $point"
    end
   end
-  if $run > 11
-   if $run < 18
-    echo "$tag $point"
+  if $run > 18
+   if $section = 1
+    echo "$tag knee $knee section $section $point bias_v $meana"
+   else
+    echo "$tag knee $knee section $section $point bias_v $meanb"
    end
   end
  else
@@ -198,7 +226,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
    echo "$tag setting $setting $point"
   else
    * noise of each section's gate common mode and bias at 1 MHz
-   echo "$tag $point"
+   echo "$tag knee $knee $point"
    set sections = ( a b )
    foreach section 1 2
     set name = $sections[$section]
@@ -215,7 +243,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     else
      set level = $meanb
     end
-    echo "section_point section $section gate_v2hz $gate bias_v2hz $bias bias_v $level"
+    echo "section_point knee $knee section $section gate_v2hz $gate bias_v2hz $bias bias_v $level"
    end
   end
  end

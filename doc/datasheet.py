@@ -184,7 +184,7 @@ def model_table(spec_dir):
 
 
 def tuning_network_table(spec_dir):
-    """KVCO, pushing, settling and the noise at the KVCO peak of code 0, from the benches' posts."""
+    """KVCO, pushing, settling and the noise at both varactor knees of code 0, from the benches' posts."""
     names = [("kvco_peak_mhz_per_v", "KVCO, steepest of eight steps", "MHz/V"),
              ("kvco_mean_mhz_per_v", "KVCO, mean over 0 to VDD", "MHz/V"),
              ("kvco_peak_ratio", "KVCO peak over mean", "ratio"),
@@ -192,7 +192,11 @@ def tuning_network_table(spec_dir):
              ("pushing_low_mhz_per_v", "supply pushing, VTUNE 0", "MHz/V"),
              ("pushing_peak_mhz_per_v", "supply pushing, KVCO peak", "MHz/V"),
              ("pushing_high_mhz_per_v", "supply pushing, VTUNE = VDD", "MHz/V"),
-             ("pn_total_1mhz_dbc", "phase noise at 1 MHz, KVCO peak, total, estimate from .noise", "dBc/Hz"),
+             ("pn_total_low_knee_dbc", "phase noise at 1 MHz, low knee, total, estimate from .noise", "dBc/Hz"),
+             ("low_knee_vtune_v", "VTUNE at the low knee, steepest step below VDD/2", "V"),
+             ("pn_total_high_knee_dbc", "phase noise at 1 MHz, high knee, total, estimate from .noise", "dBc/Hz"),
+             ("high_knee_vtune_v", "VTUNE at the high knee, steepest step above VDD/2", "V"),
+             ("pn_total_1mhz_dbc", "phase noise at 1 MHz, worse knee, total, estimate from .noise", "dBc/Hz"),
              ("pn_peak_leeson_dbc", "Leeson term there, estimate from .noise", "dBc/Hz"),
              ("fm_1mhz_dbc", "FM term of the varactor gates there, from .noise", "dBc/Hz"),
              ("kvco_section1_mhz_per_v", "section A's share of KVCO there", "MHz/V"),

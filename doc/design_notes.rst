@@ -540,6 +540,22 @@ A planted fault whose sections became twins
    2.38 to 2.66 on the extracted core. The short diode also leaves a Metal2
    notch that DRC flags; the fault run judges only the flatness row.
 
+Phase noise at both knees
+   The two sections' gate noises differ (28 and 40 nV/rtHz at fast), so the
+   total at the steepest step alone can miss the worse knee. The pnoise bench
+   now takes the Leeson estimate and the FM term at the steepest step below
+   VDD/2 and at the steepest above it, each with its own bias-lift runs, and
+   the row reads the worse total. The KVCO peak, its ratio and pushing's middle
+   point stay at the steepest of all eight steps. This adds one noise run and
+   two bias-lift runs, 23 transients of 20 ns in all. In pnoise runs on the
+   extracted core (development runs, 2026-12-25) the fast corner read
+   -114.73 dBc/Hz at the low knee (0.2475 V, 79.9 MHz/V) and -113.05 dBc/Hz at
+   the high knee (0.7425 V, 78.4 MHz/V), where section B carries 64.9 MHz/V
+   of KVCO, so the total moved from -114.73 to -113.05 dBc/Hz and misses the
+   -114 dBc/Hz stretch. The slow corner read -118.43 at the low knee (0.3375 V)
+   and -119.33 at the high knee (0.6075 V), so its total is unchanged. The
+   fast run took 412 s against 366 s before.
+
 Run time of the new sign-off
    With the pnoise and settle benches added, an estimate from the benches'
    single runs put the sign-off near 12,400 core-seconds, over the plan's

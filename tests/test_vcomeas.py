@@ -373,16 +373,26 @@ def test_pushing_needs_two_supplies_each():
         vcomeas.pushing(vcomeas.read_points("\n".join(push_lines()[:4]), "push_point"))
 
 
+def knee_lines(knee, vtune, gates, lifts, freq=2.525e9, density=1.4e-22, bias=20e-9):
+    lines = [f"peak_point knee {knee} f_hz {freq} pre_vpp 1.6 win_vpp 1.6 vtune_v {vtune} vdd_v 1.2 vcm 0.47 "
+             f"density_a2hz {density} loop_gain 3.0"]
+    for section, (gate, (shifted, lift)) in enumerate(zip(gates, lifts), 1):
+        lines.append(f"section_point knee {knee} section {section} gate_v2hz {gate} "
+                     f"bias_v2hz {(bias / section) ** 2} bias_v {0.4 * section}")
+        lines.append(f"shift_point knee {knee} section {section} f_hz {shifted} pre_vpp 1.6 win_vpp 1.6 "
+                     f"vtune_v {vtune} vdd_v 1.2 bias_v {0.4 * section + lift}")
+    return lines
+
+
+QUIET_HIGH_KNEE = {"vtune": 0.675, "gates": (5e-9 ** 2, 5e-9 ** 2), "lifts": ((2.535e9, 0.02), (2.53e9, 0.01)),
+                   "freq": 2.54e9, "bias": 15e-9}
+
+
 def tuning_log(gates=(26e-9 ** 2, 10e-9 ** 2), lifts=((2.49e9, 0.02), (2.52e9, 0.01)), peak_vtune=0.525,
-               pushes=(0.0, 0.525, 1.2)):
+               pushes=(0.0, 0.525, 1.2), high=QUIET_HIGH_KNEE):
     lines = pnoise_log().splitlines() + curve_lines()
-    lines.append(f"peak_point f_hz 2.525e9 pre_vpp 1.6 win_vpp 1.6 vtune_v {peak_vtune} vdd_v 1.2 vcm 0.47 "
-                 f"density_a2hz 1.4e-22 loop_gain 3.0")
-    for section, (gate, (freq, lift)) in enumerate(zip(gates, lifts), 1):
-        lines.append(f"section_point section {section} gate_v2hz {gate} bias_v2hz {(20e-9 / section) ** 2} "
-                     f"bias_v {0.4 * section}")
-        lines.append(f"shift_point section {section} f_hz {freq} pre_vpp 1.6 win_vpp 1.6 vtune_v {peak_vtune} "
-                     f"vdd_v 1.2 bias_v {0.4 * section + lift}")
+    lines += knee_lines(0, peak_vtune, gates, lifts)
+    lines += knee_lines(1, **high)
     return "\n".join(lines + push_lines(vtunes=pushes))
 
 
@@ -457,7 +467,7 @@ def test_tuning_bias_that_did_not_move_fails():
     with pytest.raises(vcomeas.MeasureError, match="unbiased node"):
         vcomeas.tuning_figures(unbiased, model, 27)
     text = "\n".join(line for line in tuning_log().splitlines()
-                     if not line.startswith("shift_point section 2"))
+                     if not line.startswith("shift_point knee 0 section 2"))
     with pytest.raises(vcomeas.MeasureError, match="shifted runs"):
         vcomeas.tuning_figures(text, model, 27)
 
@@ -469,6 +479,114 @@ def test_tuning_garbled():
     text = (CASES / "pnoise_garbled.log").read_text()
     with pytest.raises(vcomeas.MeasureError, match="not a number"):
         vcomeas.tuning_figures(text, model, 27)
+
+
+def two_knee_log(low_gate=10e-9, high_gate=10e-9, low_bias=20e-9, high_bias=15e-9):
+    low = {"vtune": 0.525, "gates": (low_gate ** 2, low_gate ** 2), "lifts": ((2.521e9, 0.02), (2.524e9, 0.01)),
+           "bias": low_bias}
+    high = {"vtune": 0.675, "gates": (high_gate ** 2, high_gate ** 2), "lifts": ((2.532e9, 0.02), (2.537e9, 0.01)),
+            "freq": 2.54e9, "bias": high_bias}
+    lines = pnoise_log().splitlines() + curve_lines() + knee_lines(0, **low) + knee_lines(1, **high)
+    return "\n".join(lines + push_lines())
+
+
+def knee_leeson(model, freq, density=1.4e-22):
+    import tank
+
+    rp = tank.parallel_rlc(model, freq)["r"]
+    factor = vcomeas.noise_factor(density, rp, 27)
+    return vcomeas.leeson_dbc(freq, 1e6, tank.differential_q(model, freq), factor, 1.6, rp, 27)
+
+
+def test_two_knees_known_answer():
+    import tank
+
+    print("knees: 200 and 100 MHz/V at the low knee, 400 and 300 MHz/V at the high one, 10 nV on every gate")
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    figures = vcomeas.tuning_figures(two_knee_log(), model, 27)
+    assert figures["fm_low_knee_dbc"] == pytest.approx(-116.021, abs=1e-3)
+    assert figures["fm_high_knee_dbc"] == pytest.approx(-109.031, abs=1e-3)
+    low = vcomeas.sum_dbc(knee_leeson(model, 2.525e9), -116.021)
+    high = vcomeas.sum_dbc(knee_leeson(model, 2.54e9), -109.031)
+    assert figures["pn_total_low_knee_dbc"] == pytest.approx(low, abs=1e-3)
+    assert figures["pn_total_high_knee_dbc"] == pytest.approx(high, abs=1e-3)
+    assert figures["pn_total_1mhz_dbc"] == pytest.approx(high, abs=1e-3)
+    assert figures["pn_total_vtune_v"] == pytest.approx(0.675, abs=1e-9)
+    assert figures["fm_1mhz_dbc"] == pytest.approx(-109.031, abs=1e-3)
+    assert figures["kvco_section1_mhz_per_v"] == pytest.approx(400.0, rel=1e-6)
+    assert figures["kvco_section2_mhz_per_v"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["kvco_low_knee_mhz_per_v"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["kvco_high_knee_mhz_per_v"] == pytest.approx(14e6 / 0.15 / 1e6, rel=1e-6)
+
+    # check the peak row and pushing at the steepest step of all
+    assert figures["kvco_peak_vtune_v"] == pytest.approx(0.525, abs=1e-9)
+    assert figures["kvco_peak_ratio"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["pushing_peak_mhz_per_v"] == pytest.approx(-12.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_two_knees_worse_either_side_and_order(worse):
+    import tank
+
+    print(f"knees: the {worse} knee has the noisier gates, lines in both orders")
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    gates = {"low": 8e-9, "high": 8e-9, worse: 40e-9}
+    text = two_knee_log(low_gate=gates["low"], high_gate=gates["high"], low_bias=12e-9, high_bias=18e-9)
+    other = "high" if worse == "low" else "low"
+    for ordered in (text, "\n".join(reversed(text.splitlines()))):
+        figures = vcomeas.tuning_figures(ordered, model, 27)
+        assert figures["pn_total_1mhz_dbc"] == pytest.approx(figures[f"pn_total_{worse}_knee_dbc"], abs=1e-12)
+        assert figures[f"pn_total_{worse}_knee_dbc"] > figures[f"pn_total_{other}_knee_dbc"] + 3
+        assert figures["pn_peak_leeson_dbc"] == pytest.approx(figures[f"pn_leeson_{worse}_knee_dbc"], abs=1e-12)
+        assert figures["gate_noise_section2_nv"] == pytest.approx(40.0, rel=1e-6)
+        assert figures["gate_noise_nv"] == pytest.approx(40.0, rel=1e-6)
+        assert figures["bias_noise_nv"] == pytest.approx(18.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, match", [("pnoise_knee_missing.log", "0 runs at the high knee"),
+                                         ("pnoise_knee_garbled.log", "not a number")])
+def test_two_knees_bad_log_fails(case, match):
+    import tank
+
+    print(f"knees: {case} must fail")
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    with pytest.raises(vcomeas.MeasureError, match=match):
+        vcomeas.tuning_figures((CASES / case).read_text(), model, 27)
+
+
+def test_two_knees_doubled_or_unshifted_fails():
+    import tank
+
+    print("knees: a doubled knee, a knee without shifted runs and unlabelled lines must fail")
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    lines = two_knee_log().splitlines()
+    doubled = lines + [line for line in lines if line.startswith("peak_point knee 0")]
+    with pytest.raises(vcomeas.MeasureError, match="2 runs at the low knee"):
+        vcomeas.tuning_figures("\n".join(doubled), model, 27)
+    unshifted = [line for line in lines if not line.startswith("shift_point knee 1")]
+    with pytest.raises(vcomeas.MeasureError, match=r"shifted runs for \[\]"):
+        vcomeas.tuning_figures("\n".join(unshifted), model, 27)
+    unlabelled = [line.replace("section_point knee 1 ", "section_point ") for line in lines]
+    with pytest.raises(vcomeas.MeasureError, match="knee None"):
+        vcomeas.tuning_figures("\n".join(unlabelled), model, 27)
+    swapped = [line.replace("knee 0", "knee 2") for line in lines]
+    with pytest.raises(vcomeas.MeasureError, match="knee 2.0"):
+        vcomeas.tuning_figures("\n".join(swapped), model, 27)
+
+
+def test_two_knees_run_in_wrong_half_fails():
+    import tank
+
+    print("knees: a high knee run off its half's steepest step must fail")
+    model = tank.load_model(ROOT / "tank" / "inductor.toml")
+    text = two_knee_log().replace("vtune_v 0.675", "vtune_v 0.825")
+    with pytest.raises(vcomeas.MeasureError, match="high knee at 0.825 V is not the steepest step"):
+        vcomeas.tuning_figures(text, model, 27)
+    moved = two_knee_log().replace("shift_point knee 1 section 1 f_hz 2532000000.0 pre_vpp 1.6 win_vpp 1.6 "
+                                   "vtune_v 0.675", "shift_point knee 1 section 1 f_hz 2532000000.0 pre_vpp 1.6 "
+                                   "win_vpp 1.6 vtune_v 0.825")
+    with pytest.raises(vcomeas.MeasureError, match="away from its noise run"):
+        vcomeas.tuning_figures(moved, model, 27)
 
 
 def settle_log(early=2.6026e9, late=2.6e9, noise=1.0, early_vpp=1.6, late_vpp=1.6, early_to=138.0):

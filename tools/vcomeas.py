@@ -11,6 +11,7 @@ SETTLED_SHARE = 0.9
 STARTED_VPP = 0.1
 OFFSET_HZ = 1e6
 KVCO_STEPS = 8
+KNEES = ("low", "high")
 PEAK_MATCH_V = 1e-3
 MIN_SHIFT_V = 1e-3
 MIN_BIAS_V = 0.1
@@ -263,6 +264,9 @@ def section_shares(peak, sections, shifts):
     by_section = one_per_section(sections, "noise points")
     for point in shifts:
         check_settled(point)
+        if abs(point["vtune_v"] - peak["vtune_v"]) > PEAK_MATCH_V:
+            raise MeasureError(f"section {point['section']:g}: shifted run at {point['vtune_v']:.4g} V, "
+                               f"away from its noise run at {peak['vtune_v']:.4g} V")
     shifted = one_per_section(shifts, "shifted runs")
     if not by_section or sorted(by_section) != sorted(shifted):
         raise MeasureError(f"noise points for sections {sorted(by_section)}, shifted runs for {sorted(shifted)}")
@@ -276,6 +280,33 @@ def section_shares(peak, sections, shifts):
                                f"where at least {MIN_SHIFT_V * 1e3:g} mV up is needed")
         section["kvco"] = abs(peak["f_hz"] - shifted[key]["f_hz"]) / lift
     return [by_section[key] for key in sorted(by_section)]
+
+
+def by_knee(points, what):
+    """Points grouped by their knee, 0 below VDD/2 and 1 above."""
+    grouped = {knee: [] for knee in range(len(KNEES))}
+    for point in points:
+        knee = point.get("knee")
+        if knee not in grouped:
+            raise MeasureError(f"{what} at knee {knee}, where 0 (low) or 1 (high) is needed")
+        grouped[int(knee)].append(point)
+    return grouped
+
+
+def knee_total(knee, peaks, steepest, sections, shifts, model, temp_c, offset_hz):
+    """Leeson estimate and FM term at one knee, from its noise run and its shifted runs."""
+    name = KNEES[knee]
+    if len(peaks) != 1:
+        raise MeasureError(f"{len(peaks)} runs at the {name} knee, where one was expected")
+    peak = peaks[0]
+    if abs(peak["vtune_v"] - steepest["vtune"]) > PEAK_MATCH_V:
+        raise MeasureError(f"the deck's {name} knee at {peak['vtune_v']:.4g} V is not the steepest step "
+                           f"of its half, centred at {steepest['vtune']:.4g} V")
+    leeson = leeson_point(peak, model, temp_c, offset_hz)
+    shares = section_shares(peak, sections, shifts)
+    fm = fm_sections_dbc([(section["kvco"], section["gate_v2hz"]) for section in shares], offset_hz)
+    return {"name": name, "vtune": peak["vtune_v"], "kvco": steepest["peak"], "leeson": leeson["pn"],
+            "fm": fm, "total": sum_dbc(leeson["pn"], fm), "sections": shares}
 
 
 def sum_dbc(*terms):
@@ -304,8 +335,18 @@ def kvco_curve(points, steps=KVCO_STEPS):
     mean = (curve[-1]["f_hz"] - curve[0]["f_hz"]) / (curve[-1]["vtune_v"] - curve[0]["vtune_v"])
     if not mean > 0:
         raise MeasureError(f"frequency does not rise with VTUNE (mean KVCO {mean / 1e6:.4g} MHz/V)")
-    peak, where = max(slopes)
-    return {"peak": peak, "mean": mean, "ratio": peak / mean, "vtune": where}
+
+    # split the steps at the middle of the sweep
+    middle = 0.5 * (curve[0]["vtune_v"] + curve[-1]["vtune_v"])
+    halves = ([slope for slope in slopes if slope[1] < middle], [slope for slope in slopes if slope[1] > middle])
+    if not all(halves) or sum(map(len, halves)) != len(slopes):
+        raise MeasureError(f"the steps do not fall on either side of {middle:.4g} V, one knee each side")
+
+    # take the first of equal slopes, as the deck does
+    knees = [max(half, key=lambda slope: slope[0]) for half in halves]
+    peak, where = max(knees, key=lambda slope: slope[0])
+    return {"peak": peak, "mean": mean, "ratio": peak / mean, "vtune": where,
+            "knees": [{"peak": slope, "vtune": centre} for slope, centre in knees]}
 
 
 def pushing(points, count=3):
@@ -327,29 +368,32 @@ def pushing(points, count=3):
 
 
 def tuning_figures(text, model, temp_c, offset_hz=OFFSET_HZ):
-    """Band-end Leeson figures, then KVCO, pushing and the total at the KVCO peak of code 0."""
+    """Band-end Leeson figures, then KVCO, pushing and the total at the worse varactor knee of code 0."""
     figures = band_end_figures(read_points(text, "pnoise_point"), model, temp_c, offset_hz)
     curve = kvco_curve(read_points(text, "kvco_point"))
-    peaks = read_points(text, "peak_point")
-    if len(peaks) != 1:
-        raise MeasureError(f"{len(peaks)} runs at the KVCO peak, where one was expected")
-    peak = peaks[0]
-    if abs(peak["vtune_v"] - curve["vtune"]) > PEAK_MATCH_V:
-        raise MeasureError(f"the deck's KVCO peak at {peak['vtune_v']:.4g} V is not the steepest step, "
-                           f"centred at {curve['vtune']:.4g} V")
-    leeson = leeson_point(peak, model, temp_c, offset_hz)
-    sections = section_shares(peak, read_points(text, "section_point"), read_points(text, "shift_point"))
-    fm = fm_sections_dbc([(section["kvco"], section["gate_v2hz"]) for section in sections], offset_hz)
+
+    # take the total at each knee and keep the worse
+    peaks = by_knee(read_points(text, "peak_point"), "a noise run")
+    sections = by_knee(read_points(text, "section_point"), "a section noise point")
+    shifts = by_knee(read_points(text, "shift_point"), "a shifted run")
+    knees = [knee_total(knee, peaks[knee], curve["knees"][knee], sections[knee], shifts[knee],
+                        model, temp_c, offset_hz) for knee in range(len(KNEES))]
+    worst = max(knees, key=lambda knee: knee["total"])
+    every_section = [section for knee in knees for section in knee["sections"]]
+
+    # check pushing's middle point against the steepest step
     pushed = pushing(read_points(text, "push_point"))
     held = sorted(pushed["slopes"])
-    if abs(held[1] - peak["vtune_v"]) > PEAK_MATCH_V:
-        raise MeasureError(f"pushing was not measured at the KVCO peak, {peak['vtune_v']:.4g} V")
+    if abs(held[1] - curve["vtune"]) > PEAK_MATCH_V:
+        raise MeasureError(f"pushing was not measured at the KVCO peak, {curve['vtune']:.4g} V")
+
     figures.update({
-        "pn_total_1mhz_dbc": sum_dbc(leeson["pn"], fm),
-        "pn_peak_leeson_dbc": leeson["pn"],
-        "fm_1mhz_dbc": fm,
-        "gate_noise_nv": max(math.sqrt(section["gate_v2hz"]) for section in sections) * 1e9,
-        "bias_noise_nv": max(math.sqrt(section["bias_v2hz"]) for section in sections) * 1e9,
+        "pn_total_1mhz_dbc": worst["total"],
+        "pn_total_vtune_v": worst["vtune"],
+        "pn_peak_leeson_dbc": worst["leeson"],
+        "fm_1mhz_dbc": worst["fm"],
+        "gate_noise_nv": max(math.sqrt(section["gate_v2hz"]) for section in every_section) * 1e9,
+        "bias_noise_nv": max(math.sqrt(section["bias_v2hz"]) for section in every_section) * 1e9,
         "kvco_peak_mhz_per_v": curve["peak"] / 1e6,
         "kvco_mean_mhz_per_v": curve["mean"] / 1e6,
         "kvco_peak_ratio": curve["ratio"],
@@ -359,7 +403,14 @@ def tuning_figures(text, model, temp_c, offset_hz=OFFSET_HZ):
         "pushing_peak_mhz_per_v": pushed["slopes"][held[1]] / 1e6,
         "pushing_high_mhz_per_v": pushed["slopes"][held[2]] / 1e6,
     })
-    for number, section in enumerate(sections, 1):
+    for knee in knees:
+        name = knee["name"]
+        figures[f"pn_total_{name}_knee_dbc"] = knee["total"]
+        figures[f"pn_leeson_{name}_knee_dbc"] = knee["leeson"]
+        figures[f"fm_{name}_knee_dbc"] = knee["fm"]
+        figures[f"kvco_{name}_knee_mhz_per_v"] = knee["kvco"] / 1e6
+        figures[f"{name}_knee_vtune_v"] = knee["vtune"]
+    for number, section in enumerate(worst["sections"], 1):
         figures[f"kvco_section{number}_mhz_per_v"] = section["kvco"] / 1e6
         figures[f"gate_noise_section{number}_nv"] = math.sqrt(section["gate_v2hz"]) * 1e9
         figures[f"bias_noise_section{number}_nv"] = math.sqrt(section["bias_v2hz"]) * 1e9

@@ -213,9 +213,9 @@ The band, startup, top, settle, carry and swing benches run at a coarser time
 step than the first release; each change was compared with the finer step at
 one corner and moves no figure by more than a tenth of its margin (design
 notes, Run time of the new sign-off). The pnoise bench runs over its budget of
-300 core-seconds a corner: its twenty 20 ns transients (band ends, nine VTUNE
-points, the peak, six pushing points and two bias shifts) are what the rows ask
-for, and a coarser step saved no time there.
+300 core-seconds a corner: its twenty-three 20 ns transients (band ends, nine
+VTUNE points, the two varactor knees, six pushing points and two bias shifts at
+each knee) are what the rows ask for, and a coarser step saved no time there.
 
 ## Pins
 
