@@ -3,8 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
+comma := ,
 
-.PHONY: all tank bank tables rtl model generated layout layout-png kitrules test main signoff times crossings kick-settle sweep logic flow datasheet clean
+.PHONY: all tank bank tables rtl model generated layout layout-png kitrules test main signoff times wiring crossings kick-settle sweep logic flow datasheet clean
 
 all: generated tables rtl model layout
 
@@ -63,6 +64,22 @@ main: all
 
 signoff: all
 	$(SIGNOFF) run signoff/vco.toml
+
+# core extracted with capacitance only against with wiring resistance too, outside CI:
+# disabled tank's impedance and swing at both band ends, then the loss by net
+WIRING_CORNERS := tt,slow,fast
+WIRING_JOBS ?= 6
+wiring: all
+	@mkdir -p $(BUILD)/wiring
+	$(SIGNOFF) sim wiring/capacitive.toml tank swing --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) \
+	  --out $(BUILD)/wiring/capacitive > $(BUILD)/wiring/capacitive.log 2>&1 || { cat $(BUILD)/wiring/capacitive.log; exit 1; }
+	$(SIGNOFF) sim wiring/resistive.toml tank swing --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) \
+	  --out $(BUILD)/wiring/resistive > $(BUILD)/wiring/resistive.log 2>&1 || { cat $(BUILD)/wiring/resistive.log; exit 1; }
+	@for corner in $(subst $(comma), ,$(WIRING_CORNERS)); do for end in high low; do \
+	  $(PYTHON) tools/wiring.py loss $(BUILD)/wiring/resistive/spec/tank/$$corner tank_$$end.raw --top 8 || exit 1; \
+	done; done > $(BUILD)/wiring/loss.log; status=$$?; cat $(BUILD)/wiring/loss.log; exit $$status
+	@$(PYTHON) tools/wiring.py compare $(BUILD)/wiring/capacitive/spec $(BUILD)/wiring/resistive/spec \
+	  --corner $(WIRING_CORNERS) > $(BUILD)/wiring/compare.log; status=$$?; cat $(BUILD)/wiring/compare.log; exit $$status
 
 # shortest bench of each block at the four crossings, outside CI
 CROSSINGS := ff_low_hot_bcs,ss_low_hot_wcs,ss_low_cold_bcs,ff_high_hot_wcs
