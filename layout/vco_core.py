@@ -13,6 +13,8 @@ import gdstk
 
 # Device table (um)
 PAIR_P = dict(w=80, l=0.13, ng=8, units=4)
+PAIR_DRAIN_BAND = 2.5
+PAIR_BUS = 2.0
 PAIR_N = dict(w=40, l=0.3, ng=4, units=2)
 PAIR_CC = 21.6
 PAIR_RG = 23.0
@@ -32,12 +34,12 @@ BANK_CAP = 7.0
 BANK_R = 40.0
 DRIVER_P = dict(w=2, l=0.13, ng=1)
 DRIVER_N = dict(w=1, l=0.13, ng=1)
-CFIX = 21.5
+CFIX = 20.5
 RES_W = 0.5
 
 # Varactor sections and their biases (um)
 VAR_CAP = 16.3
-VARACTOR = dict(w=25, l=0.5, ng=2)
+VARACTOR = dict(w=25, l=0.5, ng=4)
 VAR_FEED = 11.5
 FEED_PITCH = 1.35
 BIAS_DIODE_A = dict(w=4, l=1.0, ng=1)
@@ -67,6 +69,7 @@ CUTS = {
     "tm1": ("topvia2", 0.9, 1.06, 0.5, 0.5),
 }
 GRID = 0.005
+ARRAY_SPACE = 0.29
 MIN_PAD = {"m1": 0.3, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.62, "tm1": 1.7, "tm2": 2.0}
 
 
@@ -137,11 +140,16 @@ def cuts(cell, metal, x0, y0, x1, y1):
     x0, x1, y0, y1 = min(x0, x1) + margin, max(x0, x1) - margin, min(y0, y1) + margin, max(y0, y1) - margin
     columns = max(1, int((x1 - x0 + space) // (size + space)))
     rows = max(1, int((y1 - y0 + space) // (size + space)))
-    left = 0.5 * (x0 + x1) - 0.5 * (columns * size + (columns - 1) * space)
+    pitch = size + space
+    # Space the columns wider in an array of more than 3 by 3 (V1.b1, Vn.b1)
+    if name.startswith("via") and columns > 3 and rows > 3:
+        pitch = size + ARRAY_SPACE
+        columns = max(1, int((x1 - x0 + ARRAY_SPACE) // pitch))
+    left = 0.5 * (x0 + x1) - 0.5 * (columns * pitch - (pitch - size))
     bottom = 0.5 * (y0 + y1) - 0.5 * (rows * size + (rows - 1) * space)
     for column in range(columns):
         for row in range(rows):
-            x, y = snap(left + column * (size + space)), snap(bottom + row * (size + space))
+            x, y = snap(left + column * pitch), snap(bottom + row * (size + space))
             box(cell, name, x, y, x + size, y + size)
 
 
@@ -161,6 +169,15 @@ def stack(cell, x, y, low, high, width=None):
         size = max(width or 0, CUTS[metal][1] + 2 * max(CUTS[metal][3:]))
         tall = CUTS[metal][1] + 2 * max(CUTS[metal][3:])
         cuts(cell, metal, x - size / 2, y - tall / 2, x + size / 2, y + tall / 2)
+
+
+def tap(cell, x0, y0, x1, y1, low, high):
+    """Pads on every metal from low to high over x0..x1, y0..y1, with via arrays between."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        box(cell, metal, x0, y0, x1, y1)
+    for metal in levels[:-1]:
+        cuts(cell, metal, x0, y0, x1, y1)
 
 
 def pin(cell, name, metal, x0, y0, x1, y1):
@@ -223,8 +240,10 @@ class Mos:
         bar = (finger + 0.14, finger + 0.54)
         centres = [0.5 * (left + right) for left, right in gates]
         box(self.cell, "poly", min(gates[0][0], centres[0] - 0.15), bar[0], max(gates[-1][1], centres[-1] + 0.15), bar[1])
-        for left, right in gates:
-            middle = 0.5 * (left + right)
+        contacts = list(centres)
+        # Add a contact between gates that stand far enough apart, for less gate resistance
+        contacts += [0.5 * (a + b) for a, b in zip(centres, centres[1:]) if b - a >= 0.7]
+        for middle in contacts:
             box(self.cell, "cont", middle - 0.08, bar[0] + 0.1, middle + 0.08, bar[0] + 0.26)
         self.gate = (min(centres[0] - 0.13, self.stripes[0] + 0.13), finger + 0.19,
                      max(centres[-1] + 0.13, self.stripes[-1] - 0.13), finger + 0.51)
@@ -257,7 +276,8 @@ def bus_bands(bottom, **widths):
 class Row:
     """Units side by side with dummies at both ends, sources on one band, drains and gates on buses above."""
 
-    def __init__(self, name, kind, spec, order, gap=1.0, dummies=True, others=None):
+    def __init__(self, name, kind, spec, order, gap=1.0, dummies=True, others=None, drain_band=0.9):
+        self.drain_band = drain_band
         units = spec.get("units", 1)
         self.unit = mos(kind, spec["w"] / units, spec["l"], spec["ng"] // units)
         others = others or {}
@@ -292,12 +312,12 @@ class Row:
                 box(self.cell, "m2", x + min(0.1, device.drains()[0] - 0.3), drain[0],
                     x + max(device.width - 0.1, device.drains()[-1] + 0.3), drain[1])
 
-    @staticmethod
-    def bands(device):
+    def bands(self, device):
         """Source band, drain band and gate height of one device."""
         finger = device.finger
         band = min(0.9, (finger - 0.65) / 2)
-        return (0.15, 0.15 + band), (finger - 0.15 - band, finger - 0.15), finger + 0.35
+        drain = min(self.drain_band, finger - 1.5)
+        return (0.15, 0.15 + band), (finger - 0.15 - drain, finger - 0.15), finger + 0.35
 
     def tap(self, well, join=True, left=0.0, right=None):
         """Tie strip under the row, on the source band unless join is False."""
@@ -320,8 +340,13 @@ class Row:
         middle = x + 0.5 * device.width
         return middle - 0.45, middle + 0.45
 
-    def hookups(self, buses, nets):
-        """M3 from each unit's drain and gate to its bus; buses are name: (y0, y1), nets map a slot to (drain, gate)."""
+    def hookups(self, buses, nets, wide_gates=False, wide_drains=False):
+        """M3 from each unit's drain and gate to its bus; buses are name: (y0, y1), nets map a slot to (drain, gate).
+
+        With wide_gates, a unit at least 2 um wide reaches its gate bus through via arrays along its
+        gate strip and a 0.8 um riser, for gates that carry a tank current. With wide_drains, each
+        drain riser is 0.7 um wide with two columns of vias, for drains on the tank.
+        """
         # Reach a narrow first unit's gate via, which sits left of the row
         left = min([0.0] + [x - 0.6 for slot, x, device in self.slots if slot != "dummy" and device.width < 2])
         for name, (y0, y1) in buses.items():
@@ -335,16 +360,34 @@ class Row:
                 # Carry a narrow unit's gate strip out into the gap, where its via fits
                 box(self.cell, "m1", x - 0.6, device.gate[1], x + device.gate[0] + 0.1, device.gate[3])
             _, drain_band, gate_y = self.bands(device)
+            if wide_gates and device.width >= 2:
+                self.wide_gate(x, device, buses[gate])
+                gate = None
             for net, xv, y in ((drain, x_drain, drain_band), (gate, x_gate, None)):
+                if net is None:
+                    continue
                 y0, y1 = buses[net]
                 if y is None:
                     stack(self.cell, xv, gate_y, "m1", "m3")
                     low = gate_y - 0.15
+                    half = 0.15
                 else:
-                    cuts(self.cell, "m2", xv - 0.15, y[0], xv + 0.15, y[1])
+                    half = 0.35 if wide_drains else 0.15
+                    cuts(self.cell, "m2", xv - half, y[0], xv + half, y[1])
                     low = y[0]
-                box(self.cell, "m3", xv - 0.15, low, xv + 0.15, y1)
-                cuts(self.cell, "m2", xv - 0.15, y0, xv + 0.15, y1)
+                box(self.cell, "m3", xv - half, low, xv + half, y1)
+                cuts(self.cell, "m2", xv - half, y0, xv + half, y1)
+
+
+    def wide_gate(self, x, device, bus):
+        """Gate strip to its bus through Via1 along the strip, a Metal2 pad and a wide riser."""
+        left, bottom, right, top = device.gate
+        riser = (self.vias(x, device)[0] + 0.4, x + right)
+        cuts(self.cell, "m1", x + left, bottom, x + right, top)
+        box(self.cell, "m2", x + left, bottom, x + right, top + 0.25)
+        cuts(self.cell, "m2", riser[0], bottom, riser[1], top + 0.25)
+        box(self.cell, "m3", riser[0], bottom, riser[1], bus[1])
+        cuts(self.cell, "m2", riser[0], bus[0], riser[1], bus[1])
 
 
 def mim(cell, size, x, y):
@@ -364,20 +407,28 @@ def resistor(cell, kind, length, x, y, outward):
     return x + outward * (length + 0.56)
 
 
-TANK_X = 29.0
-TANK_W = 4.0
+TANK_X = 28.0
+TANK_W = 14.0
+# Via fields onto the lines keep clear of the CS risers and the IREF line at 33.4
+LINE_IN = 26.0
+LINE_OUT = 32.0
+# TopMetal1 strap under each line, 1.64 um from the PMOS gates' plates beside the pair
+STRAP_IN = 26.4
+STRAP_OUT = 35.0
+TM1_SPACE = 1.65
+TM2_SPACE = 2.0
 
 
 def draw_pair(top, y0):
     """Cross-coupled pair, coupling MIMs and gate resistors, centred on x = 0 with the PMOS sources at y0."""
-    prow = Row("pair_p", "pmos", PAIR_P, "ABBAABBA")
+    prow = Row("pair_p", "pmos", PAIR_P, "ABBAABBA", drain_band=PAIR_DRAIN_BAND)
     prow.tap(well=True)
-    pbus = bus_bands(prow.unit.finger + 1.0, GP1=0.4, GP2=0.4, VP=1.0, VN=1.0)
-    prow.hookups(pbus, {"A": ("VP", "GP1"), "B": ("VN", "GP2")})
-    nrow = Row("pair_n", "nmos", PAIR_N, "ABBA")
+    pbus = bus_bands(prow.unit.finger + 1.0, GP1=0.8, GP2=0.8, VP=PAIR_BUS, VN=PAIR_BUS)
+    prow.hookups(pbus, {"A": ("VP", "GP1"), "B": ("VN", "GP2")}, wide_drains=True)
+    nrow = Row("pair_n", "nmos", PAIR_N, "ABBA", drain_band=PAIR_DRAIN_BAND)
     nrow.tap(well=False)
-    nbus = bus_bands(nrow.unit.finger + 1.0, VN=1.0, VP=1.0)
-    nrow.hookups(nbus, {"A": ("VP", "VN"), "B": ("VN", "VP")})
+    nbus = bus_bands(nrow.unit.finger + 1.0, VN=PAIR_BUS, VP=PAIR_BUS)
+    nrow.hookups(nbus, {"A": ("VP", "VN"), "B": ("VN", "VP")}, wide_drains=True)
 
     px, nx, ny = snap(-0.5 * prow.width), snap(-0.5 * nrow.width), y0 - 3.6
     place(top, prow.cell, px, y0)
@@ -385,34 +436,38 @@ def draw_pair(top, y0):
 
     # Strap the NMOS sources to the VSS spine
     box(top, "m2", -nx - 1.0, ny - nrow.source_band[1], SPINE_X, ny + 1.1)
-    stack(top, SPINE_X, ny, "m2", "m4", width=2.0)
+    tap(top, SPINE_X - 1.0, ny - nrow.source_band[1], SPINE_X + 1.0, ny + 1.1, "m2", "m4")
 
     # Carry the drains out to the TopMetal2 tank lines
+    # on a field of vias that reaches down from each P bus and up from each N bus
+    vss_low = ny - nrow.source_band[1]
     for side, net in ((-1, "VP"), (1, "VN")):
         for (b0, b1), base, flip, left in ((pbus[net], y0, 1, px), (nbus[net], ny, -1, nx)):
             y_lo, y_hi = sorted((base + flip * b0, base + flip * b1))
-            box(top, "m2", side * (TANK_X + 1.0), y_lo, side * abs(left), y_hi)
-            stack(top, side * TANK_X, 0.5 * (y_lo + y_hi), "m2", "tm2")
+            box(top, "m2", side * LINE_IN, y_lo, side * abs(left), y_hi)
+            field = (y0 + 1.8, y_hi) if flip > 0 else (y_lo, vss_low - 0.7)
+            tap(top, side * LINE_IN, field[0], side * LINE_OUT, field[1], "m2", "tm1")
 
     # Bring the gate buses out to the resistors and MIMs
     r_y = y0 + pbus["VN"][1] + 1.1
     for side, net in ((-1, "GP2"), (1, "GP1")):
         b0, b1 = pbus[net]
         x_gate = side * 24.3
-        box(top, "m2", side * 24.6, y0 + b0, -side * 0.5 * prow.width, y0 + b1)
-        cuts(top, "m2", x_gate - 0.15, y0 + b0, x_gate + 0.15, y0 + b1)
-        box(top, "m3", x_gate - 0.15, y0 + b0, x_gate + 0.15, r_y + 2.0)
+        box(top, "m2", side * 24.75, y0 + b0, -side * 0.5 * prow.width, y0 + b1)
+        cuts(top, "m2", x_gate - 0.35, y0 + b0, x_gate + 0.35, y0 + b1)
+        box(top, "m3", x_gate - 0.35, y0 + b0, x_gate + 0.35, r_y + 2.0)
         resistor(top, "rppd", PAIR_RG, x_gate, r_y, -side)
         stack(top, x_gate, r_y, "m1", "m3")
-        stack(top, x_gate, r_y + 2.0, "m3", "tm1")
+        inner, outer = sorted((side * 21.5, side * 24.7), key=abs)
+        tap(top, min(inner, outer), r_y + 0.6, max(inner, outer), r_y + 2.7, "m3", "tm1")
+        box(top, "tm1", min(inner, outer), r_y + 0.6, max(inner, outer), r_y + 4.0)
 
         # Place the coupling MIM, top plate on the gate, bottom plate on the far tank line
         left = -24.6 if side < 0 else 3.0
         mim(top, PAIR_CC, left, r_y + 3.9)
-        box(top, "tm1", x_gate - 0.85, r_y + 1.15, x_gate + 0.85, r_y + 5.4)
         bottom = r_y + 7.4
-        box(top, "m5", side * 24.0, bottom - 2.0, side * (TANK_X + 1.0), bottom + 2.0)
-        stack(top, side * TANK_X, bottom, "m5", "tm2")
+        box(top, "m5", side * 24.0, bottom - 2.0, side * LINE_OUT, bottom + 2.0)
+        tap(top, side * 26.8, bottom - 2.0, side * LINE_OUT, bottom + 2.0, "m5", "tm1")
 
     # Join the resistor ends on VBP
     box(top, "m1", -0.95, r_y - 0.15, 0.95, r_y + 0.15)
@@ -431,6 +486,10 @@ VBB_X = 1.0
 IREF_X = 33.4
 COUPLING_X = 31.5
 COUPLING_GAP = 2.4
+CFIX_STRAP = 12.0
+CFIX_CAP = 5.3
+GATE_BUS = 1.6
+PLATE_TAP = 3.0
 BIAS_GAP = 2.4
 
 
@@ -444,9 +503,7 @@ def draw_bank_row(top, switch, y0, bit):
     for side in (-1, 1):
         left = -32.5 if side < 0 else 25.5
         mim(top, BANK_CAP, left, y0 + 0.6)
-        if bit is not None:
-            stack(top, side * TANK_X, y0 + 4.1, "tm1", "tm2")
-        else:
+        if bit is None:
             box(top, "tm1", side * 26.0, y0 + 3.25, side * 22.3, y0 + 4.95)
             box(top, "m5", side * 25.0, y0 + 3.5, side * 22.84, y0 + 4.7)
             stack(top, side * 23.15, y0 + 4.1, "m5", "tm1")
@@ -468,11 +525,22 @@ def draw_bank_row(top, switch, y0, bit):
     source = (ys, ys + switch.width)
 
     # Run A from the left MIM and B from the right MIM, both stacks at one height
-    feed_y = 0.5 * sum(drain)
+    # on Metal4 strips beside them, which join the bottom plates through via fields
     box(top, "m2", -25.4, drain[0], middle - 0.35, drain[1])
-    stack(top, -25.2, feed_y, "m2", "m5")
     box(top, "m2", middle + 0.15, source[0], 25.4, source[1])
-    stack(top, 25.2, feed_y, "m2", "m5")
+    strip = (y0 + 3.0, y0 + 5.0)
+    for x0, x1 in ((-25.4, middle - 0.75), (middle + 0.4, 25.4)):
+        box(top, "m4", x0, strip[0], x1, strip[1])
+    for x0, x1 in ((-25.4, -21.6), (21.6, 25.4)):
+        tap(top, x0, y0 + 2.6, x1, y0 + 6.5, "m4", "m5")
+        box(top, "m2", x0, min(drain[0], source[0]), x1, max(drain[1], source[1]))
+        tap(top, x0, min(drain[0], source[0]), x1, max(drain[1], source[1]), "m2", "m4")
+
+    # Drop the strips to the switch, left of the bit 3 trunk and right of the ground trunk
+    for x0, x1, band in ((trunk(3, False) + 0.4, middle - 0.75, drain), (middle + 0.4, GROUND_X - 0.55, source)):
+        box(top, "m3", x0, min(band[0], strip[0]), x1, max(band[1], strip[1]))
+        cuts(top, "m2", x0, band[0], x1, band[1])
+        cuts(top, "m3", x0, strip[0], x1, strip[1])
 
     # Add the bias resistors, BITB ends joined on Metal4
     resistor(top, "rhigh", BANK_R, -21.06, y0 + 0.75, 1)
@@ -644,11 +712,11 @@ def draw_varactor(top, y_top):
 
     # Place the varactor row, sources and drains on VTUNE, gates of section A outermost
     row = Row("varactor", "nmos", VARACTOR, ["PA", "PB", "NB", "NA"], dummies=False)
-    buses = bus_bands(row.unit.finger + 1.0, VTUNE=0.4, GPA=0.4, GNA=0.4, GPB=0.4, GNB=0.4)
+    buses = bus_bands(row.unit.finger + 1.0, VTUNE=0.4, GPA=GATE_BUS, GNA=GATE_BUS, GPB=GATE_BUS, GNB=GATE_BUS)
     rx = snap(-0.5 * row.width)
     ry = snap(dy - 1.6 - max(buses.values())[1])
     row.tap(well=False, join=False, left=-9.8 - rx, right=SPINE_X - rx)
-    row.hookups(buses, {slot: ("VTUNE", "G" + slot) for slot in ("PA", "PB", "NB", "NA")})
+    row.hookups(buses, {slot: ("VTUNE", "G" + slot) for slot in ("PA", "PB", "NB", "NA")}, wide_gates=True)
     box(row.cell, "m2", -0.9, row.source_band[0], 0, row.source_band[1])
     box(row.cell, "m2", -0.9, buses["VTUNE"][0], 0, buses["VTUNE"][1])
     box(row.cell, "m3", -0.8, row.source_band[0], -0.4, buses["VTUNE"][1])
@@ -690,7 +758,6 @@ def draw_varactor(top, y_top):
         left = -outer if side < 0 else inner
         for bottom in (a_bottom, b_bottom):
             mim(top, VAR_CAP, left, bottom)
-            stack(top, side * TANK_X, bottom + 0.5 * VAR_CAP, "tm1", "tm2")
 
     # Bring each gate bus out to its drop, through the feed's gate end, down to the bottom plate
     for section, y_feed, y_cap in (("A", rows["A"][0], a_top), ("B", rows["B"][0], b_top)):
@@ -698,15 +765,16 @@ def draw_varactor(top, y_top):
             b0, b1 = buses[net]
             x = side * drops[section]
             edge = rx if side < 0 else -rx
-            box(top, "m2", x + 0.2 * side, ry + b0, edge, ry + b1)
-            cuts(top, "m2", x - 0.15, ry + b0, x + 0.15, ry + b1)
-            box(top, "m3", x - 0.15, y_cap + 0.15, x + 0.15, ry + b1)
+            box(top, "m2", x + 0.5 * side, ry + b0, edge, ry + b1)
+            cuts(top, "m2", x - 0.5, ry + b0, x + 0.5, ry + b1)
+            box(top, "m3", x - 0.5, y_cap - PLATE_TAP, x + 0.5, ry + b1)
             stack(top, x, y_feed, "m1", "m3")
-            plate = x
-            if section == "B":
-                plate = side * (inner + 0.6)
-                box(top, "m3", min(x, plate) - 0.15, y_cap + 0.15, max(x, plate) + 0.15, y_cap + 0.45)
-            stack(top, plate, y_cap + 0.3, "m3", "m5")
+
+            # Reach under the bottom plate; section B's drop sits beside its MIM, so it jogs in
+            plate = x if section == "A" else side * (inner + 0.7 + 1.5)
+            low, high = sorted((plate - 1.5, plate + 1.5))
+            box(top, "m3", min(low, x - 0.5), y_cap - PLATE_TAP, max(high, x + 0.5), y_cap - 0.5)
+            tap(top, low, y_cap - PLATE_TAP, high, y_cap - 0.5, "m3", "m5")
 
     # Lay the bias MIMs over the bias and varactor rows, bottom plates joined on Metal5 to VSS
     gap = 0.5 * BIAS_GAP
@@ -732,25 +800,70 @@ def draw_varactor(top, y_top):
     fix = middle - 0.5 * CFIX
     mim(top, CFIX, -0.5 * CFIX, fix)
     reach = min(0.5 * (VAR_CAP + COUPLING_GAP), 0.5 * CFIX - 1.2)
-    x_via = 0.5 * CFIX + 2.7
+    half = 0.5 * CFIX_STRAP
+    x_tm1 = 0.5 * CFIX + 1.7
     for y in (middle - reach, middle + reach):
-        box(top, "tm1", -inner - 0.5, y - 1.0, -0.5 * CFIX + 1.0, y + 1.0)
-        box(top, "m5", 0.5 * CFIX, y - 1.0, x_via + 0.31, y + 1.0)
-        stack(top, x_via, y, "m5", "tm1")
-        box(top, "tm1", x_via - 0.85, y - 1.0, inner + 0.5, y + 1.0)
+        box(top, "tm1", -inner - 0.5, y - half, -0.5 * CFIX + 1.0, y + half)
+        box(top, "m5", 0.5 * CFIX, y - half, inner - 1.2, y + half)
+        box(top, "tm1", x_tm1, y - half, inner + 0.5, y + half)
+        cuts(top, "m5", x_tm1, y - half, inner - 0.88, y + half)
+
+        # Lift the VN strip onto a TopMetal2 bar that joins its line
+        line_edge = TANK_X - 0.5 * TANK_W
+        box(top, "tm2", x_tm1, y - half, line_edge, y + half)
+        cuts(top, "tm1", x_tm1, y - half, line_edge, y + half)
+
+    # Lift CFIX's top plate and the VP strips onto a TopMetal2 sheet that joins the VP line
+    # (2 um from the VN bars and caps, and under 30 um across, so that it needs no slit)
+    edge = 0.5 * CFIX + 0.05
+    right = x_tm1 - TM2_SPACE
+    box(top, "tm2", -line_edge, middle - edge, right, middle + edge)
+    cuts(top, "tm1", -0.5 * CFIX + 0.1, middle - 0.5 * CFIX, right, middle + 0.5 * CFIX)
+    for y in (middle - reach, middle + reach):
+        box(top, "tm2", -line_edge, y - half, -0.5 * CFIX, y + half)
+        cuts(top, "tm1", -line_edge, y - half, -0.5 * CFIX, y + half)
+
+    # Join the bottom plate to VN above and below the MIM too, on TopVia1 arrays under
+    # TopMetal1 and TopMetal2 caps that run over to the VN bars
+    cap_left = -0.5 * CFIX + 1.0 + TM1_SPACE
+    for sign in (1, -1):
+        near1 = middle + sign * (0.5 * CFIX + 0.04 + TM1_SPACE)
+        near2 = middle + sign * (edge + TM2_SPACE)
+        far = middle + sign * (0.5 * CFIX + CFIX_CAP)
+        box(top, "m5", cap_left, middle + sign * 0.5 * CFIX, 0.5 * CFIX, far)
+        cuts(top, "m5", cap_left, near1, 0.5 * CFIX, far)
+        box(top, "tm1", cap_left, near1, x_tm1 + 1.0, far)
+        box(top, "tm2", cap_left, near2, line_edge, far)
+        cuts(top, "tm1", cap_left, near2, x_tm1 - 0.1, far)
     return {"bottom": min(b_bottom, fix) - 0.6, "iref": supply_y, "vbb": drain_y["B"]}
 
 
-def side_bus(top, origin, flip, band, x_to):
-    """Carry a row bus on Metal2 out to a vertical at x_to; returns the bus centre in the top cell."""
+def line_spans(bottom, top_edge, bank_top):
+    """Heights of the TopMetal1 strap under each tank line, broken around the bank's dummy MIMs."""
+    spans, start = [], bottom
+    for index, bit in reversed(list(enumerate(BANK_ROWS))):
+        if bit is None:
+            y0 = bank_top - BANK_PITCH * (index + 1)
+            spans.append((start, y0 + 0.56 - TM1_SPACE))
+            start = y0 + 0.64 + BANK_CAP + TM1_SPACE
+    return spans + [(start, top_edge)]
+
+
+def side_bus(top, origin, flip, band, x_to, half=0.15):
+    """Carry a row bus on Metal2 out to a vertical at x_to, half wide; returns the bus's heights in the top cell."""
     x_row, y_row = origin
     y_lo, y_hi = sorted((y_row + flip * band[0], y_row + flip * band[1]))
-    box(top, "m2", min(x_row, x_to - 0.3), y_lo, max(-x_row, x_to + 0.3), y_hi)
-    cuts(top, "m2", x_to - 0.15, y_lo, x_to + 0.15, y_hi)
+    reach = max(0.3, half + 0.05)
+    box(top, "m2", min(x_row, x_to - reach), y_lo, max(-x_row, x_to + reach), y_hi)
+    cuts(top, "m2", x_to - half, y_lo, x_to + half, y_hi)
     return y_lo, y_hi
 
 
 VBP_X = -0.9
+# Half widths of the side lines that carry the tail current; the rest are 0.3 um
+SIDE_HALF = {"TAIL": 0.4}
+CS_X = 25.35
+CS_HALF = 0.4
 SIDES = {"TAIL": -26.5, "VDD": -27.7, "ENB": -28.9, "IREF": IREF_X, "NB": 27.7, "EN": 28.9, "REP": 30.1}
 
 
@@ -770,10 +883,10 @@ def draw_tail(top, y0, cs_y):
     for edge in (sx - 1.1, -sx + 0.6):
         tie(top, edge, sy - switch.unit.finger, edge + 0.5, sy + 0.4)
     for side in (-1, 1):
-        _, y = side_bus(top, (sx, sy), -1, buses["CS"], side * 25.2)
-        box(top, "m3", side * 25.2 - 0.25, cs_y, side * 25.2 + 0.25, y)
+        _, y = side_bus(top, (sx, sy), -1, buses["CS"], side * CS_X, CS_HALF)
+        box(top, "m3", side * CS_X - CS_HALF, cs_y, side * CS_X + CS_HALF, y)
     spans["ENB"].append(side_bus(top, (sx, sy), -1, buses["ENB"], SIDES["ENB"]))
-    spans["TAIL"].append(side_bus(top, (sx, sy), -1, switch.source_band, SIDES["TAIL"]))
+    spans["TAIL"].append(side_bus(top, (sx, sy), -1, switch.source_band, SIDES["TAIL"], SIDE_HALF["TAIL"]))
 
     # Build the mirror array, reference diode near the middle, copy, replica and inverter PMOS at row ends
     others = {"D": mos("pmos", DIODE["w"], DIODE["l"], DIODE["ng"]), "C": mos("pmos", COPY["w"], COPY["l"], COPY["ng"]),
@@ -793,7 +906,7 @@ def draw_tail(top, y0, cs_y):
         origin = (snap(-0.5 * row.width), y)
         place(top, row.cell, *origin)
         for net, band in buses.items():
-            spans[net].append(side_bus(top, origin, 1, band, SIDES[net]))
+            spans[net].append(side_bus(top, origin, 1, band, SIDES[net], SIDE_HALF.get(net, 0.15)))
         spans["VDD"].append(side_bus(top, origin, 1, (-1.1, row.source_band[1]), SIDES["VDD"]))
         reach = max(reach, 0.5 * row.width)
         y += max(buses.values())[1] + 2.0
@@ -843,11 +956,16 @@ def draw_tail(top, y0, cs_y):
 
     # Join the row buses on side verticals, pins at the top edge
     for net, ys in spans.items():
-        x = SIDES[net]
+        x, half = SIDES[net], SIDE_HALF.get(net, 0.15)
         low, high = min(y for y, _ in ys) - 0.05, max(y for _, y in ys) + 0.05
-        box(top, "m3", x - 0.15, low, x + 0.15, edge if net in ("IREF", "EN") else high)
+        box(top, "m3", x - half, low, x + half, edge if net in ("IREF", "EN") else high)
     for net in ("IREF", "EN"):
         pin(top, net, "m3", SIDES[net] - 0.15, edge - 1.0, SIDES[net] + 0.15, edge)
+    # Feed each mirror row's sources straight from the VDD spine, since the tail's
+    # 1.5 mA through the side line would cost the tail its headroom at slow
+    for y_lo, y_hi in spans["VDD"]:
+        box(top, "m2", -SPINE_X - 1.0, y_lo, SIDES["VDD"], y_hi)
+        tap(top, -SPINE_X - 1.0, y_lo, -SPINE_X + 1.0, y_hi, "m2", "m4")
     vdd_y = 0.5 * sum(spans["VDD"][-1])
     stack(top, SIDES["VDD"], vdd_y, "m3", "m4")
     box(top, "m4", -SPINE_X, vdd_y - 0.2, SIDES["VDD"], vdd_y + 0.2)
@@ -870,8 +988,8 @@ def main():
     # Draw the pair in the middle, tail and bias above it
     pair = draw_pair(top, 0.0)
     for side in (-1, 1):
-        box(top, "m2", side * 25.45, -1.1, -side * 0.5, 1.05)
-        cuts(top, "m2", side * 25.2 - 0.25, -1.1, side * 25.2 + 0.25, 1.05)
+        box(top, "m2", side * (CS_X + CS_HALF), -1.1, -side * 0.5, 1.05)
+        cuts(top, "m2", side * CS_X - CS_HALF, -1.1, side * CS_X + CS_HALF, 1.05)
     edge, vbp_y = draw_tail(top, pair["top"] + 1.0, -1.1)
     stack(top, VBP_X, pair["vbp"], "m1", "m4")
     box(top, "m4", VBP_X - 0.2, pair["vbp"], VBP_X + 0.2, vbp_y)
@@ -893,6 +1011,10 @@ def main():
     # Draw the tank lines, supply spines and their pins
     for side, net in ((-1, "VP"), (1, "VN")):
         box(top, "tm2", side * TANK_X - 0.5 * TANK_W, bottom, side * TANK_X + 0.5 * TANK_W, pair["tank"])
+        for index, (y0, y1) in enumerate(line_spans(bottom, pair["tank"], bank_top)):
+            inner = STRAP_IN if index == 2 else TANK_X - 0.5 * TANK_W
+            box(top, "tm1", side * inner, y0, side * STRAP_OUT, y1)
+            cuts(top, "tm1", side * (inner + 0.1), y0, side * STRAP_OUT, y1)
         pin(top, net, "tm2", side * TANK_X - 0.5 * TANK_W, bottom, side * TANK_X + 0.5 * TANK_W, bottom + 4.0)
     for side, net in ((-1, "VDD"), (1, "VSS")):
         box(top, "m4", side * SPINE_X - 1.0, bottom, side * SPINE_X + 1.0, edge)

@@ -11,5 +11,5 @@ xbank VP VN CODE0 CODE1 CODE2 CODE3 VBB VDD VSS vco_bank
 xvar VP VN VTUNE IREF VBB VDD VSS vco_varactor
 
 * fixed tank capacitance
-xcfix VP VN cap_cmim w=21.5u l=21.5u ; 0.69 pF, centres the extracted band between the crossings ff, 1.32 V, 85 C, wcs and ss, 1.08 V, -40 C, bcs
+xcfix VP VN cap_cmim w=20.5u l=20.5u ; 0.63 pF, re-trimmed after the tank wiring was widened, so that the slow corner keeps its band top
 .ends vco_core

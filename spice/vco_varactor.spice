@@ -14,8 +14,8 @@ xcbb VBB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 * section A, the lower knee, set by VBA
 xcpa VP GPA cap_cmim w=16.3u l=16.3u ; 0.4 pF, about 3x the section maximum
 xcna VN GNA cap_cmim w=16.3u l=16.3u ; matches xcpa
-xvpa VTUNE GPA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; half of the first varactor, 0.16 to 0.04 pF
-xvna VTUNE GNA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; matches xvpa
+xvpa VTUNE GPA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; half of the first varactor, 0.16 to 0.04 pF, in four fingers so that the tank current reaches each gate through short poly
+xvna VTUNE GNA VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; matches xvpa
 xrpa1 GPA FPA1 VSS rppd w=0.5u l=11.5u b=0 ; feed of 18 kohm in three 6 kohm segments: 2R/k^2 of about 44 kohm a section through the coupling MIM, 22 kohm for both, 45 times the inductor's 483 ohm; 13 nV/rtHz common to the two gates at 85 C
 xrpa2 FPA1 FPA2 VSS rppd w=0.5u l=11.5u b=0 ; second segment, folded back
 xrpa3 FPA2 VBA VSS rppd w=0.5u l=11.5u b=0 ; third segment, to the bias
@@ -26,8 +26,8 @@ xrna3 FNA2 VBA VSS rppd w=0.5u l=11.5u b=0 ; matches xrpa3
 * section B, the upper knee, set by VBB
 xcpb VP GPB cap_cmim w=16.3u l=16.3u ; as xcpa
 xcnb VN GNB cap_cmim w=16.3u l=16.3u ; matches xcpb
-xvpb VTUNE GPB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; as xvpa
-xvnb VTUNE GNB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u ; matches xvpb
+xvpb VTUNE GPB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; as xvpa
+xvnb VTUNE GNB VTUNE VSS sg13_lv_nmos w=25u l=0.5u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; matches xvpb
 xrpb1 GPB FPB1 VSS rppd w=0.5u l=11.5u b=0 ; as xrpa1
 xrpb2 FPB1 FPB2 VSS rppd w=0.5u l=11.5u b=0 ; as xrpa2
 xrpb3 FPB2 VBB VSS rppd w=0.5u l=11.5u b=0 ; as xrpa3

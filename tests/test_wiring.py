@@ -129,3 +129,10 @@ def test_compare_garbled_swing_fails():
         wiring.swing_ends("swing_point setting 0 f_ghz 2.6 pre_vpp 1 win_vpp 1\n")
     with pytest.raises(wiring.WiringError, match="garbled swing point"):
         wiring.swing_ends("swing_point setting 0 f_ghz 2.6 pre_vpp 1 win_vpp one\n")
+
+
+def test_loss_command_lists_the_rest():
+    result = run_tool("loss", CASES / "wiring_swapped", "tank_high.raw", "--cell", "dut", "--drive", "a", "b", "--top", "1")
+    assert result.returncode == 0
+    assert "wiring takes 11.00% of the tank's power (1 resistors between two nets left out)" in result.stdout
+    assert "1 more nets take 2.000% together" in result.stdout

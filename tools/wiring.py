@@ -293,6 +293,9 @@ def main():
             print("net                                   share%  largest segment%  segment")
             for share, net, segment, name in report["rows"][:args.top]:
                 print(f"{net:36} {share:7.3f} {segment:17.3f}  {name}")
+            rest = report["rows"][args.top:]
+            if rest:
+                print(f"{len(rest)} more nets take {sum(row[0] for row in rest):.3f}% together")
             return 0
         rows, worst = compare(args.capacitive, args.resistive, args.corner.split(","))
         return 0 if print_compare(rows, worst) else 1
