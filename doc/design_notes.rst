@@ -620,3 +620,217 @@ Run time of the new sign-off
    bias of the trapezoidal step that lowers the highest frequency by 4.2 MHz at
    slow, within a tenth of its 55 MHz margin there; the margins at tt and fast
    are larger.
+
+Wiring resistance of the tank
+-----------------------------
+
+The notes below come from ``make wiring`` and from development runs of its two
+configurations (wiring/capacitive.toml and wiring/resistive.toml) at one corner
+with ``signoff sim``, on 2026-12-25. ``make wiring`` extracts the core once with
+capacitance only, as the sign-off does, and once with the resistance of its
+wiring too (Magic through signoff, parasitics "rc"). On each netlist it runs
+the disabled tank's impedance (benches/tank.sp) and the swing bench at tt,
+slow and fast, and tools/wiring.py prints the power lost in each net's wiring
+at resonance and the two netlists side by side.
+
+Tank wiring of the landed core
+   ``make wiring`` on the core as landed at commit a02c6e2 found the wiring
+   taking about a quarter of the tank's parallel resistance. Impedance is the
+   disabled tank's real part where its phase crosses zero, and swing and
+   frequency are the swing bench's at each band end (code 0 at VTUNE = VDD,
+   code 15 at VTUNE 0).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band end
+        - Impedance, C / RC, ohm
+        - Drop
+        - Swing, C / RC, Vpp
+        - Drop
+        - Frequency, C / RC, GHz
+      * - tt, high
+        - 487.5 / 379.0
+        - 22.2%
+        - 1.608 / 1.163
+        - 27.7%
+        - 2.6329 / 2.6065
+      * - tt, low
+        - 367.8 / 273.0
+        - 25.8%
+        - 1.368 / 0.863
+        - 36.9%
+        - 2.2149 / 2.1854
+      * - slow, high
+        - 491.6 / 376.2
+        - 23.5%
+        - 1.587 / 1.106
+        - 30.3%
+        - 2.5670 / 2.5467
+      * - slow, low
+        - 353.8 / 261.3
+        - 26.2%
+        - 1.294 / 0.752
+        - 41.8%
+        - 2.1473 / 2.1177
+      * - fast, high
+        - 487.9 / 384.2
+        - 21.3%
+        - 1.593 / 1.151
+        - 27.7%
+        - 2.7084 / 2.6762
+      * - fast, low
+        - 382.8 / 285.6
+        - 25.4%
+        - 1.385 / 0.889
+        - 35.8%
+        - 2.2934 / 2.2617
+
+   At tt the wiring took 22.4% of the tank's power at code 0 and 25.9% at
+   code 15. At code 0 VN lost 12.8% and VP 6.7%, mostly in single cuts: the
+   coupling MIMs' top plates met the lines through one TopVia2 each (1.1 ohm)
+   and CFIX's bottom plate met VN through one TopVia1 (2.2 ohm), and these
+   carry the largest capacitors' current. The PMOS gates' coupling paths took
+   1.5%. At code 15 the bank's units took 7.5% over their 30 nets, through
+   single Via2 to Via4 stacks of about 27 ohm between each unit's MIM and its
+   0.3 um Metal2 feed, and the four varactor gate nets took 4.4%, through
+   0.4 um Metal2 buses and single-cut stacks of 66 to 171 ohm.
+
+Tank path redrawn
+   Each step below was judged by the loss script on the tank bench at tt. The
+   figure is the wiring's share of the tank's power at code 0 and code 15.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Wiring share, code 0 / code 15
+      * - Landed core
+        - 22.4 / 25.9%
+      * - Coupling MIMs' top plates on TopVia2 arrays under the lines, CFIX's
+          bottom plate on a column of TopVia1 beside it
+        - 12.4 / 21.0%
+      * - Pair drain buses, PMOS coupling MIMs and bank MIMs on via fields
+          from Metal2 or Metal5 to the lines, bank feeds doubled on Metal4
+          strips, lines 8 um wide
+        - 6.2 / 10.9%
+      * - Varactor gate buses 1 um wide, each gate strip on Via1 and Via2
+          arrays with a 0.8 um riser, drops reaching under the coupling MIMs'
+          bottom plates on via fields
+        - 5.6 / 7.7%
+      * - A poly contact between gates where they stand 0.7 um apart
+        - 5.6 / 7.5%
+      * - TopMetal1 strap under each line on TopVia2 arrays, broken around the
+          bank's dummy MIMs
+        - 5.3 / 7.2%
+      * - Pair drain bands 2.5 um tall, drain risers 0.7 um with two columns
+          of vias, VP and VN buses 2 um
+        - 5.1 / 7.0%
+      * - Varactor in four 6.25 um fingers a section, lines 14 um wide
+        - 4.5 / 5.7%
+      * - CFIX's top plate and the VP strips lifted onto TopMetal2, its bottom
+          plate joined to VN above and below the MIM as well
+        - 3.1 / 4.8%
+      * - TopMetal1 strap widened to 14 um away from the pair, varactor gate
+          buses 1.6 um
+        - 3.0 / 4.6%
+
+   Two changes were tried and taken back. Bank Metal4 strips 5.3 um tall left
+   the loss as it was but added capacitance on the bank's inner nodes, which
+   the off switches leave across the tank at code 0, and lowered the top of
+   the band by 18 MHz at tt. The bank switch in four fingers saved 0.13% of the
+   power at code 15, too little for a change of the bank's schematic.
+
+   On the resistive netlist the swing fell further than the impedance, 10.6%
+   at tt and 13.2% at slow at code 15 with the impedance down 7.0%. The tail
+   drew its 1.5 mA through a 0.3 um Metal3 side line and one Via3 from VDD, and
+   its drains reached the enable switch through another 0.3 um line, which cost
+   about 30 mV of the tail's headroom at slow. Each mirror row's sources now
+   take VDD from the spine on a via field, and the TAIL and CS lines are 0.8 um
+   wide with two columns of vias, which brought the swing's drop at slow to
+   9.4% before the last two steps.
+
+Fixed MIM re-trimmed
+   The wider wiring added about 50 fF across the tank, and the capacitive
+   netlist's band top at slow fell from 2.568 to 2.518 GHz on the swing bench,
+   under the specification's 2.52 GHz. The tank tool's parallel RLC of the
+   inductor gives 1.323 pF of total tank capacitance at 2.518 GHz and 1.272 pF
+   at 2.568 GHz, and with the wcs MIM density of 1.65 fF/um2 that asks for
+   about 31 um2 less of CFIX. Trims checked on the swing bench at slow took
+   CFIX from 21.5 to 20.75 and 20.65 um, and to 20.5 um after the layout's
+   last two steps had added about 9 fF more. That gives 2.5694 GHz at the top
+   and 2.1542 GHz at the bottom of the band at slow, against 2.5670 and
+   2.1473 GHz before the redraw.
+
+Tank wiring after the repair
+   ``make wiring`` on the redrawn core meets the budget at every corner and
+   both band ends, with the tank impedance within 4.61% and the swing within
+   8.30% of the capacitive netlist's (slow, code 15 for both).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band end
+        - Impedance, C / RC, ohm
+        - Drop
+        - Swing, C / RC, Vpp
+        - Drop
+        - Frequency, C / RC, GHz
+      * - tt, high
+        - 487.3 / 473.5
+        - 2.8%
+        - 1.608 / 1.544
+        - 3.9%
+        - 2.6299 / 2.6242
+      * - tt, low
+        - 367.8 / 350.9
+        - 4.6%
+        - 1.367 / 1.275
+        - 6.7%
+        - 2.2187 / 2.2124
+      * - slow, high
+        - 492.6 / 478.6
+        - 2.8%
+        - 1.589 / 1.512
+        - 4.9%
+        - 2.5694 / 2.5648
+      * - slow, low
+        - 354.4 / 338.1
+        - 4.6%
+        - 1.296 / 1.188
+        - 8.3%
+        - 2.1542 / 2.1476
+      * - fast, high
+        - 486.9 / 472.9
+        - 2.9%
+        - 1.591 / 1.528
+        - 3.9%
+        - 2.6991 / 2.6923
+      * - fast, low
+        - 381.9 / 364.3
+        - 4.6%
+        - 1.382 / 1.293
+        - 6.5%
+        - 2.2934 / 2.2867
+
+   At tt the wiring takes 3.0% of the tank's power at code 0 and 4.6% at
+   code 15. VN and VP take 1.1 and 0.9%, the bank's units 1.2% over their
+   30 nets at code 15, the varactor gates 0.9% and the PMOS gates 0.6% at
+   code 0. The first run of ``make wiring`` on the redrawn core, before the
+   last step of the table above, read 5.03% at fast, code 15, over the
+   budget.
+
+DRC of the redrawn tank path
+   The kit's deck and the kit-rule script failed on the way, each time on a
+   rule that the new wide shapes brought in. CFIX's Metal5 strip came 0.35 um
+   from a coupling MIM's bottom plate, under M5.f's 0.6 um beside a plate over
+   5 um wide, so the strip stops 1.2 um short of the plate and carries one
+   column of TopVia1. Via arrays of more than 3 by 3 cuts need 0.29 um between
+   columns (V1.b1, Vn.b1), which the layout script's cut filler now keeps. A
+   via field at the bank drop reached below its Metal3, and the Metal3 drop on
+   the source side came 0.2 um from the ground trunk (M3.b, and M3.e in the
+   kit-rule script). The TopMetal2 sheet over CFIX first came 1.65 um from the
+   VN bars, under TM2.b's 2 um, and merged with the line into a shape wider
+   than the 30 um that Slt.c.TM2 allows without a slit; it now stops at
+   CFIX's own height. The PMOS gate's new TopMetal1 pad left a 1.24 um notch
+   to its MIM's plate (TM1.b) and now runs into the plate.

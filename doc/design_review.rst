@@ -6,7 +6,9 @@ worked concrete cases through it. A second reading of the plan and the
 specification added four cases (R1 to R4), and a review of the first cut's
 slow corner added findings 10 to 12. A third review, of the landed design as a
 radio team would use it, added findings 13 to 16, and a fourth, of the plan's
-new sections, findings 17 to 21. The table keeps each failing case, its
+new sections, findings 17 to 21. A review of the landed core, with probes
+run beside it, added findings 26 and 27. Findings 22 to 25 concern the drawn
+periphery and enter this table with it. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
 Figures in the status column come from the whole sign-off run that CI made on a
@@ -280,6 +282,39 @@ Findings
        settle runs 200 ns; coarser steps where a recorded comparison allows.
      - CI's run-time table in core-seconds (README, Run time).
      - 8,079 core-seconds in the CI run at commit 6cf0cb5.
+   * - 26
+     - The total phase noise was taken at the steepest of eight VTUNE steps
+       only, while the two varactor sections' gate noises differ. At fast the
+       bench read -114.7 dBc/Hz at section A's knee (0.25 V), and section B's
+       knee at 0.80 V, nearly as steep, gives -112.8 dBc/Hz.
+     - medium
+     - The pnoise bench takes the Leeson estimate and the FM term at the
+       steepest step below VDD/2 and at the steepest above it, each with its
+       own bias-lift runs, and the row reads the worse total.
+     - pnoise bench at every corner, rows phase_noise_total and its stretch;
+       tests/test_vcomeas.py checks a two-knee known answer and the worse knee
+       in both orders.
+     - Covered as planned. On the redrawn core the fast corner reads
+       -113.10 dBc/Hz at the high knee (0.7425 V) and the crossing at ff,
+       1.32 V, 85 C, wcs reads -113.86 dBc/Hz, so the -114 dBc/Hz stretch is
+       printed as missed there; -108 is met at every corner and crossing
+       (development pnoise run at fast on 2026-12-25, doc/crossings.rst).
+   * - 27
+     - The sign-off extracts capacitance only, and the drawn core lost about a
+       quarter of its tank's parallel resistance to wiring: 474 to 344 ohm at
+       code 0 and 377 to 289 ohm at code 15 at tt, with the swing falling from
+       1.368 to 0.864 Vpp at tt and 1.294 to 0.753 Vpp at slow.
+     - high
+     - Via arrays and thick metal on every tank connection, wide varactor gate
+       buses on via arrays, and a recorded comparison of a resistive with the
+       capacitive extraction (tank impedance within 5%, swing within 10%).
+     - ``make wiring``: the disabled tank's impedance and the swing bench on
+       both extractions at tt, slow and fast, and the loss by net
+       (tools/wiring.py, tests/test_wiring.py). Outside CI.
+     - ``make wiring`` of 2026-12-25 on the redrawn core: impedance within
+       4.61% and swing within 8.30% at every corner and band end, against
+       26.2% and 41.8% on the landed core (design notes, Wiring resistance of
+       the tank).
 
 No limit of the specification was eased by the review.
 

@@ -98,12 +98,43 @@ The core's tail holds at least 0.166 V across the mirror at slow (0.304 V at tt,
 1.0 V the band covers 2.149 to 2.571 GHz at the worst corners with 0.98 steps
 of overlap (stretch rows, met).
 
-The drawn core measures 72.0 by 454.8 um (32,746 um2, from LVS). It passes the
+The drawn core measures 72.0 by 458.2 um (32,987 um2, from LVS). It passes the
 kit's DRC deck with no error and matches its schematic in LVS, and the project's
 own kit-rule script finds every N+ area within 13.1 um of a substrate tie
-(LU.b, at most 20 um) and no wide-line spacing violation.
+(LU.b, at most 20 um) and no wide-line spacing violation. Every tank
+connection runs on via arrays and thick metal: the MIMs' plates, the pair's
+drains and the bank's feeds reach the 14 um TopMetal2 lines through via fields,
+the lines are strapped on TopMetal1, and the varactor's gates reach their wide
+buses through via arrays.
 
 ![Core layout](doc/vco_core_layout.png)
+
+### Wiring resistance
+
+The sign-off extracts the core with capacitance only, so no row sees the
+resistance of the wires that carry the tank's current. `make wiring` extracts
+the core a second time with its wiring resistance (Magic through `signoff
+extract`, parasitics "rc") and runs the disabled tank's impedance at resonance
+and the swing bench on both netlists. The plan's budget is 5% for the
+impedance and 10% for the swing at every corner and band end. The table gives
+the run of 2026-12-25 at commit b9cd092, on the extracted core (capacitive /
+resistive).
+
+| Corner, band end | Tank impedance, ohm | Drop | Swing, Vpp | Drop | Frequency, GHz |
+|---|---|---|---|---|---|
+| tt, high | 487.3 / 473.5 | 2.8% | 1.608 / 1.544 | 3.9% | 2.6299 / 2.6242 |
+| tt, low | 367.8 / 350.9 | 4.6% | 1.367 / 1.275 | 6.7% | 2.2187 / 2.2124 |
+| slow, high | 492.6 / 478.6 | 2.8% | 1.589 / 1.512 | 4.9% | 2.5694 / 2.5648 |
+| slow, low | 354.4 / 338.1 | 4.6% | 1.296 / 1.188 | 8.3% | 2.1542 / 2.1476 |
+| fast, high | 486.9 / 472.9 | 2.9% | 1.591 / 1.528 | 3.9% | 2.6991 / 2.6923 |
+| fast, low | 381.9 / 364.3 | 4.6% | 1.382 / 1.293 | 6.5% | 2.2934 / 2.2867 |
+
+The wiring takes 3.0% of the tank's power at code 0 and 4.6% at code 15 at
+tt. Before the tank path was redrawn, the same comparison found drops of up to
+26.2% in impedance and 41.8% in swing (design notes, Wiring resistance of the
+tank). The resistive netlist simulates three to five times slower, so the
+sign-off stays on the capacitive one, and the margins that it reports for the
+swing are larger than the resistive netlist's by the drops above.
 
 Every figure above comes from the whole sign-off run that CI made on a clean
 clone on 2026-12-25 at commit 6cf0cb5, in which signoff/vco.toml ends in SIGNOFF
@@ -146,6 +177,7 @@ Longer runs are make targets outside CI.
 | `make layout` | draws the core into build/layout/vco_core.gds (also part of `make all`) |
 | `make layout-png` | redraws doc/vco_core_layout.png from the GDS |
 | `make kitrules` | measures the LU.b tie distance and the wide-line spacing on the core's GDS |
+| `make wiring` | extracts the core with capacitance only and with wiring resistance too, runs the disabled tank's impedance and the swing bench on both at tt, slow and fast, prints the loss by net and compares the two (budget 5% and 10%) |
 | `make crossings` | runs band, swing, startup, buffer, detector, top, settle and pnoise at the four crossings (doc/crossings.rst) |
 | `make kick-settle` | runs code 0, VTUNE 0 for 300 ns at slow against the band run's window, at the band's step |
 | `make model` | compiles model/vco.va with OpenVAF into build/model/vco.osdi (also part of `make all`) |
@@ -248,7 +280,7 @@ each knee) are what the rows ask for, and a coarser step saved no time there.
 | layout/ | the core's layout script and the script that draws its picture |
 | model/ | the Verilog-A model of the core with its inductor and loads |
 | flow/ | the counter's OpenROAD-flow-scripts configuration, constraints and flow script |
-| crossings/, sweep/ | configurations of the runs outside CI (crossings and settling, the model sweep) |
+| crossings/, sweep/, wiring/ | configurations of the runs outside CI (crossings and settling, the model sweep, the wiring comparison) |
 | doc/ | datasheet and its generator, design review, design notes, crossing runs and the plots |
 
 The sizing tables are made by `make tables` into build/tables/ and are not
