@@ -339,6 +339,16 @@ Varactor knee fit on a flat grid point
    The knee search of make sweep divided by zero where both tanh terms saturate
    (a centre of -1 V with a 50 mV width). Such points are skipped.
 
+Model bench short of its last crossing at slow
+   The first CI run with the redrawn core stopped the model bench at slow:
+   its transistor run at code 15, VTUNE 0 measures twelve periods from 10 ns
+   in a 16 ns run, and at 2.154 GHz with the first crossing at 10.44 ns the
+   thirteenth rising crossing fell at 16.01 ns. The run had passed before only
+   because its first crossing came earlier. The transistor runs now last
+   17 ns, with the amplitude and current windows unchanged, and the bench
+   reads 0.062% at slow (development run, 2026-12-25). The same failure voided
+   the bank fault's check, which needs the row to pass without the fault.
+
 Run times of command benches
    tools/bench_times.py read each run's run.log and its command file, but a
    command bench (model, logic, flow) leaves command.log instead, so the CI run

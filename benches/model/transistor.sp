@@ -4,7 +4,9 @@ VCO model fit and check points on transistors, kicked core with buffer and detec
 .include fixture.inc
 
 * kick from the EN-high operating point, about 0.4 V across the tank
-* Fit and check points share the window's small settling offset, so a 16 ns run serves.
+* Fit and check points share the window's small settling offset, so a short run serves.
+* It runs 1 ns past the amplitude window, so that twelve periods from 10 ns fit
+* at the lowest band end too, wherever the first crossing falls.
 ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 
 .control
@@ -20,7 +22,7 @@ foreach index 1 2 3 4 5 6 7
  alterparam code=$code
  alterparam tune=$t
  reset
- tran 5p 16n
+ tran 5p 17n
  let vd = v(vp) - v(vn)
  let vcm = (v(vp) + v(vn))/2
  meas tran tfirst when vd=0 rise=1 from=10n
