@@ -566,6 +566,31 @@ Phase noise at both knees
    and -119.33 at the high knee (0.6075 V), so its total is unchanged. The
    fast run took 412 s against 366 s before.
 
+   On the redrawn tank path, the CI run at commit da95ffe reads the totals
+   below, against -116.76, -118.43 and -114.73 dBc/Hz at the single steepest
+   step in the CI run at commit 6cf0cb5. The fast corner misses the -114 dBc/Hz
+   stretch at its high knee, where section B's gates carry 38 nV/rtHz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Low knee, dBc/Hz at V
+        - High knee, dBc/Hz at V
+        - Row's figure
+      * - tt
+        - -116.71 at 0.525
+        - -116.24 at 0.675
+        - -116.24
+      * - slow
+        - -118.55 at 0.3375
+        - -119.48 at 0.6075
+        - -118.55
+      * - fast
+        - -114.98 at 0.2475
+        - -113.10 at 0.7425
+        - -113.10
+
 Run time of the new sign-off
    With the pnoise and settle benches added, an estimate from the benches'
    single runs put the sign-off near 12,400 core-seconds, over the plan's

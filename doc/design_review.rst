@@ -11,10 +11,12 @@ run beside it, added findings 26 and 27. Findings 22 to 25 concern the drawn
 periphery and enter this table with it. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
-Figures in the status column come from the whole sign-off run that CI made on a
-clean clone on 2026-12-25 at commit 6cf0cb5, with the core extracted from its
-layout and the buffer and detector as schematic loads, and from the crossing
-runs of doc/crossings.rst.
+Figures in the status column of findings 1 to 21 come from the whole sign-off
+run that CI made on a clean clone on 2026-12-25 at commit 6cf0cb5, with the
+core extracted from its layout and the buffer and detector as schematic loads,
+before the tank path was redrawn. The CI run at commit da95ffe, on the redrawn
+core, meets the same rows, and its figures are in the README's results. The
+status of findings 26 and 27 names its own runs.
 
 Findings
 --------
@@ -50,8 +52,8 @@ Findings
        range in steps at each corner.
      - Band and carry benches at slow; the crossing ss, cap wcs, 1.08 V, 85 C.
      - Overlap met at every corner, 0.98 steps at slow, and under mismatch
-       (carry, 1.308 steps worst). The crossing gives 1.023 steps
-       (doc/crossings.rst). The gate bias is now VSS-referenced (finding 13).
+       (carry, 1.308 steps worst). The crossing gives 0.965 steps on the redrawn
+       core (doc/crossings.rst). The gate bias is now VSS-referenced (finding 13).
    * - 3
      - Enable by switching the tail gate is slew-limited and misses 100 ns at
        slow.
@@ -61,7 +63,7 @@ Findings
      - Startup bench (EN low for 1 us, IREF from a source with 1 Mohm output
        resistance), t90 and time to 90% supply current reported.
      - Met at every corner, 21.5 ns at slow. The crossing ss, 1.08 V,
-       85 C gives 23.3 ns.
+       85 C gives 23.8 ns on the redrawn core.
    * - 4
      - Swing, loop gain and noise were not derived together.
      - high
@@ -191,7 +193,8 @@ Findings
        fed from IREF. Tail twice as wide, switch 400 um.
      - Swing bench at slow and at the crossing ss, 1.08 V, 85 C with wcs
        passives. Stretch rows at 1.0 V.
-     - Met. The crossing holds 1.154 Vpp with 0.191 V across the tail.
+     - Met. The crossing holds 1.154 Vpp with 0.190 V across the tail on the
+       redrawn core.
        The stretch rows at 1.0 V are met on the extracted core.
    * - 13
      - The varactor's gate bias (0.75 VDD from an rhigh divider behind
@@ -272,8 +275,9 @@ Findings
        5 nV/rtHz.
      - pnoise bench's FM term at every corner, and at the crossings with wcs and
        bcs passives (doc/crossings.rst).
-     - Total at the KVCO peak met at every corner and crossing, -114.07 dBc/Hz
-       at worst (ff, 1.08 V, 85 C, bcs passives; doc/crossings.rst); VB's own
+     - Total met at every corner and crossing, -113.86 dBc/Hz at the worse
+       knee at worst on the redrawn core (ff, 1.32 V, 85 C, wcs passives;
+       doc/crossings.rst); VB's own
        noise missed, as in finding 13.
    * - 21
      - The new benches would push CI past 30 minutes on 8 cores.
@@ -281,7 +285,8 @@ Findings
      - Sign-off budgeted at 11,000 core-seconds; tuning merged into pnoise;
        settle runs 200 ns; coarser steps where a recorded comparison allows.
      - CI's run-time table in core-seconds (README, Run time).
-     - 8,079 core-seconds in the CI run at commit 6cf0cb5.
+     - 8,079 core-seconds in the CI run at commit 6cf0cb5, and 9,883 with the
+       second knee and the redrawn core in the CI run at commit da95ffe.
    * - 26
      - The total phase noise was taken at the steepest of eight VTUNE steps
        only, while the two varactor sections' gate noises differ. At fast the
@@ -294,11 +299,11 @@ Findings
      - pnoise bench at every corner, rows phase_noise_total and its stretch;
        tests/test_vcomeas.py checks a two-knee known answer and the worse knee
        in both orders.
-     - Covered as planned. On the redrawn core the fast corner reads
-       -113.10 dBc/Hz at the high knee (0.7425 V) and the crossing at ff,
-       1.32 V, 85 C, wcs reads -113.86 dBc/Hz, so the -114 dBc/Hz stretch is
-       printed as missed there; -108 is met at every corner and crossing
-       (development pnoise run at fast on 2026-12-25, doc/crossings.rst).
+     - Covered as planned. In the CI run at commit da95ffe the worse knee reads
+       -116.24, -118.55 and -113.10 dBc/Hz at tt, slow and fast, and the
+       crossing at ff, 1.32 V, 85 C, wcs reads -113.86 dBc/Hz
+       (doc/crossings.rst), so -108 is met everywhere and the -114 dBc/Hz
+       stretch is printed as missed at fast and at that crossing.
    * - 27
      - The sign-off extracts capacitance only, and the drawn core lost about a
        quarter of its tank's parallel resistance to wiring: 474 to 344 ohm at

@@ -27,7 +27,8 @@ reference window, so that a tester can screen every band code.
 ## Results
 
 The core (pair, tail, bank and varactor) is simulated as extracted from its
-layout by Magic, with the buffer, prescaler and detector as schematics
+layout by Magic with capacitance only (the wiring resistance is compared under
+Wiring resistance below), with the buffer, prescaler and detector as schematics
 (transistors with junction areas and estimated wire loads). The sign-off
 report marks these rows "met on the schematic", because part of each bench's
 netlist is schematic. Phase noise is a Leeson estimate from .noise of the
@@ -40,44 +41,47 @@ current by block and the main curves.
 
 | Row | Specification | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 2.36 | 2.215 | 2.148 | 2.294 | extracted core | band |
-| Highest frequency, GHz | at least 2.52 | 2.633 | 2.568 | 2.708 | extracted core | band |
-| Overlap of adjacent codes, steps | at least 0.3334 | 1.23 | 0.98 | 1.51 | extracted core | band |
-| Start-up, enable to 90%, ns | at most 100 | 11.9 | 21.5 | 9.7 | extracted core | startup |
-| Differential swing, Vpp | at least 0.6 | 1.368 | 1.294 | 1.385 | extracted core | swing |
-| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.363 (worst) | | | extracted core | swing |
-| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.308 (worst) | | | extracted core | carry |
+| Lowest frequency, GHz | at most 2.36 | 2.219 | 2.155 | 2.293 | extracted core | band |
+| Highest frequency, GHz | at least 2.52 | 2.630 | 2.571 | 2.699 | extracted core | band |
+| Overlap of adjacent codes, steps | at least 0.3334 | 1.16 | 0.91 | 1.44 | extracted core | band |
+| Start-up, enable to 90%, ns | at most 100 | 11.9 | 21.9 | 7.9 | extracted core | startup |
+| Differential swing, Vpp | at least 0.6 | 1.367 | 1.296 | 1.382 | extracted core | swing |
+| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.361 (worst) | | | extracted core | swing |
+| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.253 (worst) | | | extracted core | carry |
 | Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.4 | -121.1 | -117.9 | extracted core | pnoise |
-| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9994 | 15.9986 | 16.0000 | extracted core | top |
-| Supply current, whole circuit, mA | at most 4 | 2.47 | | | extracted core | top |
-| Counting run, error, counts | at most 1 | 0.135 | | | extracted core | count |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9996 | 15.9987 | 16.0003 | extracted core | top |
+| Supply current, whole circuit, mA | at most 4 | 2.46 | | | extracted core | top |
+| Counting run, error, counts | at most 1 | 0.172 | | | extracted core | count |
 | Detector slope, V/Vpp | at least 0.12 | 0.170 | 0.182 | 0.158 | schematic | detector |
 | Buffer self-bias loop, phase margin, deg | at least 60 | 86.3 | 79.3 | 89.2 | schematic | buffer |
 | Buffer self-bias start-up, ns | at most 100 | 0.85 | 3.32 | 2.90 | schematic | buffer |
-| Model against transistors, codes 5 and 10 and code 0 at VDD/2, % | at most 1 | 0.071 | 0.049 | 0.102 | model against extracted core | model |
+| Model against transistors, codes 5 and 10 and code 0 at VDD/2, % | at most 1 | 0.082 | 0.062 | 0.112 | model against extracted core | model |
 | Counter testbench, failed checks | 0 | 0 | | | RTL, Icarus | logic |
 | Counter testbench, checks made | at least 100 | 276 | | | RTL, Icarus | logic |
 | Counter outputs unknown after reset | 0 | 0 | | | RTL, Icarus | logic |
 | Counter setup slack, worse of slow and fast, 5% derate, ns | at least 0 | 2.744 | | | routed counter | flow |
 | Counter hold slack, worse of slow and fast, 5% derate, ns | at least 0 | 0.123 | | | routed counter | flow |
 | Counter detailed-route violations | 0 | 0 | | | routed counter | flow |
-| Core swing, drawn core alone, Vpp | at least 0.6 | 1.368 | 1.294 | 1.385 | extracted core | swing (vco_core) |
+| Core swing, drawn core alone, Vpp | at least 0.6 | 1.367 | 1.296 | 1.382 | extracted core | swing (vco_core) |
 
 The tuning network's own rows (signoff/vco.toml) are taken at code 0, the
 highest band, where KVCO is largest. Phase noise figures are estimates from
-.noise; the total adds the FM term of the noise common to the varactor gates,
-at the KVCO peak, to the Leeson estimate there.
+.noise; the total adds the FM term of the noise common to the varactor gates
+to the Leeson estimate, at the steepest VTUNE step below VDD/2 (the low knee)
+and at the steepest above it (the high knee), and the row reads the worse.
 
 | Own row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Total phase noise at the KVCO peak, 1 MHz, estimate, dBc/Hz | at most -108 (stretch -114) | -116.76 | -118.43 | -114.73 | pnoise |
-| KVCO peak / mean, MHz/V | | 79.3 / 58.2 | 100.8 / 58.2 | 79.9 / 58.0 | pnoise |
-| KVCO peak over mean | at most 2 | 1.361 | 1.731 | 1.379 | pnoise |
+| Total phase noise at the worse knee, 1 MHz, estimate, dBc/Hz | at most -108 (stretch -114) | -116.24 | -118.55 | -113.10 (stretch missed) | pnoise |
+| Total at the low / high knee, dBc/Hz | | -116.71 / -116.24 | -118.55 / -119.48 | -114.98 / -113.10 | pnoise |
+| VTUNE of the low / high knee, V | | 0.525 / 0.675 | 0.3375 / 0.6075 | 0.2475 / 0.7425 | pnoise |
+| KVCO peak / mean, MHz/V | | 76.5 / 55.6 | 98.8 / 55.7 | 77.4 / 55.0 | pnoise |
+| KVCO peak over mean | at most 2 | 1.378 | 1.775 | 1.406 | pnoise |
 | VTUNE of the KVCO peak, V | | 0.525 | 0.3375 | 0.2475 | pnoise |
-| Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 24.2 (missed) | 50.1 (missed) | 10.3 | pnoise |
-| Pushing at VTUNE 0 / peak / VDD, MHz/V | | 1.7 / -24.2 / 1.7 | -16.0 / -50.1 / -17.4 | 9.9 / 6.9 / 10.3 | pnoise |
+| Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 23.6 (missed) | 51.0 (missed) | 10.9 | pnoise |
+| Pushing at VTUNE 0 / peak / VDD, MHz/V | | 2.1 / -23.6 / 2.1 | -16.1 / -51.0 / -17.0 | 10.4 / 7.2 / 10.9 | pnoise |
 | Noise of a gate bias at 1 MHz, the larger, nV/rtHz | at most 5 | 23.1 (missed) | 18.0 (missed) | 38.0 (missed) | pnoise |
-| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0057 | 0 | 0 | settle |
+| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0057 | 0.0055 | 0 | settle |
 
 A settling error of 0 means that the two windows' frequencies agree to the six
 digits that the bench prints, within 0.0004%. Supply pushing and the bias noise
@@ -89,14 +93,14 @@ The first release's figures on the same benches were -111.0, -113.2 and
 (design notes, First release at the knee).
 
 The model bench fits the varactor's knee at each corner from transistor runs
-at code 0: centre 0.37, 0.31 and 0.43 V and width 0.52, 0.36 and 0.72 V at tt,
+at code 0: centre 0.36, 0.30 and 0.41 V and width 0.49, 0.34 and 0.69 V at tt,
 slow and fast.
 
 The core's tail holds at least 0.166 V across the mirror at slow (0.304 V at tt,
-0.440 V at fast), and the smaller loop gain of the two band ends is 2.24 at slow
-(2.17 at tt, 2.10 at fast), both printed by the swing and pnoise benches. At
-1.0 V the band covers 2.149 to 2.571 GHz at the worst corners with 0.98 steps
-of overlap (stretch rows, met).
+0.441 V at fast), and the smaller loop gain of the two band ends is 2.24 at slow
+(2.17 at tt, 2.09 at fast), both printed by the swing and pnoise benches. At
+1.0 V the band reaches down to 2.293 GHz or lower and up to 2.573 GHz or higher
+at every corner, with at least 0.91 steps of overlap (stretch rows, met).
 
 The drawn core measures 72.0 by 458.2 um (32,987 um2, from LVS). It passes the
 kit's DRC deck with no error and matches its schematic in LVS, and the project's
@@ -136,18 +140,18 @@ tank). The resistive netlist simulates three to five times slower, so the
 sign-off stays on the capacitive one, and the margins that it reports for the
 swing are larger than the resistive netlist's by the drops above.
 
-Every figure above comes from the whole sign-off run that CI made on a clean
-clone on 2026-12-25 at commit 6cf0cb5, in which signoff/vco.toml ends in SIGNOFF
-OPEN (every failure is in signoff/pending) and signoff/vco_core.toml in SIGNOFF
-PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+Every figure above but the wiring table's comes from the whole sign-off run
+that CI made on a clean clone on 2026-12-25 at commit da95ffe, in which
+signoff/vco.toml ends in SIGNOFF OPEN (every failure is in signoff/pending) and
+signoff/vco_core.toml in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
 process, supply, temperature and passives are recorded in doc/crossings.rst.
 
 The five planted faults are caught in that CI run. A tail mirror with about a
 quarter of its fingers fails the swing row (no oscillation at any corner), a
 missing via on a pair drain fails LVS, a bank MSB with half its units fails the
-model row (1.33 to 1.48%), a VBB diode drawn at L 0.2 um where 2 um was meant
-fails the KVCO flatness row (2.38 to 2.66), and a counting window one reference
+model row (1.30 to 1.49%), a VBB diode drawn at L 0.2 um where 2 um was meant
+fails the KVCO flatness row (2.46 to 2.75), and a counting window one reference
 cycle long fails the counter testbench (171 failed checks).
 
 Rows still unmet, and parts of the plan not built yet, are listed in
@@ -197,8 +201,8 @@ klayout module and matplotlib (`requirements.txt`, matplotlib only for
 The sign-off is budgeted in core-seconds, because a later machine may have only
 2 cores: its runs must stay within 11,000 core-seconds, so that CI takes about
 30 minutes on 8 cores and stays well inside CI's 120 minutes on 2. The CI run
-on a clean clone at commit 6cf0cb5 took 1,572 s in all; both sign-off
-configurations ran at once and finished 1,472 s after they started, and the
+on a clean clone at commit da95ffe took 1,977 s in all; both sign-off
+configurations ran at once and finished 1,867 s after they started, and the
 build, tests and kit-rule script took the rest. The table gives each bench's
 runs (corners, supply points and mismatch samples) and their time, as CI prints
 it with tools/bench_times.py (`make times` after `make signoff`), against the
@@ -209,37 +213,34 @@ time. The flow bench runs OpenROAD with two threads.
 
 | Bench | Plan, transients x ns per run | Runs | Core-seconds, all runs | Longest run, s | Plan's budget | First release |
 |---|---|---|---|---|---|---|
-| band | 32 x 28 | 6 | 2,245 | 442 | | 4,374 |
-| startup | 2 x 120 | 3 | 610 | 207 | | 1,249 |
-| swing | 2 x 20 | 13 | 238 | 19 | | 410 |
-| carry | 4 x 28 | 10 | 522 | 54 | | 876 |
-| pnoise | 20 x 20 and .noise | 3 | 973 | 352 | 900 (300 a corner) | 103 |
-| settle | 1 x 200 after EN | 3 | 463 | 158 | 1,050 (350 a corner) | |
-| top | 2 x 150 | 3 | 845 | 305 | | 1,535 |
-| count | 1 x 445 | 1 | 402 | 402 | | 445 |
-| detector | 7 x 120 | 3 | 42 | 14 | | 48 |
-| buffer | ac and 1 x 200 | 3 | 24 | 12 | | 28 |
-| model | transistor runs at four codes and the knee, then the model | 3 | 378 | 133 | | 252 |
-| logic | Icarus, two testbenches | 1 | 4 | 4 | | 7 |
+| band | 32 x 28 | 6 | 2,535 | 487 | | 4,374 |
+| startup | 2 x 120 | 3 | 681 | 233 | | 1,249 |
+| swing | 2 x 20 | 13 | 256 | 22 | | 410 |
+| carry | 4 x 28 | 10 | 579 | 63 | | 876 |
+| pnoise | 23 x 20 and .noise | 3 | 1,396 | 511 | 900 (300 a corner) | 103 |
+| settle | 1 x 200 after EN | 3 | 540 | 185 | 1,050 (350 a corner) | |
+| top | 2 x 150 | 3 | 1,026 | 360 | | 1,535 |
+| count | 1 x 445 | 1 | 476 | 476 | | 445 |
+| detector | 7 x 120 | 3 | 52 | 18 | | 48 |
+| buffer | ac and 1 x 200 | 3 | 30 | 14 | | 28 |
+| model | transistor runs at four codes and the knee, then the model | 3 | 479 | 171 | | 252 |
+| logic | Icarus, two testbenches | 1 | 6 | 6 | | 7 |
 | flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 77 | 77 | | 77 |
-| swing, signoff/vco_core.toml | 2 x 20 | 3 | 87 | 32 | | 169 |
-| five planted faults (pnoise, model, swing, logic; LVS) | | 10 | 1,168 | 304 | | |
-| total | | 66 | 8,079 | | 11,000 | 9,574 without faults |
+| swing, signoff/vco_core.toml | 2 x 20 | 3 | 91 | 33 | | 169 |
+| five planted faults (pnoise, model, swing, logic; LVS) | | 10 | 1,659 | 432 | | |
+| total | | 66 | 9,883 | | 11,000 | 9,574 without faults |
 
 The faults' times were read with tools/bench_times.py from each fault's run
 folder (build/signoff/vco/faults/NAME/run/spec) of the same CI run; CI prints
 the benches' times only. The faults run after the rows, and the VBB-diode
-fault's three pnoise runs end the sign-off. CI at commit f78c13c, with carry
-and swing still at 5 ps, took 1,847 s and 9,894 core-seconds with its faults.
-CI at commit bdf4b1b, which changes only documents after 6cf0cb5, printed the
-same figure in every row but took 2,022 s and 11,169 core-seconds with its
-faults, 1.5% over the budget: band, startup, carry and swing, which run first,
-took about twice their time in the 6cf0cb5 run, and its Python tests took 78 s
-against 47 s, so the host ran slower in that run. The budget holds on the
-6cf0cb5 run with 27% to spare, but not on a host that slow. CI at commit
-ef71b9b, after two changes that leave the layout's polygons and the pnoise
-figures as they were, printed the same figure in every row again in 1,571 s and
-7,967 core-seconds with its faults.
+fault's three pnoise runs end the sign-off. The runs take 22% more than in the
+CI run at commit 6cf0cb5 (8,079 core-seconds), the last before the tank path
+was redrawn: the pnoise bench has three more transients for the second knee,
+and the core has 167 extracted transistors against 156, with the varactor in
+four fingers a section. The budget holds with 10% to spare. CI at commit
+56074b9 failed, because the locked limits of the periphery and the macro were
+not yet copied into signoff/ and the model bench stopped at slow (design
+notes, Model bench short of its last crossing at slow); it took 1,890 s.
 
 The band, startup, top, settle, carry and swing benches run at a coarser time
 step than the first release; each change was compared with the finer step at
