@@ -240,7 +240,9 @@ and the core has 167 extracted transistors against 156, with the varactor in
 four fingers a section. The budget holds with 10% to spare. CI at commit
 56074b9 failed, because the locked limits of the periphery and the macro were
 not yet copied into signoff/ and the model bench stopped at slow (design
-notes, Model bench short of its last crossing at slow); it took 1,890 s.
+notes, Model bench short of its last crossing at slow); it took 1,890 s. CI at
+commit e0eb742, which changes only documents after da95ffe, printed the same
+figure in every row in 1,914 s and 9,295 core-seconds with its faults.
 
 The band, startup, top, settle, carry and swing benches run at a coarser time
 step than the first release; each change was compared with the finer step at
