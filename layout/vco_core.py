@@ -409,6 +409,7 @@ def resistor(cell, kind, length, x, y, outward):
 
 TANK_X = 28.0
 TANK_W = 14.0
+LINE_EDGE = TANK_X - 0.5 * TANK_W
 # Via fields onto the lines keep clear of the CS risers and the IREF line at 33.4
 LINE_IN = 26.0
 LINE_OUT = 32.0
@@ -809,19 +810,18 @@ def draw_varactor(top, y_top):
         cuts(top, "m5", x_tm1, y - half, inner - 0.88, y + half)
 
         # Lift the VN strip onto a TopMetal2 bar that joins its line
-        line_edge = TANK_X - 0.5 * TANK_W
-        box(top, "tm2", x_tm1, y - half, line_edge, y + half)
-        cuts(top, "tm1", x_tm1, y - half, line_edge, y + half)
+        box(top, "tm2", x_tm1, y - half, LINE_EDGE, y + half)
+        cuts(top, "tm1", x_tm1, y - half, LINE_EDGE, y + half)
 
     # Lift CFIX's top plate and the VP strips onto a TopMetal2 sheet that joins the VP line
     # (2 um from the VN bars and caps, and under 30 um across, so that it needs no slit)
     edge = 0.5 * CFIX + 0.05
     right = x_tm1 - TM2_SPACE
-    box(top, "tm2", -line_edge, middle - edge, right, middle + edge)
+    box(top, "tm2", -LINE_EDGE, middle - edge, right, middle + edge)
     cuts(top, "tm1", -0.5 * CFIX + 0.1, middle - 0.5 * CFIX, right, middle + 0.5 * CFIX)
     for y in (middle - reach, middle + reach):
-        box(top, "tm2", -line_edge, y - half, -0.5 * CFIX, y + half)
-        cuts(top, "tm1", -line_edge, y - half, -0.5 * CFIX, y + half)
+        box(top, "tm2", -LINE_EDGE, y - half, -0.5 * CFIX, y + half)
+        cuts(top, "tm1", -LINE_EDGE, y - half, -0.5 * CFIX, y + half)
 
     # Join the bottom plate to VN above and below the MIM too, on TopVia1 arrays under
     # TopMetal1 and TopMetal2 caps that run over to the VN bars
@@ -833,7 +833,7 @@ def draw_varactor(top, y_top):
         box(top, "m5", cap_left, middle + sign * 0.5 * CFIX, 0.5 * CFIX, far)
         cuts(top, "m5", cap_left, near1, 0.5 * CFIX, far)
         box(top, "tm1", cap_left, near1, x_tm1 + 1.0, far)
-        box(top, "tm2", cap_left, near2, line_edge, far)
+        box(top, "tm2", cap_left, near2, LINE_EDGE, far)
         cuts(top, "tm1", cap_left, near2, x_tm1 - 0.1, far)
     return {"bottom": min(b_bottom, fix) - 0.6, "iref": supply_y, "vbb": drain_y["B"]}
 
@@ -1011,8 +1011,10 @@ def main():
     # Draw the tank lines, supply spines and their pins
     for side, net in ((-1, "VP"), (1, "VN")):
         box(top, "tm2", side * TANK_X - 0.5 * TANK_W, bottom, side * TANK_X + 0.5 * TANK_W, pair["tank"])
-        for index, (y0, y1) in enumerate(line_spans(bottom, pair["tank"], bank_top)):
-            inner = STRAP_IN if index == 2 else TANK_X - 0.5 * TANK_W
+        spans = line_spans(bottom, pair["tank"], bank_top)
+        for y0, y1 in spans:
+            # Keep the strap beside the pair clear of the PMOS gates' plates
+            inner = STRAP_IN if (y0, y1) == spans[-1] else LINE_EDGE
             box(top, "tm1", side * inner, y0, side * STRAP_OUT, y1)
             cuts(top, "tm1", side * (inner + 0.1), y0, side * STRAP_OUT, y1)
         pin(top, net, "tm2", side * TANK_X - 0.5 * TANK_W, bottom, side * TANK_X + 0.5 * TANK_W, bottom + 4.0)

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Tank wiring loss and the resistive against capacitive comparison."""
 import argparse
-import cmath
 import math
 import pathlib
 import re
 import sys
+
+from vcomeas import MeasureError, read_points
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -208,16 +209,15 @@ def figures(text):
 def swing_ends(text):
     """Swing and frequency of each band end from the swing bench's points."""
     ends = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] != ["swing_point"]:
-            continue
-        point = dict(zip(words[1::2], words[2::2]))
+    try:
+        points = read_points(text, "swing_point")
+    except MeasureError as error:
+        raise WiringError(f"garbled swing point: {error}") from None
+    for point in points:
         try:
-            end = ENDS[int(point["setting"])]
-            ends[end] = (float(point["win_vpp"]), float(point["f_ghz"]))
-        except (KeyError, ValueError, IndexError):
-            raise WiringError(f"garbled swing point {line!r}") from None
+            ends[ENDS[int(point["setting"])]] = (point["win_vpp"], point["f_ghz"])
+        except (KeyError, IndexError):
+            raise WiringError(f"garbled swing point {point}") from None
     if sorted(ends) != sorted(ENDS):
         raise WiringError(f"swing points for {sorted(ends)}, where both band ends are needed")
     return ends
