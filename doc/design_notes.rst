@@ -347,7 +347,10 @@ Model bench short of its last crossing at slow
    because its first crossing came earlier. The transistor runs now last
    17 ns, with the amplitude and current windows unchanged, and the bench
    reads 0.062% at slow (development run, 2026-12-25). The same failure voided
-   the bank fault's check, which needs the row to pass without the fault.
+   the bank fault's check, which needs the row to pass without the fault. That
+   CI run also failed the lock check, because the locked limits of the
+   buffer, detector, prescaler and macro had not been copied into signoff/;
+   they are copied unchanged now, ahead of their configurations.
 
 Run times of command benches
    tools/bench_times.py read each run's run.log and its command file, but a
