@@ -1,5 +1,5 @@
 * Core fixture: supply, reference, pins, inductor and the loads of the next stages
-.param code0=0 code1=0 code2=0 code3=0 tune=0 tunev=0
+.param code0=0 code1=0 code2=0 code3=0 tune=0 tunev=0 lp=0
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -20,9 +20,12 @@ vtune vts 0 {tune*vdd + tunev}
 rtune vts vtune 1k
 vtm tms 0 0
 rtm tms tm 1k
+* low current when lp = 1
+vlp lps 0 {lp*vdd}
+rlp lps lp 1k
 
 * core and inductor
-xcore vp vn en iref code0 code1 code2 code3 vtune vdd 0 vco_core
+xcore vp vn en lp iref code0 code1 code2 code3 vtune vdd 0 vco_core
 xind vp vn 0 tank_inductor
 
 * next stages: both buffers into dummy loads, detector in normal mode

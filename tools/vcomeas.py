@@ -15,6 +15,8 @@ KNEES = ("low", "high")
 PEAK_MATCH_V = 1e-3
 MIN_SHIFT_V = 1e-3
 MIN_BIAS_V = 0.1
+ASLEEP_VPP = 1e-3
+SLEEP_DELAY_NS = 1000
 
 
 class MeasureError(Exception):
@@ -433,6 +435,27 @@ def settle_figures(points):
     return {"settle_error_pct": abs(shift), "settle_shift_pct": shift, "f_late_ghz": point["late_hz"] / 1e9}
 
 
+def sleep_figures(points, asleep_vpp=ASLEEP_VPP):
+    """VDD current less the reference pin's current, from a window at least 1 us after EN fell."""
+    if len(points) != 1:
+        raise MeasureError(f"sleep needs one run, got {len(points)}")
+    point = points[0]
+    check_started(point, key="pre_vpp")
+    if not 0 < point["div_rise_ns"] < point["edge_ns"]:
+        raise MeasureError(f"DIV first rose at {point['div_rise_ns']:.4g} ns, not before EN fell "
+                           f"at {point['edge_ns']:.4g} ns, so the prescaler never ran")
+    if not point["window_from_ns"] - point["edge_ns"] >= SLEEP_DELAY_NS:
+        raise MeasureError(f"the window starts {point['window_from_ns'] - point['edge_ns']:.4g} ns "
+                           f"after EN fell, where {SLEEP_DELAY_NS} ns is the least")
+    if not point["win_vpp"] < asleep_vpp:
+        raise MeasureError(f"the tank still swings {point['win_vpp']:.4g} Vpp asleep, "
+                           f"against {asleep_vpp} Vpp")
+    return {
+        "sleep_ua": point["idd_ua"] - point["iref_ua"],
+        "div_max_v": point["div_max_v"],
+    }
+
+
 def run_log():
     folder = os.environ.get("SIGNOFF_DIR")
     if len(sys.argv) > 2:
@@ -475,6 +498,7 @@ def main():
         "top": from_points("top_point", top_figures),
         "count": from_points("count_point", count_figures),
         "settle": from_points("settle_point", settle_figures),
+        "sleep": from_points("sleep_point", sleep_figures),
     }
     if len(sys.argv) < 2 or sys.argv[1] not in benches:
         print(f"usage: vcomeas.py {{{'|'.join(benches)}}} [run.log]", file=sys.stderr)

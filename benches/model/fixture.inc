@@ -1,5 +1,5 @@
 * Model fit fixture: supplies, pins, core, inductor and the next stages
-.param code=0 tune=0
+.param code=0 tune=0 lp=0
 
 * supplies, one for each block so that each current is read alone
 vddc vddc 0 {vdd}
@@ -15,9 +15,11 @@ vtm tms 0 0
 rtm tms tm 1k
 ven ens 0 {vdd}
 ren ens en 1k
+vlp lps 0 {lp*vdd}
+rlp lps lp 1k
 
 * core, inductor and the next stages
-xcore vp vn en iref code0 code1 code2 code3 vtune vddc 0 vco_core
+xcore vp vn en lp iref code0 code1 code2 code3 vtune vddc 0 vco_core
 xind vp vn 0 tank_inductor
 xbufp vp clkp vddb 0 vco_buffer
 xbufn vn clkn vddb 0 vco_buffer
