@@ -20,8 +20,9 @@ vtune vts 0 {tune*vdd + tunev}
 rtune vts vtune 1k
 vtm tms 0 0
 rtm tms tm 1k
-* low current when lp = 1
-vlp lps 0 {lp*vdd}
+* low current when lp = 1, or from lprise to lpfall
+.param lprise=1 lpfall=2
+vlp lps 0 pwl(0 {lp*vdd} {lprise} {lp*vdd} {lprise+0.2n} {vdd} {lpfall} {vdd} {lpfall+0.2n} {lp*vdd})
 rlp lps lp 1k
 
 * core and inductor

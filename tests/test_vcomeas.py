@@ -669,3 +669,107 @@ def test_count_garbled():
 def test_count_failed_run_has_no_line():
     with pytest.raises(vcomeas.MeasureError, match="no 'count_point' lines"):
         vcomeas.read_points("count bench: failed, no figure printed", "count_point")
+
+
+def sleep_log(pre=1.5, rise=6.0, win=1e-4, idd=50.9, iref=50.5, div=0.01, start=1020, edge=20):
+    return (f"sleep_point pre_vpp {pre} div_rise_ns {rise} win_vpp {win} idd_ua {idd} iref_ua {iref} "
+            f"div_max_v {div} window_from_ns {start} window_to_ns 1520 edge_ns {edge}")
+
+
+def test_sleep_known_answer():
+    print("sleep: 50.9 uA from VDD against 50.5 uA out of IREF")
+    figures = vcomeas.sleep_figures(vcomeas.read_points(sleep_log(), "sleep_point"))
+    assert figures["sleep_ua"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["div_max_v"] == pytest.approx(0.01)
+
+
+def test_sleep_subtracts_the_reference_not_adds():
+    figures = vcomeas.sleep_figures(vcomeas.read_points(sleep_log(idd=60.0, iref=50.0), "sleep_point"))
+    assert figures["sleep_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_sleep_without_running_first_fails():
+    with pytest.raises(vcomeas.MeasureError, match="no oscillation"):
+        vcomeas.sleep_figures(vcomeas.read_points(sleep_log(pre=0.01), "sleep_point"))
+
+
+def test_sleep_prescaler_idle_before_edge_fails():
+    with pytest.raises(vcomeas.MeasureError, match="never ran"):
+        vcomeas.sleep_figures(vcomeas.read_points(sleep_log(rise=25.0), "sleep_point"))
+
+
+def test_sleep_still_oscillating_fails():
+    with pytest.raises(vcomeas.MeasureError, match="still swings"):
+        vcomeas.sleep_figures(vcomeas.read_points(sleep_log(win=0.2), "sleep_point"))
+
+
+def test_sleep_window_too_early_fails():
+    with pytest.raises(vcomeas.MeasureError, match="after EN fell"):
+        vcomeas.sleep_figures(vcomeas.read_points(sleep_log(start=500), "sleep_point"))
+
+
+def test_sleep_needs_one_run():
+    with pytest.raises(vcomeas.MeasureError, match="one run"):
+        vcomeas.sleep_figures(vcomeas.read_points(sleep_log() + "\n" + sleep_log(), "sleep_point"))
+
+
+def test_sleep_missing_key_fails():
+    text = "sleep_point pre_vpp 1.5 div_rise_ns 6 win_vpp 0.0001 iref_ua 50.5 div_max_v 0.01 window_from_ns 1020 edge_ns 20"
+    with pytest.raises(KeyError):
+        vcomeas.sleep_figures(vcomeas.read_points(text, "sleep_point"))
+
+
+def test_sleep_garbled_number_fails():
+    with pytest.raises(vcomeas.MeasureError, match="not a number"):
+        vcomeas.read_points(sleep_log(idd="5O.9"), "sleep_point")
+
+
+def lp_log(normal=1.3, low=0.9, after=1.3, dip=0.85, rise=20.2, fall=50.2, first=15, last=79):
+    lines = [f"lp_point pre_vpp {normal} normal_vpp {normal} low_pre_vpp {low} low_vpp {low} "
+             f"after_pre_vpp {after} after_vpp {after} rise_ns {rise} fall_ns {fall}"]
+    for t in range(first, last + 1):
+        vpp = normal if t < 21 else low if t < 50 else after
+        if t == 51:
+            vpp = dip
+        lines.append(f"lp_envelope t_ns {t} vpp {vpp}")
+    return "\n".join(lines)
+
+
+def test_lp_known_answer_takes_the_dip():
+    print("lp: a dip to 0.85 Vpp after LP falls, 0.9 Vpp in low current")
+    figures = vcomeas.lp_figures(lp_log())
+    assert figures["lp_swing_min_vpp"] == pytest.approx(0.85)
+    assert figures["lp_swing_vpp"] == pytest.approx(0.9)
+    assert figures["normal_swing_vpp"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("low,dip,smallest", [(0.9, 0.85, 0.85), (0.6, 0.85, 0.6)])
+def test_lp_smallest_either_way(low, dip, smallest):
+    assert vcomeas.lp_figures(lp_log(low=low, dip=dip))["lp_swing_min_vpp"] == pytest.approx(smallest)
+
+
+def test_lp_unsettled_low_current_fails():
+    text = lp_log().replace("low_pre_vpp 0.9", "low_pre_vpp 1.2")
+    with pytest.raises(vcomeas.MeasureError, match="not settled"):
+        vcomeas.lp_figures(text)
+
+
+def test_lp_edge_missing_fails():
+    with pytest.raises(vcomeas.MeasureError, match="LP fall"):
+        vcomeas.lp_figures(lp_log(fall=2e9))
+
+
+def test_lp_envelope_short_of_the_fall_fails():
+    with pytest.raises(vcomeas.MeasureError, match="does not span"):
+        vcomeas.lp_figures(lp_log(last=60))
+
+
+def test_lp_without_envelope_fails():
+    text = lp_log().splitlines()[0]
+    with pytest.raises(vcomeas.MeasureError, match="no 'lp_envelope' lines"):
+        vcomeas.lp_figures(text)
+
+
+def test_lp_garbled_fails():
+    with pytest.raises(vcomeas.MeasureError, match="not a number"):
+        vcomeas.lp_figures(lp_log().replace("low_vpp 0.9", "low_vpp nan0"))

@@ -17,6 +17,8 @@ MIN_SHIFT_V = 1e-3
 MIN_BIAS_V = 0.1
 ASLEEP_VPP = 1e-3
 SLEEP_DELAY_NS = 1000
+LP_EDGES_NS = (20.0, 50.0)
+LP_RECOVERY_NS = 20.0
 
 
 class MeasureError(Exception):
@@ -456,6 +458,30 @@ def sleep_figures(points, asleep_vpp=ASLEEP_VPP):
     }
 
 
+def lp_figures(text, edges=LP_EDGES_NS):
+    """Smallest swing over each nanosecond across the LP edges, with each mode settled."""
+    points = read_points(text, "lp_point")
+    if len(points) != 1:
+        raise MeasureError(f"lp needs one run, got {len(points)}")
+    point = points[0]
+    check_settled({"pre_vpp": point["pre_vpp"], "win_vpp": point["normal_vpp"]})
+    check_settled({"pre_vpp": point["low_pre_vpp"], "win_vpp": point["low_vpp"]})
+    check_settled({"pre_vpp": point["after_pre_vpp"], "win_vpp": point["after_vpp"]})
+    for key, expected in zip(("rise_ns", "fall_ns"), edges):
+        if not abs(point[key] - expected) < 1:
+            raise MeasureError(f"LP {key[:4]} at {point[key]:.4g} ns, where {expected} ns was set")
+    envelope = read_points(text, "lp_envelope")
+    times = sorted(p["t_ns"] for p in envelope)
+    if not (times and times[0] < edges[0] and times[-1] + 1 > edges[1] + LP_RECOVERY_NS):
+        raise MeasureError(f"the swing envelope from {times[0] if times else None} to "
+                           f"{times[-1] if times else None} ns does not span both LP edges")
+    return {
+        "lp_swing_min_vpp": min(p["vpp"] for p in envelope),
+        "lp_swing_vpp": point["low_vpp"],
+        "normal_swing_vpp": point["normal_vpp"],
+    }
+
+
 def run_log():
     folder = os.environ.get("SIGNOFF_DIR")
     if len(sys.argv) > 2:
@@ -499,6 +525,7 @@ def main():
         "count": from_points("count_point", count_figures),
         "settle": from_points("settle_point", settle_figures),
         "sleep": from_points("sleep_point", sleep_figures),
+        "lp": lp_figures,
     }
     if len(sys.argv) < 2 or sys.argv[1] not in benches:
         print(f"usage: vcomeas.py {{{'|'.join(benches)}}} [run.log]", file=sys.stderr)
