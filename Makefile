@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 comma := ,
 
-.PHONY: all tank bank tables rtl model generated layout layout-png kitrules test main signoff times wiring crossings kick-settle sweep logic flow datasheet clean
+.PHONY: all tank bank tables rtl model generated layout layout-png kitrules test main signoff times wiring crossings kick-settle modes sweep logic flow datasheet clean
 
 all: generated tables rtl model layout
 
@@ -98,19 +98,35 @@ logic: rtl
 flow:
 	bash flow/run_flow.sh
 
+# every low-current figure and the whole circuit's current in test mode at every corner, outside CI;
+# each step runs even when one before it failed, and the target fails at the end
+MODES_CORNERS := tt,slow,fast
+MODES_JOBS ?= 8
+modes: all
+	@mkdir -p $(BUILD)/modes
+	@status=0; \
+	$(SIGNOFF) sim signoff/vco.toml swing startup pnoise top --at lp=1 --samples 0 --corner $(MODES_CORNERS) \
+	  -j $(MODES_JOBS) --out $(BUILD)/modes/low_current > $(BUILD)/modes/low_current.log 2>&1 || status=1; \
+	$(SIGNOFF) sim signoff/vco.toml lp --corner $(MODES_CORNERS) -j $(MODES_JOBS) \
+	  --out $(BUILD)/modes/edges > $(BUILD)/modes/edges.log 2>&1 || status=1; \
+	$(SIGNOFF) sim signoff/vco.toml top --at tm=1 --corner $(MODES_CORNERS) -j $(MODES_JOBS) \
+	  --out $(BUILD)/modes/test > $(BUILD)/modes/test.log 2>&1 || status=1; \
+	cat $(BUILD)/modes/low_current.log $(BUILD)/modes/edges.log $(BUILD)/modes/test.log; \
+	date -u "+make modes ended %Y-%m-%d %H:%M UTC" | tee $(BUILD)/modes/date.txt; exit $$status
+
 # every code with VTUNE in 50 mV steps on the model cards of the last sign-off run
 SWEEP_CARDS ?= $(CURDIR)/$(BUILD)/signoff/vco/spec
 sweep: all
 	SWEEP_CARDS=$(SWEEP_CARDS) $(SIGNOFF) sim sweep/sweep.toml sweep --corner tt,slow,fast -j 3 --out $(BUILD)/sweep > $(BUILD)/sweep.log 2>&1; \
 	  status=$$?; cat $(BUILD)/sweep.log; exit $$status
 
-# datasheet tables and plots from a sign-off run's records and make sweep; RUN,
-# SWEEP_RUN and LABEL name the runs in the tables and on the plots
+# datasheet tables and plots from a sign-off run's records, make sweep and make modes; RUN,
+# SWEEP_RUN, MODES_RUN and LABEL name the runs in the tables and on the plots
 SIGNOFF_RECORDS ?= $(BUILD)/signoff
 datasheet:
-	@test -n "$(RUN)" -a -n "$(SWEEP_RUN)" -a -n "$(LABEL)" || { echo "give RUN=..., SWEEP_RUN=... and LABEL=..., the runs that the datasheet names"; exit 1; }
-	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RECORDS) --sweep $(BUILD)/sweep/spec/sweep \
-	  --run "$(RUN)" --sweep-run "$(SWEEP_RUN)" --plot-label "$(LABEL)"
+	@test -n "$(RUN)" -a -n "$(SWEEP_RUN)" -a -n "$(MODES_RUN)" -a -n "$(LABEL)" || { echo "give RUN=..., SWEEP_RUN=..., MODES_RUN=... and LABEL=..., the runs that the datasheet names"; exit 1; }
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RECORDS) --sweep $(BUILD)/sweep/spec/sweep --modes $(BUILD)/modes \
+	  --run "$(RUN)" --sweep-run "$(SWEEP_RUN)" --modes-run "$(MODES_RUN)" --plot-label "$(LABEL)"
 
 # run time of each bench in the last sign-off run
 times:

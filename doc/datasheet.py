@@ -243,6 +243,45 @@ def current_table(spec_dir):
                  [[labels[name], *[f"{v:.3f}" for v in values]] for name, values in rows.items()])
 
 
+def mode_figure(folder, key):
+    """One figure of a run outside CI, or 'failed' where the run printed none."""
+    try:
+        return number(read_figures(folder / "post.log")[key])
+    except (DatasheetError, KeyError):
+        return "failed"
+
+
+def modes_table(spec_dir, modes_dir):
+    """Whole-circuit supply current in each mode at each corner."""
+    rows = [
+        ["sleep (EN low), uA", *[number(read_figures(spec_dir / "sleep" / c / "post.log")["sleep_ua"])
+                                  for c in CORNERS], "sleep bench, signoff"],
+        ["normal, mA", *[number(read_figures(spec_dir / "top" / c / "post.log")["idd_ma"]) for c in CORNERS],
+         "top bench, signoff"],
+        ["low current (LP high), mA", *[mode_figure(modes_dir / "low_current" / "spec" / "top" / f"{c}_lp_1.0",
+                                                     "idd_ma") for c in CORNERS], "top bench, make modes"],
+        ["test (TM high), mA", *[mode_figure(modes_dir / "test" / "spec" / "top" / f"{c}_tm_1.0", "idd_ma")
+                                 for c in CORNERS], "top bench, make modes"],
+    ]
+    return table(["Mode, supply current less IREF in sleep", "tt", "slow", "fast", "Run"], rows)
+
+
+def low_current_table(modes_dir):
+    """Every low-current figure at every corner from make modes, failures printed as such."""
+    spec = modes_dir / "low_current" / "spec"
+    names = [("swing", "vpp_min", "swing, least of both tuning ends", "Vpp"),
+             ("startup", "t90_ns", "start-up from EN to 90%", "ns"),
+             ("pnoise", "pn_1mhz_dbc", "phase noise at 1 MHz, Leeson estimate from .noise, worse band end",
+              "dBc/Hz"),
+             ("top", "idd_ma", "whole-circuit supply current", "mA")]
+    rows = [[label, *[mode_figure(spec / bench / f"{c}_lp_1.0", key) for c in CORNERS], unit]
+            for bench, key, label, unit in names]
+    rows.append(["smallest swing across both LP edges",
+                 *[mode_figure(modes_dir / "edges" / "spec" / "lp" / c, "lp_swing_min_vpp") for c in CORNERS],
+                 "Vpp"])
+    return table(["Figure", "tt", "slow", "fast", "Unit"], rows)
+
+
 def area_text(signoff_dir):
     report = signoff_dir / "vco_core" / "report.json"
     if not report.is_file():
@@ -361,6 +400,13 @@ def write_tables(args, limits):
         f"Transistor figures from the model bench's fit runs and the top bench of {args.run}, "
         "at code 0 with VTUNE at VDD.\n",
         current_table(spec_dir),
+        "\n.. _modes-table:\n\nSupply current by mode\n~~~~~~~~~~~~~~~~~~~~~~\n",
+        f"Sleep and normal figures from {args.run}; low-current and test-mode figures from "
+        f"{args.modes_run}, on the same netlists.\n",
+        modes_table(spec_dir, args.modes),
+        "\n.. _low-current-table:\n\nLow current at every corner\n~~~~~~~~~~~~~~~~~~~~~~~~~~~\n",
+        f"Figures from {args.modes_run} with LP high. A bench that failed is printed as failed.\n",
+        low_current_table(args.modes),
         f"\nThe drawn core is {area_text(args.signoff):,.0f} um2 (signoff/vco_core.toml in {args.run}).\n",
     ]
     (DOC / "datasheet_tables.rst").write_text("\n".join(parts))
@@ -399,6 +445,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", type=pathlib.Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--sweep", type=pathlib.Path, default=ROOT / "build" / "sweep" / "spec" / "sweep")
+    parser.add_argument("--modes", type=pathlib.Path, default=ROOT / "build" / "modes")
+    parser.add_argument("--modes-run", required=True, help="the make modes run, as the tables name it")
     parser.add_argument("--run", required=True, help="the sign-off run, as the tables name it")
     parser.add_argument("--sweep-run", required=True, help="the sweep run, as the tables name it")
     parser.add_argument("--plot-label", required=True, help="the runs, in a few words for the plots' footers")

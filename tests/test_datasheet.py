@@ -88,3 +88,41 @@ def test_mismatch_rows_are_typical_only():
     assert row[0] == "swing_mismatch (worst of 2 mismatch samples)"
     assert row[2:5] == ["1.4603", "", ""]
     assert row[-1] == "met"
+
+
+def write_post(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_modes_table_reads_each_mode(tmp_path):
+    print("modes table from sign-off and make modes folders", flush=True)
+    spec, modes = tmp_path / "spec", tmp_path / "modes"
+    for index, corner in enumerate(ds.CORNERS):
+        write_post(spec / "sleep" / corner, f"sleep_ua = {0.2 + index}\ndiv_max_v = 0.001\n")
+        write_post(spec / "top" / corner, f"div_ratio = 16\nidd_ma = {2.4 + index}\n")
+        write_post(modes / "low_current" / "spec" / "top" / f"{corner}_lp_1.0", f"idd_ma = {1.9 + index}\n")
+    write_post(modes / "test" / "spec" / "top" / "tt_tm_1.0", "idd_ma = 2.5\n")
+    text = ds.modes_table(spec, modes)
+    rows, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            current = line[7:]
+            rows[current] = []
+        elif line.startswith("     - "):
+            rows[current].append(line[7:])
+    rows = {label: cells[:3] for label, cells in rows.items()}
+    assert rows["sleep (EN low), uA"] == [ds.number(0.2), ds.number(1.2), ds.number(2.2)]
+    assert rows["normal, mA"] == [ds.number(2.4), ds.number(3.4), ds.number(4.4)]
+    assert rows["low current (LP high), mA"] == [ds.number(1.9), ds.number(2.9), ds.number(3.9)]
+    assert rows["test (TM high), mA"] == [ds.number(2.5), "failed", "failed"]
+
+
+def test_modes_table_needs_the_sleep_run(tmp_path):
+    with pytest.raises(ds.DatasheetError, match="not found"):
+        ds.modes_table(tmp_path / "spec", tmp_path / "modes")
+
+
+def test_mode_figure_garbled_is_failed(tmp_path):
+    write_post(tmp_path, "idd_ma = 1.9x\n")
+    assert ds.mode_figure(tmp_path, "idd_ma") == "failed"
