@@ -874,3 +874,39 @@ DRC of the redrawn tank path
    than the 30 um that Slt.c.TM2 allows without a slit; it now stops at
    CFIX's own height. The PMOS gate's new TopMetal1 pad left a 1.24 um notch
    to its MIM's plate (TM1.b) and now runs into the plate.
+
+Sleep and low-current modes
+---------------------------
+
+The notes below come from ``signoff sim`` runs of the sleep, lp, swing and
+startup benches on 2026-12-25. Each names its netlist.
+
+Sleep current of the first release
+   Before any sleep gating, the sleep bench (benches/sleep.sp: the whole
+   circuit runs from a kick, EN falls at 20 ns, and the VDD current less the
+   reference pin's is read 1.0 to 1.5 us later) read 799 uA at tt, 392 uA at
+   slow and 1,813 uA at fast, on the extracted core of commit 7d77a68 with
+   schematic buffers, prescaler and detector (``signoff sim signoff/vco.toml
+   sleep --corner tt,slow,fast``). Each self-biased buffer sat at its trip
+   point, the detector stayed biased, and the VBP replica, its sink copy and
+   both varactor bias copies kept drawing. At fast DIV rested at 1.31 V, so the
+   prescaler's state asleep was left to chance.
+
+Core asleep
+   A switch in the source of each NMOS diode that an IREF copy feeds (the
+   VBP sink's diode and its matched sink, and both varactor bias diodes) cuts
+   each copy, because the copy then holds its node at VDD with no current. A
+   switch in the drain of a copy would not serve: its source sits at the
+   diode's 0.5 V, where neither an NMOS nor a PMOS switch turns on at slow. A
+   PMOS switch above the replica cuts the VBP divider, so VBP rests at VSS.
+   The core alone (schematic, EN falling at 20 ns) then drew 0.14 uA at tt,
+   0.10 uA at slow and 0.61 uA at fast beyond IREF.
+
+Low current
+   LP opens a 160 um PMOS in the drains of 10 of the 30 tail units, whose
+   gates stay on the reference diode. On the schematic core at slow the swing
+   bench read 1.320 Vpp in normal mode and 0.956 Vpp with LP high, and the
+   startup bench from the sleep state read 14.5 ns and 17.2 ns. The lp bench
+   read 0.888 Vpp at its smallest, 5 ns after LP rose, and 0.949 Vpp settled in
+   low current. When LP falls the swing rises back within 3 ns, because the
+   idle units' drains sit at VDD and only add charge to the tail node.
