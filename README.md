@@ -257,7 +257,8 @@ each knee) are what the rows ask for, and a coarser step saved no time there.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one supply for analog, prescaler and counter |
-| EN | input | CMOS | oscillator enable, active high |
+| EN | input | CMOS | enable, active high; low puts the whole macro to sleep |
+| LP | input | CMOS | low current, active high: the tail drops from 1.5 to 1.0 mA |
 | IREF | input | 50 uA | tail reference, drawn out of the pin in both states of EN |
 | CODE[3:0] | input | CMOS | bank code, code 0 gives the highest frequency |
 | VTUNE | input | 0 to VDD | fine tuning, frequency rises with VTUNE |
