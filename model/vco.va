@@ -3,11 +3,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vco(vp, vn, en, iref, code0, code1, code2, code3, vtune, vdd, vss);
+module vco(vp, vn, en, lp, iref, code0, code1, code2, code3, vtune, vdd, vss);
     inout vp, vn;
-    input en, iref, code0, code1, code2, code3, vtune;
+    input en, lp, iref, code0, code1, code2, code3, vtune;
     inout vdd, vss;
-    electrical vp, vn, en, iref, code0, code1, code2, code3, vtune, vdd, vss;
+    electrical vp, vn, en, lp, iref, code0, code1, code2, code3, vtune, vdd, vss;
 
     // tank
     parameter real l = 3.02e-9 from (0:inf);        // winding inductance
@@ -23,6 +23,10 @@ module vco(vp, vn, en, iref, code0, code1, code2, code3, vtune, vdd, vss);
     parameter real ilim0 = 2e-3 from (0:inf);       // limit current at code 0
     parameter real ilim15 = 2e-3 from (0:inf);      // limit current at code 15
     parameter real idd = 1.5e-3 from [0:inf);       // supply current when enabled
+    parameter real ilimlp0 = 1.3e-3 from (0:inf);   // low-current limit at code 0
+    parameter real ilimlp15 = 1.3e-3 from (0:inf);  // low-current limit at code 15
+    parameter real iddlp = 1.0e-3 from [0:inf);     // supply current in low current
+    parameter real isleep = 0 from [0:inf);         // supply current with EN low
     parameter real vcm = 0.6;                       // tank common mode
     parameter real rcm = 1e3 from (0:inf);          // common-mode bias resistance
     parameter real riref = 10e3 from (0:inf);       // IREF load to VDD
@@ -37,14 +41,15 @@ module vco(vp, vn, en, iref, code0, code1, code2, code3, vtune, vdd, vss);
 
     branch (vp, vn) ind, tank;
 
-    real supply, enable, code, tune, shape0, shape1, shape, capacitance;
-    real ilim, vlim, common;
+    real supply, enable, lowcurrent, code, tune, shape0, shape1, shape, capacitance;
+    real ilim, ilimlp, vlim, common;
 
     analog begin
         supply = V(vdd, vss);
 
         // Read the pins as smooth levels
         enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / vsharp));
+        lowcurrent = 0.5 * (1 + tanh((V(lp, vss) - 0.5 * supply) / vsharp));
         code = 0.5 * (1 + tanh((V(code0, vss) - 0.5 * supply) / vsharp))
              + 1.0 * (1 + tanh((V(code1, vss) - 0.5 * supply) / vsharp))
              + 2.0 * (1 + tanh((V(code2, vss) - 0.5 * supply) / vsharp))
@@ -61,13 +66,17 @@ module vco(vp, vn, en, iref, code0, code1, code2, code3, vtune, vdd, vss);
         V(ind) <+ l * ddt(I(ind));
         I(tank) <+ ddt(capacitance * V(tank)) + V(tank) / r;
 
-        // Limiting negative conductance
+        // Limiting negative conductance, with the low-current limits when LP is high
         ilim = ilim0 + (ilim15 - ilim0) * code / 15;
+        ilimlp = ilimlp0 + (ilimlp15 - ilimlp0) * code / 15;
+        ilim = ilim + (ilimlp - ilim) * lowcurrent;
         vlim = ilim * r / gain;
         I(tank) <+ -ilim * enable * tanh(V(tank) / vlim);
 
         // Start terms, an EN edge and a current that decays from time zero
-        I(tank) <+ -cedge * ddt(V(en, vss)) - istart * exp(-$abstime / tstart);
+        // Keep cedge inside ddt(). Written as cedge * ddt(V(en, vss)), the EN-edge
+        // kick was lost in OpenVAF's output once the LP level was read.
+        I(tank) <+ -ddt(cedge * V(en, vss)) - istart * exp(-$abstime / tstart);
 
         // Common mode, with no differential conductance
         common = 0.5 * (V(vp, vss) + V(vn, vss));
@@ -75,7 +84,7 @@ module vco(vp, vn, en, iref, code0, code1, code2, code3, vtune, vdd, vss);
         I(vn, vss) <+ (common - vcm) / rcm;
 
         // Supply and reference
-        I(vdd, vss) <+ idd * enable;
+        I(vdd, vss) <+ (idd + (iddlp - idd) * lowcurrent) * enable + isleep * (1 - enable);
         I(vdd, iref) <+ V(vdd, iref) / riref;
     end
 endmodule

@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from vcomeas import MeasureError, check_settled, read_points  # noqa: E402
+from vcomeas import ASLEEP_VPP, SLEEP_DELAY_NS, MeasureError, check_settled, read_points  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 DECKS = ROOT / "benches" / "model"
@@ -17,6 +17,9 @@ FIT_CODES = (0, 15)
 TUNE_ENDS = (0, 1)
 FIT_POINTS = tuple((code, tune) for code in FIT_CODES for tune in TUNE_ENDS)
 CHECK_POINTS = ((5, 0), (10, 1), (0, 0.5))
+LOW_TUNE = 0.5
+LOW_POINTS = tuple((code, LOW_TUNE) for code in FIT_CODES)
+AWAKE_RATIO = 10
 IREF_A = 50e-6
 SIM_TIMEOUT_S = 1800
 
@@ -38,10 +41,11 @@ def frequency_ghz(capacitance_f, inductance=INDUCTANCE_H):
     return 1 / (2 * math.pi * math.sqrt(inductance * capacitance_f)) / 1e9
 
 
-def point_at(points, code, tune):
-    found = [p for p in points if p.get("bank") == code and p.get("tune") == tune]
+def point_at(points, code, tune, lp=0):
+    found = [p for p in points if p.get("bank") == code and p.get("tune") == tune and p.get("lp", 0) == lp]
     if len(found) != 1:
-        raise MeasureError(f"{len(found)} points at code {code}, tune {tune}, where one was expected")
+        mode = " in low current" if lp else ""
+        raise MeasureError(f"{len(found)} points at code {code}, tune {tune}{mode}, where one was expected")
     return found[0]
 
 
@@ -109,6 +113,48 @@ def fit(points):
             "ilim0": ilim[low], "ilim15": ilim[high], "idd": idd, "vcm": vcm}
 
 
+def require(point, keys, run):
+    missing = [key for key in keys if key not in point]
+    if missing:
+        raise MeasureError(f"{run} has no {', '.join(missing)}: {point}")
+
+
+def fit_low_current(points):
+    """Limit currents and supply current in low current, from the runs at LOW_POINTS."""
+    low = [point_at(points, code, tune, lp=1) for code, tune in LOW_POINTS]
+    for point in low:
+        require(point, ("win_vpp", "idd_ma"), "a low-current run")
+    ilimlp0, ilimlp15 = (limit_current(point["win_vpp"] / 2) for point in low)
+    iddlp = sum(p["idd_ma"] for p in low) / len(low) * 1e-3 - IREF_A
+    if not iddlp > 0:
+        raise MeasureError(f"low-current core current {iddlp:.4g} A is not positive")
+    return {"ilimlp0": ilimlp0, "ilimlp15": ilimlp15, "iddlp": iddlp}
+
+
+def sleep_current(points):
+    """Core supply current less the reference pin's, from a window at least 1 us after EN fell."""
+    if len(points) != 1:
+        raise MeasureError(f"sleep needs one run, got {len(points)}")
+    point = points[0]
+    require(point, ("awake_ua", "awake_iref_ua", "win_vpp", "idd_ua", "iref_ua", "edge_ns", "window_from_ns"),
+            "the sleep run")
+    if not point["window_from_ns"] - point["edge_ns"] >= SLEEP_DELAY_NS:
+        raise MeasureError(f"the window starts {point['window_from_ns'] - point['edge_ns']:.4g} ns "
+                           f"after EN fell, where {SLEEP_DELAY_NS} ns is the least")
+    if not point["win_vpp"] < ASLEEP_VPP:
+        raise MeasureError(f"the tank swings {point['win_vpp']:.4g} Vpp asleep, against {ASLEEP_VPP} Vpp")
+    asleep = (point["idd_ua"] - point["iref_ua"]) * 1e-6
+    awake = (point["awake_ua"] - point["awake_iref_ua"]) * 1e-6
+    if not asleep >= 0:
+        raise MeasureError(f"sleep current {asleep:.4g} A is negative")
+
+    # An awake current near the sleep current means that EN never rose or never fell
+    if not awake > AWAKE_RATIO * asleep:
+        raise MeasureError(f"the core drew {awake:.4g} A before EN fell and {asleep:.4g} A after, "
+                           f"where {AWAKE_RATIO} times as much is the least awake")
+    return asleep
+
+
 def varactor_shape(volts, vdd, vmid, vknee):
     """Share of the varactor span left at volts, 1 at 0 V and 0 at VDD."""
     top = math.tanh((vdd - vmid) / vknee)
@@ -148,6 +194,12 @@ def calibrate(params, transistor, model):
         ratio = sum(point_at(transistor, code, tune)["win_vpp"] / point_at(model, code, tune)["win_vpp"]
                     for tune in TUNE_ENDS) / len(TUNE_ENDS)
         new[key] = params[key] * ratio
+
+    # Scale the low-current limits alike, from their own points
+    for code, key in zip(FIT_CODES, ("ilimlp0", "ilimlp15")):
+        ratio = (point_at(transistor, code, LOW_TUNE, lp=1)["win_vpp"] /
+                 point_at(model, code, LOW_TUNE, lp=1)["win_vpp"])
+        new[key] = params[key] * ratio
     return new
 
 
@@ -155,12 +207,12 @@ def percent(model, transistor):
     return 100 * abs(model - transistor) / abs(transistor)
 
 
-def agreement(transistor, model, points=CHECK_POINTS):
+def agreement(transistor, model, points=CHECK_POINTS, lp=0):
     """Worst error of each figure over the given (code, tune) points."""
     keys = {"freq_error_pct": "f_ghz", "vpp_error_pct": "win_vpp", "idd_error_pct": "idd_ma"}
     worst = dict.fromkeys(keys, 0.0)
     for code, tune in points:
-        ours, theirs = point_at(model, code, tune), point_at(transistor, code, tune)
+        ours, theirs = point_at(model, code, tune, lp), point_at(transistor, code, tune, lp)
         for name, key in keys.items():
             worst[name] = max(worst[name], percent(ours[key], theirs[key]))
     return worst
@@ -194,7 +246,8 @@ def edge_t90(points):
 
 
 def model_card(params):
-    names = ("l", "r", "gain", "c0", "clsb", "cvar", "vmid", "vknee", "ilim0", "ilim15", "idd", "vcm")
+    names = ("l", "r", "gain", "c0", "clsb", "cvar", "vmid", "vknee", "ilim0", "ilim15", "idd",
+             "ilimlp0", "ilimlp15", "iddlp", "isleep", "vcm")
     values = " ".join(f"{name}={params[name]:.8g}" for name in names if name in params)
     return f"* model parameters fitted by tools/model_bench.py\n.model vcomodel vco {values}\n"
 
@@ -244,15 +297,17 @@ def setup(folder):
 
 
 def fit_model(folder, vdd):
-    """Transistor runs, fit of the tank and the varactor knee, and one calibration pass."""
+    """Transistor runs, fit of the tank, the varactor knee, low current and sleep, and one calibration pass."""
     transistor = read_points(run_deck(folder, "transistor.sp", "transistor.log"), "transistor_point")
     for point in transistor:
         check_settled(point)
     params = fit(transistor)
+    params.update(fit_low_current(transistor))
     between = read_points(run_deck(folder, "shape.sp", "shape.log"), "shape_point")
     for point in between:
         check_settled(point)
     params.update(fit_shape(transistor, between, vdd))
+    params["isleep"] = sleep_current(read_points(run_deck(folder, "sleep.sp", "sleep.log"), "sleep_point"))
 
     # Calibrate once on the model
     (folder / "model_params.spice").write_text(model_card(params))
@@ -274,6 +329,8 @@ def main():
         t90 = edge_t90(model)
         figures = agreement(transistor, zero)
         figures["fit_error_pct"] = agreement(transistor, zero, FIT_POINTS)["freq_error_pct"]
+        low = agreement(transistor, zero, LOW_POINTS, lp=1)
+        figures.update({f"lp_{name}": value for name, value in low.items()})
     except (MeasureError, subprocess.TimeoutExpired) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -287,6 +344,10 @@ def main():
     figures["cvar_ff"] = params["cvar"] * 1e15
     figures["vmid_v"] = params["vmid"]
     figures["vknee_v"] = params["vknee"]
+    figures["ilimlp0_ma"] = params["ilimlp0"] * 1e3
+    figures["ilimlp15_ma"] = params["ilimlp15"] * 1e3
+    figures["iddlp_ma"] = params["iddlp"] * 1e3
+    figures["isleep_ua"] = params["isleep"] * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

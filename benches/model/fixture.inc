@@ -1,5 +1,5 @@
 * Model fit fixture: supplies, pins, core, inductor and the next stages
-.param code=0 tune=0 lp=0
+.param code=0 tune=0 lp=0 tsleep=1
 
 * supplies, one for each block so that each current is read alone
 vddc vddc 0 {vdd}
@@ -13,7 +13,8 @@ vtune vts 0 {tune*vdd}
 rtune vts vtune 1k
 vtm tms 0 0
 rtm tms tm 1k
-ven ens 0 {vdd}
+* EN falls at tsleep, long after every run but the sleep run's
+ven ens 0 pwl(0 {vdd} {tsleep} {vdd} {tsleep+50p} 0)
 ren ens en 1k
 vlp lps 0 {lp*vdd}
 rlp lps lp 1k

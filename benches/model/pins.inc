@@ -1,6 +1,7 @@
-* Reference and band-code pins through source resistance, from the code parameter
-iref iref 0 50u
-rirefout iref 0 1meg
+* Reference through a meter and band-code pins through source resistance, from the code parameter
+viref iref irefs 0
+iref irefs 0 50u
+rirefout irefs 0 1meg
 vc0 c0s 0 {vdd*(code - 2*floor(code/2))}
 rc0 c0s code0 1k
 vc1 c1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}

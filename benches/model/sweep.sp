@@ -6,15 +6,16 @@ VCO Verilog-A model tuning curve, every code with VTUNE in 50 mV steps up to VDD
 * supply
 vdd vdd 0 {vdd}
 
-* reference, code and other pins through source resistance, EN high from time zero
+* reference, code and other pins through source resistance, EN high from time zero and LP low
 .include pins.inc
 vtune vts 0 {min(0.05*step, vdd)}
 rtune vts vtune 1k
 ven ens 0 {vdd}
 ren ens en 1k
+rlp lp 0 1k
 
 * model, with no kick
-nvco vp vn en iref code0 code1 code2 code3 vtune vdd 0 vcomodel
+nvco vp vn en lp iref code0 code1 code2 code3 vtune vdd 0 vcomodel
 
 .control
 set num_threads=1

@@ -13,14 +13,18 @@ ikick vp vn pulse(0 5m 0.5n 20p 20p 100p 1)
 set num_threads=1
 save vp vn vddc#branch vddb#branch vddl#branch vddd#branch
 
-* fit points at codes 0 and 15, then code 5 at VTUNE 0, code 10 at VDD and code 0 at VDD/2
-set codes = ( 0 0 15 15 5 10 0 )
-set tunes = ( 0 1 0 1 0 1 0.5 )
-foreach index 1 2 3 4 5 6 7
+* fit points at codes 0 and 15, code 5 at VTUNE 0, code 10 at VDD and code 0 at VDD/2,
+* then codes 0 and 15 at VDD/2 in low current
+set codes = ( 0 0 15 15 5 10 0 0 15 )
+set tunes = ( 0 1 0 1 0 1 0.5 0.5 0.5 )
+set lows = ( 0 0 0 0 0 0 0 1 1 )
+foreach index 1 2 3 4 5 6 7 8 9
  set code = $codes[$index]
  set t = $tunes[$index]
+ set low = $lows[$index]
  alterparam code=$code
  alterparam tune=$t
+ alterparam lp=$low
  reset
  tran 5p 17n
  let vd = v(vp) - v(vn)
@@ -39,7 +43,7 @@ foreach index 1 2 3 4 5 6 7
  let bma = -ibuffers*1e3
  let lma = -iloads*1e3
  let dma = -idetector*1e3
- echo "transistor_point bank $code tune $t f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima buffers_ma $&bma loads_ma $&lma detector_ma $&dma"
+ echo "transistor_point bank $code tune $t lp $low f_ghz $&fghz pre_vpp $&apre win_vpp $&awin vcm $&cm idd_ma $&ima buffers_ma $&bma loads_ma $&lma detector_ma $&dma"
  destroy all
 end
 .endc
