@@ -18,14 +18,22 @@ PAIR_BUS = 2.0
 PAIR_N = dict(w=40, l=0.3, ng=4, units=2)
 PAIR_CC = 21.6
 PAIR_RG = 23.0
-TAIL = dict(w=960, l=0.5, ng=30, units=30)
+TAIL_A = dict(w=640, l=0.5, ng=20, units=20)
+TAIL_B = dict(w=320, l=0.5, ng=10, units=10)
 DIODE = dict(w=32, l=0.5, ng=1)
 SWITCH = dict(w=400, l=0.13, ng=10, units=2)
+LP_SWITCH = dict(w=160, l=0.13, ng=4)
 INV_P = dict(w=4, l=0.13, ng=1)
 INV_N = dict(w=2, l=0.13, ng=1)
+LP_BUFFER_P = dict(w=2, l=0.13, ng=1)
+LP_BUFFER_N = dict(w=1, l=0.13, ng=1)
+LP_DRIVER_P = dict(w=4, l=0.13, ng=1)
+LP_DRIVER_N = dict(w=2, l=0.13, ng=1)
 COPY = dict(w=32, l=0.5, ng=1)
 SINK = dict(w=50, l=1.0, ng=4)
+SINK_SWITCH = dict(w=10, l=0.13, ng=1)
 REPLICA = dict(w=5, l=0.13, ng=2)
+REPLICA_SWITCH = dict(w=40, l=0.13, ng=4)
 DROP = 5.5
 SLOPE = 8.3
 CVBP = 18.2
@@ -44,6 +52,8 @@ VAR_FEED = 11.5
 FEED_PITCH = 1.35
 BIAS_DIODE_A = dict(w=4, l=1.0, ng=1)
 BIAS_DIODE_B = dict(w=2.4, l=2.0, ng=1)
+BIAS_SWITCH_A = dict(w=10, l=0.13, ng=1)
+BIAS_SWITCH_B = dict(w=20, l=0.13, ng=2)
 BIAS_COPY_A = dict(w=32, l=0.5, ng=1)
 BIAS_COPY_B = dict(w=128, l=1.0, ng=4)
 BIAS_CAP_A = 18.2
@@ -276,8 +286,9 @@ def bus_bands(bottom, **widths):
 class Row:
     """Units side by side with dummies at both ends, sources on one band, drains and gates on buses above."""
 
-    def __init__(self, name, kind, spec, order, gap=1.0, dummies=True, others=None, drain_band=0.9):
+    def __init__(self, name, kind, spec, order, gap=1.0, dummies=True, others=None, drain_band=0.9, apart=()):
         self.drain_band = drain_band
+        self.apart = set(apart)
         units = spec.get("units", 1)
         self.unit = mos(kind, spec["w"] / units, spec["l"], spec["ng"] // units)
         others = others or {}
@@ -293,7 +304,7 @@ class Row:
         self.width = x - gap
         self.source_band = min(self.bands(device)[0] for _, _, device in self.slots)
 
-        # Strap the sources and the dummies on one band
+        # Strap the sources and the dummies on one band, leaving out the units kept apart
         for slot, x, device in self.slots:
             source, drain, gate_y = self.bands(device)
             xs = [x + stripe for stripe in (device.stripes if slot == "dummy" else device.sources())]
@@ -302,7 +313,8 @@ class Row:
                 box(self.cell, "m2", x, source[0], x + device.width, gate_y + 0.15)
                 left, bottom, right, top = device.gate
                 cuts(self.cell, "m1", x + left, bottom, x + right, top)
-        box(self.cell, "m2", 0, self.source_band[0], self.width, self.source_band[1])
+        for x0, x1 in self.joined():
+            box(self.cell, "m2", x0, self.source_band[0], x1, self.source_band[1])
 
         # Strap each drain, wide enough for the hookup via
         for slot, x, device in self.slots:
@@ -319,14 +331,30 @@ class Row:
         drain = min(self.drain_band, finger - 1.5)
         return (0.15, 0.15 + band), (finger - 0.15 - drain, finger - 0.15), finger + 0.35
 
+    def joined(self):
+        """Spans of x whose sources share the band: the whole row, or the runs between units kept apart."""
+        if not self.apart:
+            return [(0, self.width)]
+        spans, start, end = [], None, None
+        for slot, x, device in self.slots:
+            if slot in self.apart:
+                if start is not None:
+                    spans.append((start, end))
+                start = None
+                continue
+            start = x if start is None else start
+            end = x + device.width
+        return spans + ([(start, end)] if start is not None else [])
+
     def tap(self, well, join=True, left=0.0, right=None):
         """Tie strip under the row, on the source band unless join is False."""
         y0, y1 = -1.1, -0.6
         right = self.width if right is None else right
         tie(self.cell, left, y0, right, y1)
         if join:
-            box(self.cell, "m2", 0, y0, self.width, self.source_band[1])
-            cuts(self.cell, "m1", 0, y0, self.width, y1)
+            for x0, x1 in self.joined():
+                box(self.cell, "m2", x0, y0, x1, self.source_band[1])
+                cuts(self.cell, "m1", x0, y0, x1, y1)
         if well:
             box(self.cell, "nwell", -0.6, y0 - 0.3, self.width + 0.6, self.unit.finger + 0.31)
         else:
@@ -343,6 +371,9 @@ class Row:
     def hookups(self, buses, nets, wide_gates=False, wide_drains=False):
         """M3 from each unit's drain and gate to its bus; buses are name: (y0, y1), nets map a slot to (drain, gate).
 
+        A unit kept apart may name its source third, which then rises to its own bus from the left
+        end of the unit's source band.
+
         With wide_gates, a unit at least 2 um wide reaches its gate bus through via arrays along its
         gate strip and a 0.8 um riser, for gates that carry a tank current. With wide_drains, each
         drain riser is 0.7 um wide with two columns of vias, for drains on the tank.
@@ -354,8 +385,10 @@ class Row:
         for slot, x, device in self.slots:
             if slot == "dummy":
                 continue
-            drain, gate = nets[slot]
+            drain, gate, *source = nets[slot]
             x_drain, x_gate = self.vias(x, device)
+            if source:
+                self.source_riser(x, device, buses[source[0]])
             if device.width < 2:
                 # Carry a narrow unit's gate strip out into the gap, where its via fits
                 box(self.cell, "m1", x - 0.6, device.gate[1], x + device.gate[0] + 0.1, device.gate[3])
@@ -378,6 +411,15 @@ class Row:
                 box(self.cell, "m3", xv - half, low, xv + half, y1)
                 cuts(self.cell, "m2", xv - half, y0, xv + half, y1)
 
+
+    def source_riser(self, x, device, bus):
+        """M3 from the first source stripe of a unit kept apart up to its bus, clear of a gate via in the gap."""
+        band = self.bands(device)[0]
+        xs = x + device.stripes[0] - 0.02
+        box(self.cell, "m2", xs - 0.15, band[0], xs + 0.15, band[1])
+        cuts(self.cell, "m2", xs - 0.15, band[0], xs + 0.15, band[1])
+        box(self.cell, "m3", xs - 0.15, band[0], xs + 0.15, bus[1])
+        cuts(self.cell, "m2", xs - 0.15, bus[0], xs + 0.15, bus[1])
 
     def wide_gate(self, x, device, bus):
         """Gate strip to its bus through Via1 along the strip, a Metal2 pad and a wide riser."""
@@ -492,6 +534,7 @@ CFIX_CAP = 5.3
 GATE_BUS = 1.6
 PLATE_TAP = 3.0
 BIAS_GAP = 2.4
+SLEEP_X = -24.0
 
 
 def trunk(bit, inverted):
@@ -641,12 +684,16 @@ def draw_drivers(top, y0, y_top):
 
 
 def inverter(top, nmos, pmos, x, y0, pitch_up=4.3, stub=0.9):
-    """NMOS below, PMOS flipped above, gates joined on Metal1 to the left, output on Metal2 at x + 0.66."""
+    """NMOS below, PMOS flipped above, gates joined on Metal1 to the left, output on Metal2 at x + 0.66.
+
+    Returns the input pad on Metal2.
+    """
     place(top, nmos.cell, x, y0)
     place(top, pmos.cell, x, y0 + pitch_up, x_reflection=True)
     n_gate, p_gate = nmos.gate, pmos.gate
     box(top, "m1", x - 0.55, y0 + n_gate[1], x + n_gate[2], y0 + pitch_up - p_gate[1])
-    stack(top, x - 0.35, y0 + 1.65, "m1", "m2")
+    pad = (x - 0.35, y0 + n_gate[1] + 0.46)
+    stack(top, *pad, "m1", "m2")
     source_n, drain_n = nmos.stripes
     source_p, drain_p = pmos.stripes
     box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
@@ -656,12 +703,13 @@ def inverter(top, nmos, pmos, x, y0, pitch_up=4.3, stub=0.9):
         box(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
         cuts(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
     box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + pitch_up - 0.1)
+    return pad
 
 
 def draw_varactor(top, y_top):
     """Bias devices, varactor sections and feeds below the drivers, coupling MIMs and CFIX at the bottom.
 
-    Returns the lowest M5 edge and the heights where IREF and VBB enter the block.
+    Returns the lowest M5 edge and the heights where IREF, VBB and EN enter the block.
     """
     # Lay the VBB and VBA copies on their side, sources and well tie at the left end, gates and drains at the right end
     copy = Row("bias_copy", "pmos", BIAS_COPY_B, ["B", "A"], dummies=False,
@@ -680,9 +728,11 @@ def draw_varactor(top, y_top):
         box(top, layer, cx - 1.1, supply[1] - 0.2, cx - 0.6, supply[1] + 0.7)
     box(top, "nwell", cx - 1.4, supply[1], cx + copy.unit.finger + 0.31, supply[1] + 1.3)
 
-    # Feed its source and well from the VDD spine, its gate from the IREF line
-    box(top, "m2", -SPINE_X, supply[0], cx, supply[1])
-    stack(top, -SPINE_X, supply_y, "m2", "m4", width=2.0)
+    # Feed its source and well from the VDD spine along its top edge, clear of the bias switches,
+    # and its gate from the IREF line
+    feed = (supply[1] - 1.5, supply[1])
+    box(top, "m2", -SPINE_X, feed[0], cx, feed[1])
+    stack(top, -SPINE_X, 0.5 * sum(feed), "m2", "m4", width=2.0)
     box(top, "m2", cx + buses["IREF"][0], supply_y - 0.3, IREF_X + 0.3, supply_y + 0.3)
     cuts(top, "m2", IREF_X - 0.15, supply_y - 0.3, IREF_X + 0.15, supply_y + 0.3)
 
@@ -695,13 +745,12 @@ def draw_varactor(top, y_top):
         stack(top, riser, y, "m3", "m4")
         drain_y[slot] = y
 
-    # Place the two bias diodes right of the risers, buses out to them
-    diodes = Row("bias_diode", "nmos", BIAS_DIODE_A, ["A", "B"], dummies=False,
+    # Place the two bias diodes right of the risers, buses out to them, sources apart for the sleep switches
+    diodes = Row("bias_diode", "nmos", BIAS_DIODE_A, ["A", "B"], dummies=False, apart="AB",
                  others={"B": mos("nmos", BIAS_DIODE_B["w"], BIAS_DIODE_B["l"], BIAS_DIODE_B["ng"])})
     tall = max(device.finger for _, _, device in diodes.slots)
     buses = bus_bands(tall + 0.95, VBA=0.4, VBB=0.4)
     dx = VBB_X + 1.5
-    diodes.tap(well=False, right=SPINE_X - dx)
     diodes.hookups(buses, {"A": ("VBA", "VBA"), "B": ("VBB", "VBB")})
     dy = snap(supply[0] - 1.0 - buses["VBB"][1])
     place(top, diodes.cell, dx, dy)
@@ -710,6 +759,36 @@ def draw_varactor(top, y_top):
         b0, b1 = buses[net]
         box(top, "m2", x - 0.2, dy + b0, dx, dy + b1)
         stack(top, x, dy + 0.5 * (b0 + b1), "m2", "m4")
+
+    # Put both sleep switches left of the copy, their tie running on under the diodes to the VSS spine
+    switches = Row("bias_switch", "nmos", BIAS_SWITCH_A, ["A", "B"], dummies=False,
+                   others={"B": mos("nmos", **BIAS_SWITCH_B)})
+    switches.tap(well=False)
+    buses = bus_bands(switches.unit.finger + 0.95, VBAS=0.4, VBBS=0.4, EN=0.4)
+    switches.hookups(buses, {"A": ("VBAS", "EN"), "B": ("VBBS", "EN")})
+    place(top, switches.cell, SLEEP_X, dy)
+    switch_end = SLEEP_X + switches.width
+    diodes.tap(well=False, join=False, left=switch_end - dx, right=SPINE_X - dx)
+    box(top, "m2", EN_DOWN_X - 0.3, dy + buses["EN"][0], SLEEP_X, dy + buses["EN"][1])
+    cuts(top, "m2", EN_DOWN_X - 0.15, dy + buses["EN"][0], EN_DOWN_X + 0.15, dy + buses["EN"][1])
+
+    # Run each diode's source left along the band to a riser beside the switches,
+    # VBAS on Metal2 and VBBS over it on Metal3
+    route = (dy + 0.15, dy + 0.65)
+    for (slot, x, device), net, riser in zip(diodes.slots, ("VBAS", "VBBS"), (switch_end + 0.6, switch_end + 1.5)):
+        source = dx + x + device.stripes[0]
+        if net == "VBAS":
+            box(top, "m2", riser - 0.15, route[0], source + 0.125, route[1])
+            cuts(top, "m2", riser - 0.15, route[0], riser + 0.15, route[1])
+        else:
+            box(top, "m2", source - 0.15, route[0], source + 0.15, route[1])
+            cuts(top, "m2", source - 0.15, route[0], source + 0.15, route[1])
+            box(top, "m3", riser - 0.15, route[0], source + 0.15, route[1])
+        b0, b1 = buses[net]
+        box(top, "m3", riser - 0.15, route[0], riser + 0.15, dy + b1)
+        box(top, "m2", switch_end, dy + b0, riser + 0.15, dy + b1)
+        cuts(top, "m2", riser - 0.15, dy + b0, riser + 0.15, dy + b1)
+    en = (dy + buses["EN"][0], dy + buses["EN"][1])
 
     # Place the varactor row, sources and drains on VTUNE, gates of section A outermost
     row = Row("varactor", "nmos", VARACTOR, ["PA", "PB", "NB", "NA"], dummies=False)
@@ -835,7 +914,7 @@ def draw_varactor(top, y_top):
         box(top, "tm1", cap_left, near1, x_tm1 + 1.0, far)
         box(top, "tm2", cap_left, near2, LINE_EDGE, far)
         cuts(top, "tm1", cap_left, near2, x_tm1 - 0.1, far)
-    return {"bottom": min(b_bottom, fix) - 0.6, "iref": supply_y, "vbb": drain_y["B"]}
+    return {"bottom": min(b_bottom, fix) - 0.6, "iref": supply_y, "vbb": drain_y["B"], "en": en}
 
 
 def line_spans(bottom, top_edge, bank_top):
@@ -849,35 +928,55 @@ def line_spans(bottom, top_edge, bank_top):
     return spans + [(start, top_edge)]
 
 
-def side_bus(top, origin, flip, band, x_to, half=0.15):
-    """Carry a row bus on Metal2 out to a vertical at x_to, half wide; returns the bus's heights in the top cell."""
+def side_bus(top, origin, flip, band, x_to, half=0.15, far=None):
+    """Carry a row bus on Metal2 out to a vertical at x_to, half wide; returns the bus's heights in the top cell.
+
+    The bus runs over the row from its origin to far, by default the mirror of the origin about x = 0.
+    """
     x_row, y_row = origin
+    far = -x_row if far is None else far
     y_lo, y_hi = sorted((y_row + flip * band[0], y_row + flip * band[1]))
     reach = max(0.3, half + 0.05)
-    box(top, "m2", min(x_row, x_to - reach), y_lo, max(-x_row, x_to + reach), y_hi)
+    box(top, "m2", min(x_row, x_to - reach), y_lo, max(far, x_to + reach), y_hi)
     cuts(top, "m2", x_to - half, y_lo, x_to + half, y_hi)
     return y_lo, y_hi
 
 
 VBP_X = -0.9
 # Half widths of the side lines that carry the tail current; the rest are 0.3 um
-SIDE_HALF = {"TAIL": 0.4}
+SIDE_HALF = {"TAIL": 3.1, "TAILB": 2.05}
 CS_X = 25.35
 CS_HALF = 0.4
-SIDES = {"TAIL": -26.5, "VDD": -27.7, "ENB": -28.9, "IREF": IREF_X, "NB": 27.7, "EN": 28.9, "REP": 30.1}
+SIDES = {"TAIL": -24.1, "VDD": -27.7, "ENB": -28.9, "LPG": -30.1, "LP": -31.3, "IREF": IREF_X, "TAILB": 22.55,
+         "NB": 27.7, "EN": 28.9, "REP": 30.1}
+# EN also runs down the left edge to the varactor bias, under the VP line as IREF runs under VN
+EN_DOWN_X = -33.4
+# Mirror rows, A units on TAIL and B units on TAILB, with the reference diode near the middle
+TAIL_ROWS = ["AABAABADABAABAABWR", "ABAABAABAABAABACI"]
+# LP buffer left of the bias row; both stages take the pitch that the 4 um PMOS over the 2 um NMOS needs
+LP_BUFFER_X = -16.0
+LP_BUFFER_PITCH = 7.0
 
 
 def draw_tail(top, y0, cs_y):
-    """Enable switch, tail mirror and VBP bias above the pair; returns the top edge."""
+    """Enable and low-current switches, tail mirror and VBP bias above the pair.
+
+    Returns the top edge, the height of VBP and the heights where EN leaves for the varactor bias.
+    """
     spans = {net: [] for net in SIDES}
 
-    # Place the enable switch, flipped so that CS faces the pair
-    switch = Row("switch", "pmos", SWITCH, ["S"] * SWITCH["units"], dummies=False)
-    buses = bus_bands(switch.unit.finger + 1.0, CS=1.0, ENB=0.4)
-    sx, sy = snap(-0.5 * switch.width), y0 + buses["ENB"][1] + 0.2
-    switch.hookups(buses, {"S": ("CS", "ENB")})
+    # Place the enable switch with the low-current switch between its halves, flipped so that CS faces the pair
+    switch = Row("switch", "pmos", SWITCH, ["S", "L", "S"], dummies=False, others={"L": mos("pmos", **LP_SWITCH)})
+    buses = bus_bands(switch.unit.finger + 1.0, TAILB=2.0, CS=1.0, ENB=0.4, LPG=0.4)
+    sx, sy = snap(-0.5 * switch.width), y0 + max(high for _, high in buses.values()) + 0.2
+    switch.hookups(buses, {"S": ("CS", "ENB"), "L": ("TAILB", "LPG")})
     place(top, switch.cell, sx, sy, x_reflection=True)
     box(top, "nwell", sx - 1.5, sy - switch.unit.finger - 0.31, -sx + 1.5, sy + 0.6)
+
+    # Bridge the low-current switch's drain strap to its bus on Metal2 too, beside its gate via,
+    # since its single riser and vias alone cost about 5 mV at 0.5 mA
+    x, device = next((x, device) for slot, x, device in switch.slots if slot == "L")
+    box(switch.cell, "m2", x + 0.1, switch.bands(device)[1][0], x + 0.5 * device.width, buses["TAILB"][0])
 
     # Tie the well beside the switch, up into the mirror's tie
     for edge in (sx - 1.1, -sx + 0.6):
@@ -885,29 +984,42 @@ def draw_tail(top, y0, cs_y):
     for side in (-1, 1):
         _, y = side_bus(top, (sx, sy), -1, buses["CS"], side * CS_X, CS_HALF)
         box(top, "m3", side * CS_X - CS_HALF, cs_y, side * CS_X + CS_HALF, y)
-    spans["ENB"].append(side_bus(top, (sx, sy), -1, buses["ENB"], SIDES["ENB"]))
+    for net in ("ENB", "TAILB", "LPG"):
+        spans[net].append(side_bus(top, (sx, sy), -1, buses[net], SIDES[net], SIDE_HALF.get(net, 0.15)))
     spans["TAIL"].append(side_bus(top, (sx, sy), -1, switch.source_band, SIDES["TAIL"], SIDE_HALF["TAIL"]))
 
-    # Build the mirror array, reference diode near the middle, copy, replica and inverter PMOS at row ends
-    others = {"D": mos("pmos", DIODE["w"], DIODE["l"], DIODE["ng"]), "C": mos("pmos", COPY["w"], COPY["l"], COPY["ng"]),
-              "R": mos("pmos", REPLICA["w"], REPLICA["l"], REPLICA["ng"]),
-              "I": mos("pmos", INV_P["w"], INV_P["l"], INV_P["ng"])}
-    rows = [("T" * 7 + "D" + "T" * 8 + "R", {"REP": 0.4}), ("T" * 15 + "CI", {"NB": 0.4, "ENB": 0.4, "EN": 0.4})]
-    nets = {"T": ("TAIL", "IREF"), "D": ("IREF", "IREF"), "C": ("NB", "IREF"), "R": ("REP", "REP"), "I": ("ENB", "EN")}
+    # Double the source band on Metal3 from the TAIL line across the switch, where no riser runs
+    inner = SIDES["TAIL"] + SIDE_HALF["TAIL"]
+    box(top, "m3", inner - 0.1, sy - 3.0, -sx, sy - switch.source_band[0])
+    cuts(top, "m2", inner, sy - switch.source_band[1], -sx, sy - switch.source_band[0])
+
+    # Build the mirror array, the replica and its sleep switch at the end of one row, copy and inverter PMOS at the other's
+    others = {"B": mos("pmos", TAIL_B["w"] / TAIL_B["units"], TAIL_B["l"], TAIL_B["ng"] // TAIL_B["units"]),
+              "D": mos("pmos", **DIODE), "C": mos("pmos", **COPY), "R": mos("pmos", **REPLICA),
+              "W": mos("pmos", **REPLICA_SWITCH), "I": mos("pmos", **INV_P)}
+    extras = [{"REP": 0.4, "RS": 0.4, "ENB": 0.4}, {"NB": 0.4, "ENB": 0.4, "EN": 0.4}]
+    nets = {"A": ("TAIL", "IREF"), "B": ("TAILB", "IREF"), "D": ("IREF", "IREF"), "C": ("NB", "IREF"),
+            "R": ("REP", "REP", "RS"), "W": ("RS", "ENB"), "I": ("ENB", "EN")}
     y = sy + 1.5
-    if sum(order.count("T") for order, _ in rows) != TAIL["units"]:
-        raise SystemExit("vco_core: the mirror rows do not hold every tail unit")
+    for letter, spec in (("A", TAIL_A), ("B", TAIL_B)):
+        if sum(order.count(letter) for order in TAIL_ROWS) != spec["units"]:
+            raise SystemExit(f"vco_core: the mirror rows do not hold every {letter} unit of the tail")
     reach = 0.0
-    for index, (order, extra) in enumerate(rows):
-        row = Row(f"tail_{index}", "pmos", TAIL, list(order), dummies=False, others=others)
+    for index, (order, extra) in enumerate(zip(TAIL_ROWS, extras)):
+        row = Row(f"tail_{index}", "pmos", TAIL_A, list(order), dummies=False, others=others, apart="R")
         row.tap(well=True)
-        buses = bus_bands(row.unit.finger + 0.95, TAIL=1.0, IREF=0.4, **extra)
+        buses = bus_bands(row.unit.finger + 0.95, TAIL=1.0, TAILB=0.8, IREF=0.4, **extra)
         row.hookups(buses, nets)
         origin = (snap(-0.5 * row.width), y)
         place(top, row.cell, *origin)
         for net, band in buses.items():
-            spans[net].append(side_bus(top, origin, 1, band, SIDES[net], SIDE_HALF.get(net, 0.15)))
-        spans["VDD"].append(side_bus(top, origin, 1, (-1.1, row.source_band[1]), SIDES["VDD"]))
+            if net in SIDES:
+                spans[net].append(side_bus(top, origin, 1, band, SIDES[net], SIDE_HALF.get(net, 0.15)))
+        # Keep the supply band off the replica's source, which is apart on RS
+        far = origin[0] + row.joined()[-1][1]
+        spans["VDD"].append(side_bus(top, origin, 1, (-1.1, row.source_band[1]), SIDES["VDD"], far=far))
+        if "EN" in buses:
+            en_down = side_bus(top, origin, 1, buses["EN"], EN_DOWN_X)
         reach = max(reach, 0.5 * row.width)
         y += max(buses.values())[1] + 2.0
     array_top = y - 2.0
@@ -917,27 +1029,34 @@ def draw_tail(top, y0, cs_y):
     band = (array_top + 0.6 - origin[1], array_top + 1.1 - origin[1])
     tie(top, origin[0], origin[1] + band[0], -origin[0], origin[1] + band[1])
     cuts(top, "m1", origin[0], origin[1] + band[0], -origin[0], origin[1] + band[1])
-    spans["VDD"].append(side_bus(top, origin, 1, band, SIDES["VDD"]))
+    top_tie = side_bus(top, origin, 1, band, SIDES["VDD"])
+    spans["VDD"].append(top_tie)
     box(top, "nwell", -reach - 0.6, sy + 0.1, reach + 0.6, array_top + 1.4)
 
-    # Add the VBP bias NMOS and the enable inverter NMOS
-    bias = Row("bias", "nmos", SINK, ["N", "K", "I"], dummies=False,
-               others={"I": mos("nmos", INV_N["w"], INV_N["l"], INV_N["ng"])})
-    bias.tap(well=False, right=SPINE_X + 0.5 * bias.width)
-    buses = bus_bands(bias.unit.finger + 0.95, NB=0.4, VBP=0.4, ENB=0.4, EN=0.4)
-    bias.hookups(buses, {"N": ("NB", "NB"), "K": ("VBP", "NB"), "I": ("ENB", "EN")})
-    origin = (snap(-0.5 * bias.width), array_top + 3.5)
+    # Add the VBP bias NMOS with their sleep switches at either side, then the inverter NMOS
+    bias = Row("bias", "nmos", SINK, ["S", "N", "K", "T", "I"], dummies=False, apart="NK",
+               others={"S": mos("nmos", **SINK_SWITCH), "T": mos("nmos", **SINK_SWITCH), "I": mos("nmos", **INV_N)})
+    buses = bus_bands(bias.unit.finger + 0.95, NB=0.4, VBP=0.4, NBS=0.4, SKS=0.4, ENB=0.4, EN=0.4)
+    bias.hookups(buses, {"S": ("NBS", "EN"), "N": ("NB", "NB", "NBS"), "K": ("VBP", "NB", "SKS"), "T": ("SKS", "EN"),
+                         "I": ("ENB", "EN")})
+
+    # Centre the gap between xnb and xsink on the VBP riser, and run the row's tie on left under the LP buffer
+    sink_x = next(x for slot, x, _ in bias.slots if slot == "K")
+    origin = (snap(VBP_X + 0.5 - sink_x), array_top + 3.5)
+    right = origin[0] + bias.width
+    bias.tap(well=False, left=LP_BUFFER_X - 0.8 - origin[0], right=SPINE_X - origin[0])
     place(top, bias.cell, *origin)
-    box(top, "m2", -origin[0], origin[1] - 1.1, SPINE_X, origin[1] + bias.source_band[1])
+    box(top, "m2", right, origin[1] - 1.1, SPINE_X, origin[1] + bias.source_band[1])
     stack(top, SPINE_X, origin[1] - 0.85, "m1", "m4", width=2.0)
     for net in ("NB", "ENB", "EN"):
-        spans[net].append(side_bus(top, origin, 1, buses[net], SIDES[net]))
+        spans[net].append(side_bus(top, origin, 1, buses[net], SIDES[net], far=right))
+    draw_lp_buffer(top, origin[1], spans)
     vbp_y = origin[1] + 0.5 * sum(buses["VBP"])
     box(top, "m2", VBP_X - 0.3, vbp_y - 0.2, 5.0, vbp_y + 0.2)
     stack(top, VBP_X, vbp_y, "m2", "m4")
 
     # Drop from REP to VBP through the replica resistor
-    drop_y = origin[1] + buses["EN"][1] + 1.0
+    drop_y = origin[1] + max(buses.values())[1] + 1.0
     far = resistor(top, "rppd", DROP, SIDES["REP"], drop_y, -1)
     stack(top, SIDES["REP"], drop_y, "m1", "m3")
     spans["REP"].append((drop_y - 0.2, drop_y + 0.2))
@@ -955,18 +1074,19 @@ def draw_tail(top, y0, cs_y):
     box(top, "m1", end - 0.15, origin[1] - 1.1, end + 0.15, slope_y)
 
     # Join the row buses on side verticals, pins at the top edge
+    pins = ("IREF", "EN", "LP")
     for net, ys in spans.items():
         x, half = SIDES[net], SIDE_HALF.get(net, 0.15)
         low, high = min(y for y, _ in ys) - 0.05, max(y for _, y in ys) + 0.05
-        box(top, "m3", x - half, low, x + half, edge if net in ("IREF", "EN") else high)
-    for net in ("IREF", "EN"):
+        box(top, "m3", x - half, low, x + half, edge if net in pins else high)
+    for net in pins:
         pin(top, net, "m3", SIDES[net] - 0.15, edge - 1.0, SIDES[net] + 0.15, edge)
-    # Feed each mirror row's sources straight from the VDD spine, since the tail's
-    # 1.5 mA through the side line would cost the tail its headroom at slow
+    # Feed each mirror row's sources and the LP buffer's well straight from the VDD spine, since
+    # the tail's 1.5 mA through the side line would cost the tail its headroom at slow
     for y_lo, y_hi in spans["VDD"]:
         box(top, "m2", -SPINE_X - 1.0, y_lo, SIDES["VDD"], y_hi)
         tap(top, -SPINE_X - 1.0, y_lo, -SPINE_X + 1.0, y_hi, "m2", "m4")
-    vdd_y = 0.5 * sum(spans["VDD"][-1])
+    vdd_y = 0.5 * sum(top_tie)
     stack(top, SIDES["VDD"], vdd_y, "m3", "m4")
     box(top, "m4", -SPINE_X, vdd_y - 0.2, SIDES["VDD"], vdd_y + 0.2)
 
@@ -978,7 +1098,31 @@ def draw_tail(top, y0, cs_y):
     stack(top, VBP_X, island, "m4", "tm1")
     box(top, "m4", 0.5 * CVBP - 2.0, cap_y + 2.0, SPINE_X, cap_y + 4.0)
     cuts(top, "m4", 0.5 * CVBP - 0.6, cap_y + 2.0, 0.5 * CVBP - 0.2, cap_y + 4.0)
-    return edge, vbp_y
+    return edge, vbp_y, en_down
+
+
+def draw_lp_buffer(top, y0, spans):
+    """LP pin buffer left of the bias row, LP to LPB to LPG in two inverters on the bias row's tie."""
+    x0, x1 = LP_BUFFER_X, LP_BUFFER_X + 2.0
+    pitch = LP_BUFFER_PITCH
+    pad_lp = inverter(top, mos("nmos", **LP_BUFFER_N), mos("pmos", **LP_BUFFER_P), x0, y0, pitch_up=pitch)
+    pad_lpb = inverter(top, mos("nmos", **LP_DRIVER_N), mos("pmos", **LP_DRIVER_P), x1, y0, pitch_up=pitch)
+
+    # Tie the well above the PMOS and feed it from the VDD line
+    tie_y = (y0 + pitch + 0.6, y0 + pitch + 1.2)
+    tie(top, x0 - 0.8, tie_y[0], x1 + 1.6, tie_y[1])
+    cuts(top, "m1", x0 - 0.8, tie_y[0], x1 + 1.6, tie_y[1])
+    box(top, "nwell", x0 - 1.1, y0 + 2.5, x1 + 1.9, tie_y[1] + 0.3)
+    spans["VDD"].append(side_bus(top, (x0 - 0.8, 0), 1, tie_y, SIDES["VDD"], far=x1 + 1.6))
+
+    # Join LPB to the second input, LP in from its line and LPG out under the buffer to its line
+    box(top, "m2", x0 + 0.51, pad_lpb[1] - 0.2, pad_lpb[0], pad_lpb[1] + 0.2)
+    spans["LP"].append(side_bus(top, (pad_lp[0], 0), 1, (pad_lp[1] - 0.2, pad_lp[1] + 0.2), SIDES["LP"],
+                                far=pad_lp[0]))
+    out = x1 + 0.66
+    low = (y0 - 2.0, y0 - 1.6)
+    box(top, "m2", out - 0.15, low[0], out + 0.15, y0 + 0.1)
+    spans["LPG"].append(side_bus(top, (out + 0.15, 0), 1, low, SIDES["LPG"], far=out + 0.15))
 
 
 def main():
@@ -990,7 +1134,7 @@ def main():
     for side in (-1, 1):
         box(top, "m2", side * (CS_X + CS_HALF), -1.1, -side * 0.5, 1.05)
         cuts(top, "m2", side * CS_X - CS_HALF, -1.1, side * CS_X + CS_HALF, 1.05)
-    edge, vbp_y = draw_tail(top, pair["top"] + 1.0, -1.1)
+    edge, vbp_y, en_down = draw_tail(top, pair["top"] + 1.0, -1.1)
     stack(top, VBP_X, pair["vbp"], "m1", "m4")
     box(top, "m4", VBP_X - 0.2, pair["vbp"], VBP_X + 0.2, vbp_y)
 
@@ -1004,9 +1148,11 @@ def main():
     block = draw_varactor(top, driver_y - DRIVER_PITCH - 2.3)
     bottom = block["bottom"] - 1.0
 
-    # Join VBB from the block up to the drivers' rail, and IREF from the tail down to the copy
+    # Join VBB from the block up to the drivers' rail, IREF from the tail down to the copy,
+    # and EN from the mirror down to the bias switches
     box(top, "m4", VBB_X - 0.2, block["vbb"], VBB_X + 0.2, driver_y + 4.8)
     box(top, "m3", IREF_X - 0.15, block["iref"] - 0.3, IREF_X + 0.15, edge)
+    box(top, "m3", EN_DOWN_X - 0.15, block["en"][0] - 0.05, EN_DOWN_X + 0.15, en_down[1] + 0.05)
 
     # Draw the tank lines, supply spines and their pins
     for side, net in ((-1, "VP"), (1, "VN")):

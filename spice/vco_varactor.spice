@@ -10,7 +10,7 @@ xcba VBA VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 * high bias from an IREF copy into a long diode
 xcopyb VBB IREF VDD VDD sg13_lv_pmos w=128u l=1u ng=4 as=33.92p ad=24.32p ps=194.12u pd=129.52u ; 32 um fingers at L 1, 130 to 140 uA from slow to fast; only about 0.1 V is left across it at slow, so VBB follows VDD there
 xdiodeb VBB VBB VBBS VSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; about 54 uA/um at L 2, VBB 0.94 to 1.00 V at slow, 1.03 to 1.07 at tt, 1.10 to 1.15 at fast, so that the upper knee rises with the supply range
-xswb VBBS EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=4.2p ad=3.4p ps=24.94u pd=10.34u ; sleep switch at the diode's source, two 10 um fingers, about 3 mV at 140 uA; asleep VBB rests at VDD
+xswb VBBS EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; sleep switch at the diode's source, two 10 um fingers, about 3 mV at 140 uA; asleep VBB rests at VDD
 xcbb VBB VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
 * section A, the lower knee, set by VBA
