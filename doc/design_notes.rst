@@ -910,3 +910,20 @@ Low current
    read 0.888 Vpp at its smallest, 5 ns after LP rose, and 0.949 Vpp settled in
    low current. When LP falls the swing rises back within 3 ns, because the
    idle units' drains sit at VDD and only add charge to the tail node.
+
+Core redrawn for the new devices
+   The 20 normal and 10 low-current tail units are interleaved in the two
+   mirror rows (ten and five a row), with the reference diode near the middle
+   of the first. The low-current switch sits between the two halves of the
+   enable switch and shares its TAIL band. The first TAIL and TAILB wiring lost
+   about 12 and 10 mV between the units' drains and the switches on the
+   resistive extraction at slow, where the tail has 0.17 V of headroom. Wider
+   Metal3 lines, a strap over the switch's source band and a Metal2 bridge to
+   the low-current switch's drains brought both to about 4 mV. The sleep
+   switches of the VBP bias sit beside their diodes in the bias row, and those
+   of the varactor biases in a small row beside the bias copies, reached by a
+   new EN line under the VP line. The core grew from 458.2 to 467.0 um in
+   height (33,620 um2 from LVS), with every tank connection kept as it was.
+   DRC, LVS and the kit-rule script are clean. The planted faults' hunks were
+   regenerated, and the tail fault now keeps 5 of the 20 normal units and 3 of
+   the 10 low-current units.
