@@ -12,18 +12,19 @@ ctank in 0 1.5p
 
 * Loop broken at the first inverter's gate. vinj and iinj are the voltage and current
 * injections of Middlebrook's double-injection method, and vinj keeps the DC loop closed.
-xcore in fb gate out vdd 0 vco_buffer_core
+* EN tied to the supply on both copies, so that the buffer and prescaler run
+xcore in fb gate out vdd vdd 0 vco_buffer_core
 vinj gate fb dc 0 ac 0
 iinj 0 gate dc 0 ac 0
-xpre out div vdd 0 vco_prescaler
+xpre out div vdd vdd 0 vco_prescaler
 
 * Start-up copy on a supply that ramps from 0 to vdd between 10 and 12 ns
 vramp vddr 0 pwl(0 0 10n 0 12n {vdd})
 vtankr tankr 0 pwl(0 0 10n 0 12n {vdd/2})
 rtankr tankr inr 300
 ctankr inr 0 1.5p
-xbuf inr outr vddr 0 vco_buffer
-xprer outr divr vddr 0 vco_prescaler
+xbuf inr outr vddr vddr 0 vco_buffer
+xprer outr divr vddr vddr 0 vco_prescaler
 
 .control
 set num_threads=1

@@ -33,10 +33,10 @@ xind vp vn 0 tank_inductor
 .include ../spice/vco_load.spice
 .include ../spice/vco_buffer.spice
 .include ../spice/vco_detector.spice
-xbufp vp clkp vdd 0 vco_buffer
-xbufn vn clkn vdd 0 vco_buffer
+xbufp vp clkp en vdd 0 vco_buffer
+xbufn vn clkn en vdd 0 vco_buffer
 xloadp clkp vdd 0 vco_load
 xloadn clkn vdd 0 vco_load
-xdetector vp vn tm det dref vdd 0 vco_detector
+xdetector vp vn en tm det dref vdd 0 vco_detector
 cdet det 0 10p
 cdref dref 0 10p

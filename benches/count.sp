@@ -1,5 +1,6 @@
 VCO counting run: whole circuit on transistors with the counter RTL in Icarus
 .include ../spice/vco_top.spice
+.param lp=0
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -21,9 +22,12 @@ vtune vts 0 {vdd}
 rtune vts vtune 1k
 vtm tms 0 pwl(0 0 5n 0 5.2n {vdd})
 rtm tms tm 1k
+* low current when lp = 1
+vlp lps 0 {lp*vdd}
+rlp lps lp 1k
 
 * circuit, inductor and tester loads
-xtop vp vn en iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
+xtop vp vn en lp iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
 xl vp vn 0 tank_inductor
 cdet det 0 10p
 cdref dref 0 10p

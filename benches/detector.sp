@@ -4,7 +4,9 @@ VCO detector slope: differential 2.44 GHz drive from 0.3 to 1.5 Vpp, test mode o
 * supply
 vdd vdd 0 {vdd}
 
-* test mode through source resistance
+* enable held high and test mode, through source resistance
+ven ens 0 {vdd}
+ren ens en 1k
 vtm tms 0 {vdd}
 rtm tms tm 1k
 
@@ -15,7 +17,7 @@ rsp sp vp 50
 rsn sn vn 50
 
 * detector and pin loads
-xdet vp vn tm det dref vdd 0 vco_detector
+xdet vp vn en tm det dref vdd 0 vco_detector
 cdet det 0 10p
 cdref dref 0 10p
 

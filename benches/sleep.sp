@@ -1,5 +1,6 @@
 VCO sleep current: whole circuit running, then EN low for 1.5 us with IREF flowing
 .include ../spice/vco_top.spice
+.param lp=0
 
 * supply, and the reference drawn out of its pin through a meter
 vdd vdd 0 {vdd}
@@ -24,9 +25,12 @@ vtune vts 0 {0.5*vdd}
 rtune vts vtune 1k
 vtm tms 0 {vdd}
 rtm tms tm 1k
+* low current when lp = 1
+vlp lps 0 {lp*vdd}
+rlp lps lp 1k
 
 * circuit, inductor and pin loads
-xtop vp vn en iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
+xtop vp vn en lp iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
 xind vp vn 0 tank_inductor
 cdiv div 0 10f
 cdet det 0 10p

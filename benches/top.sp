@@ -1,6 +1,6 @@
 VCO whole circuit from the enable edge at both tuning extremes
 .include ../spice/vco_top.spice
-.param code0=0 code1=0 code2=0 code3=0 tune=0 nsigma=0 rshort=1e12
+.param code0=0 code1=0 code2=0 code3=0 tune=0 nsigma=0 rshort=1e12 lp=0 tm=0
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -20,11 +20,14 @@ vc3 c3s 0 {code3*vdd}
 rc3 c3s code3 1k
 vtune vts 0 {tune*vdd}
 rtune vts vtune 1k
-vtm tms 0 0
+vtm tms 0 {tm*vdd}
 rtm tms tm 1k
+* low current when lp = 1
+vlp lps 0 {lp*vdd}
+rlp lps lp 1k
 
 * macro, inductor and pin loads
-xtop vp vn en iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
+xtop vp vn en lp iref code0 code1 code2 code3 vtune div tm det dref vdd 0 vco_top
 xind vp vn 0 tank_inductor
 cdiv div 0 10f
 cdet det 0 10p

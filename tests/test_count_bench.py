@@ -20,7 +20,7 @@ F_OSC = 2.7e9
 # measurement can be held to a frequency and a divided clock that are known exactly.
 # A small tone runs from the start and the full swing is added after the delay.
 STAND_IN = """\
-.subckt vco_top VP VN EN IREF CODE0 CODE1 CODE2 CODE3 VTUNE DIV TM DET DREF VDD VSS
+.subckt vco_top VP VN EN LP IREF CODE0 CODE1 CODE2 CODE3 VTUNE DIV TM DET DREF VDD VSS
 vpsmall VP PLARGE sin(0.6 0.01 {f_osc} 0 0 0)
 vplarge PLARGE 0 sin(0 0.44 {f_osc} {delay} 0 0)
 vnsmall VN NLARGE sin(0.6 -0.01 {f_osc} 0 0 0)

@@ -21,10 +21,10 @@ rlp lps lp 1k
 * core, inductor and the next stages
 xcore vp vn en lp iref code0 code1 code2 code3 vtune vddc 0 vco_core
 xind vp vn 0 tank_inductor
-xbufp vp clkp vddb 0 vco_buffer
-xbufn vn clkn vddb 0 vco_buffer
+xbufp vp clkp en vddb 0 vco_buffer
+xbufn vn clkn en vddb 0 vco_buffer
 xloadp clkp vddl 0 vco_load
 xloadn clkn vddl 0 vco_load
-xdetector vp vn tm det dref vddd 0 vco_detector
+xdetector vp vn en tm det dref vddd 0 vco_detector
 cdet det 0 10p
 cdref dref 0 10p
