@@ -7,23 +7,30 @@ xccn GN VN cap_cmim w=28u l=28u ; matches xccp
 
 * gate bias at 2/3 VDD
 xrdt VT VB VSS rhigh w=0.5u l=25u b=0 ; divider unit, about 75 kohm
-xdvsw VT ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sleep switch above the divider, about 1 kohm at full Vgs (pmos_tt), 5 mV at 5 uA moves VB 3 mV lower, for followers and replica alike; asleep VB rests at VSS
+xdvsw VT ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sleep switch above the divider, about 1 kohm at full Vgs (pmos_tt), 5 mV at 5 uA moves VB 3 mV lower, for followers and replica alike
 xrdb1 VB DIV VSS rhigh w=0.5u l=25u b=0 ; divider unit
-xrdb2 DIV VSS VSS rhigh w=0.5u l=25u b=0 ; divider unit, 5 uA in the divider
+xrdb2 DIV DVS VSS rhigh w=0.5u l=25u b=0 ; divider unit, 5 uA in the divider
+xdbsw DVS EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sleep switch below the divider, under 1 mV at 5 uA (nmos_tt), so that the keeper alone holds VB asleep
 xcvb VB VSS cap_cmim w=10u l=10u ; 150 fF, holds VB against gate kickback
+
+* keeper that holds VB and the gates charged asleep
+xrkt VDD VB VSS rhigh w=0.5u l=450u b=0 ; about 1.35 Mohm, 0.3 uA at tt; without it VB and the gates fall to VSS asleep and take about 1 us to return through the divider
+xrkb1 VB KM VSS rhigh w=0.5u l=450u b=0 ; keeper unit, 2/3 VDD as the divider
+xrkb2 KM VSS VSS rhigh w=0.5u l=450u b=0 ; keeper unit
 xrbp GP VB VSS rhigh w=0.5u l=10u b=0 ; about 30 kohm, keeps the gate recovery near 35 ns
 xrbn GN VB VSS rhigh w=0.5u l=10u b=0 ; matches xrbp
 
 * detector followers on a shared hold node
-xfp VDD GP HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; gm/ID 24 at L 0.13 (nmos_tt), 37.5 uA, weak inversion for a sharp peak
-xfn VDD GN HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; matches xfp
+xfhead VDDF ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; sleep switch above the three followers' drains, about 30 mV at 112 uA at tt, where the followers have 0.8 V to spare; asleep their gates stay at VB
+xfp VDDF GP HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; gm/ID 24 at L 0.13 (nmos_tt), 37.5 uA, weak inversion for a sharp peak
+xfn VDDF GN HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; matches xfp
 xch HOLD VSS cap_cmim w=26u l=26u ; 1 pF, ripple about 6 mV pp at 0.9 Vpp
 xsd HOLD NB VSS VSS sg13_lv_nmos w=50u l=1u ng=8 as=11.38p ad=9.5p ps=66.14u pd=53.04u ; 8 bias units, 75 uA, gm/ID 16 at L 1.0 (nmos_tt)
 
 * replica follower, same gate network without signal
 xccr GR VSS cap_cmim w=28u l=28u ; matches xccp
 xrbr GR VB VSS rhigh w=0.5u l=10u b=0 ; matches xrbp
-xfr VDD GR REP VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; as xfp, at its current density (nmos_tt)
+xfr VDDF GR REP VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; as xfp, at its current density (nmos_tt)
 xchr REP VSS cap_cmim w=18.5u l=18.5u ; 0.5 pF, half of xch for half the current
 xsr REP NB VSS VSS sg13_lv_nmos w=25u l=1u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; 4 bias units, 37.5 uA, gm/ID 16 at L 1.0 (nmos_tt)
 
