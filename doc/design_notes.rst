@@ -927,3 +927,34 @@ Core redrawn for the new devices
    DRC, LVS and the kit-rule script are clean. The planted faults' hunks were
    regenerated, and the tail fault now keeps 5 of the 20 normal units and 3 of
    the 10 low-current units.
+
+Sleep gating of the periphery
+   With only the core gated, EN low left 452 uA in the whole circuit at tt,
+   90 uA at slow and 1,392 uA at fast (sleep bench, schematic throughout),
+   because each self-biased buffer sat at its trip point and the detector
+   stayed biased. Each block now makes its own ENB. A buffer holds FB at VSS
+   and opens a 16 um header above the first inverter's PMOS, so that the
+   120 kohm resistor holds B at VSS with no current and OUT rests low. The
+   header drops 11 mV at tt and 27 mV at fast and costs at most 1.4 degrees of
+   the loop's phase margin. Each TSPC stage pulls its OUT low, which leaves X
+   and Y high with no device in conflict while its clock is low, and DIV comes
+   from a NOR of Q16 and ENB. The detector's test-mode gates take TM AND EN,
+   so that DET and DREF are released asleep with TM high too.
+
+Detector bias after the enable edge
+   The first gating cut the detector's divider at VDD, so that VB and the
+   follower gates rested at VSS. VB then came back through the divider's
+   50 kohm into the 3.5 pF of the three gate networks, and reached only 0.53 V
+   100 ns after EN rose at tt, against 0.80 V settled (a deck of the detector
+   alone, driven by a 1.2 Vpp tank whose common mode steps from 0 to 0.5 V at
+   the edge). A divider of a quarter of the resistance brought VB to 0.70 V at
+   100 ns and settled DET - DREF no sooner at slow. The divider is now cut at
+   both ends, and a keeper divider of 4 Mohm (0.3 uA at tt) holds VB and the
+   gates at 2/3 VDD asleep, while a header cuts the followers' drains. The
+   tank's common-mode step at the edge still lifts VB to about 1.0 V, as it
+   did before any gating. DET - DREF is then within 0.3 mV of its settled
+   value 200 ns after the edge at tt and 1 mV at fast, but 39 mV high at slow
+   after 400 ns, so a tester reads the detector at least 1 us after EN rises.
+   The sleep bench (extracted core, schematic periphery) reads 0.56, 0.34 and
+   1.84 uA at tt, slow and fast with the keeper, and the detector bench's
+   slope is 0.1549 to 0.1808 V/Vpp, met.
