@@ -954,7 +954,8 @@ Detector bias after the enable edge
    tank's common-mode step at the edge still lifts VB to about 1.0 V, as it
    did before any gating. DET - DREF is then within 0.3 mV of its settled
    value 200 ns after the edge at tt and 1 mV at fast, but 39 mV high at slow
-   after 400 ns, so a tester reads the detector at least 1 us after EN rises.
+   after 200 ns and 36 mV after 400 ns, so a tester reads the detector at
+   least 1 us after EN rises.
    The sleep bench (extracted core, schematic periphery) reads 0.56, 0.34 and
    1.84 uA at tt, slow and fast with the keeper, and the detector bench's
    slope is 0.1549 to 0.1808 V/Vpp, met.
