@@ -10,10 +10,12 @@ covers 2.36 to 2.52 GHz at every corner. The varactor is split into two
 sections on VSS-referenced gate biases with offset knees, so that a PLL that
 locks it anywhere in the VTUNE range sees KVCO within twice its mean. A test
 mode reports the amplitude on DC pins and counts the divided clock over a
-reference window, so that a tester can screen every band code.
+reference window, so that a tester can screen every band code. EN low puts the
+whole macro to sleep, and LP high runs the core at 1.0 mA instead of 1.5 mA
+for a short link.
 
 ```
-   IREF --> [ diode | tail 1:30 ] --[ EN series switch ]--+ (1.5 mA)
+   IREF --> [ diode | tail 20 + 10 --[ LP drain switch ] ] --[ EN series switch ]--+ (1.5 or 1.0 mA)
         \-> [ replica | rppd divider ] --> VBP            |
         \-> [ copies | diodes + MIM ] --> VBA, VBB (varactor gates, 18 kohm feeds)
                                       [ PMOS pair, gates Cc-coupled, biased at VBP ]
@@ -188,7 +190,8 @@ Longer runs are make targets outside CI.
 | `make sweep` | runs every code with VTUNE in 50 mV steps on the model cards that the last sign-off run fitted at tt, slow and fast (build/sweep/) |
 | `make logic` | runs the counter's self-checking testbench and reset test in Icarus |
 | `make flow` | takes the counter through the kit's OpenROAD flow and times it at slow and fast |
-| `make datasheet RUN=... SWEEP_RUN=... LABEL=...` | writes the datasheet's tables and plots from a sign-off run's records (`SIGNOFF_RECORDS`, default build/signoff) and the sweep |
+| `make modes` | runs swing, startup, pnoise and top with LP high, the lp bench, and top with TM high, at tt, slow and fast (build/modes/), and goes on past a failed run |
+| `make datasheet RUN=... SWEEP_RUN=... MODES_RUN=... LABEL=...` | writes the datasheet's tables and plots from a sign-off run's records (`SIGNOFF_RECORDS`, default build/signoff), the sweep and make modes |
 
 The build needs ngspice 45, OpenVAF, Icarus Verilog, KLayout, Magic and netgen,
 Yosys, OpenROAD and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP
