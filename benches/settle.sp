@@ -7,7 +7,7 @@ ven ens 0 pulse(0 {vdd} 1u 200p 200p 1 2)
 ren ens en 1k
 
 * tank thermal noise through a transconductance, as in the start-up run
-vnoise unit 0 dc 0 trrandom(2 20p 0.99u 1 0)
+vnoise unit 0 dc 0 trrandom(2 50p 0.99u 1 0)
 gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run
@@ -28,7 +28,7 @@ alterparam rshort=1
 reset
 noise v(vp,vn) vnoiseref lin 1 2.44e9 2.44e9
 let density = onoise_spectrum^2/4
-let sigma = sqrt(density/(2*20e-12))
+let sigma = sqrt(density/(2*50e-12))
 set sigma = "$&sigma"
 destroy all
 

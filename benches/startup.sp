@@ -10,7 +10,8 @@ ren ens en 1k
 * A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
 * voltage drives a transconductance instead. The run reads the transconductance's own
 * current, so a missing drive fails it.
-vnoise unit 0 dc 0 trrandom(2 20p 0.99u 1 0)
+* Steps of 50 ps hold a 10 GHz band, well past the tank's, at a third less run time than 20 ps.
+vnoise unit 0 dc 0 trrandom(2 50p 0.99u 1 0)
 gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run
@@ -46,7 +47,7 @@ foreach setting 0 1
  reset
  noise v(vp,vn) vnoiseref lin 1 2.44e9 2.44e9
  let density = onoise_spectrum^2/4
- let sigma = sqrt(density/(2*20e-12))
+ let sigma = sqrt(density/(2*50e-12))
  echo "startup_noise setting $setting density_a2hz $&density sigma_a $&sigma"
 
  * grow from noise after the enable edge

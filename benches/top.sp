@@ -37,9 +37,10 @@ cdref dref 0 10p
 * A current source with trrandom gives a wrong rms in ngspice, so a unit Gaussian
 * voltage drives a transconductance instead. The run reads the transconductance's own
 * current, so a missing drive fails it.
+* Steps of 50 ps hold a 10 GHz band, well past the tank's, at a third less run time than 20 ps.
 * Its steps start 5 ps off the grid of the EN edge, because a noise step that falls on
 * the edge's breakpoint stopped the run at slow with "timestep too small".
-vnoise unit 0 dc 0 trrandom(2 20p 4.005n 1 0)
+vnoise unit 0 dc 0 trrandom(2 50p 4.005n 1 0)
 gnoise vp vn unit 0 {nsigma}
 
 * noiseless shorts, closed only for the noise sizing run
@@ -72,7 +73,7 @@ foreach setting 0 1
  reset
  noise v(vp,vn) vnoiseref lin 1 2.44e9 2.44e9
  let density = onoise_spectrum^2/4
- let sigma = sqrt(density/(2*20e-12))
+ let sigma = sqrt(density/(2*50e-12))
  set sigma = "$&sigma"
  destroy all
 

@@ -959,3 +959,49 @@ Detector bias after the enable edge
    The sleep bench (extracted core, schematic periphery) reads 0.56, 0.34 and
    1.84 uA at tt, slow and fast with the keeper, and the detector bench's
    slope is 0.1549 to 0.1808 V/Vpp, met.
+
+Run time with the modes
+   The CI run at commit f8f2223 spent 10,208 core-seconds on the rows of
+   signoff/vco.toml, 103 on signoff/vco_core.toml and 3,180 on the six planted
+   faults, 13,491 in all against the plan's 11,000, and took 3,101 s on eight
+   cores. A swing run at tt alone took 26 s, against 20 s at commit 7d77a68 on
+   the same machine. On the schematic the core's new devices added about a
+   tenth to a run's time and the periphery's sleep devices about a fifth
+   (9, 10 and 12 s for the old circuit, the new core with the old periphery,
+   and the new circuit), because every bench that holds the core also holds
+   both buffers, their loads and the detector. Three attempts were made to win
+   the time back, each at one corner on the extracted core (``signoff sim``,
+   2026-12-26):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Run time, s
+        - Figures
+        - Kept
+      * - reltol 1e-3 in the startup deck's control section, slow
+        - no faster: 4.3 CPU minutes into the run against 252 s for the whole
+          run with 1e-4, stopped there
+        - not read
+        - no
+      * - Noise steps of 50 ps instead of 20 ps in the startup, top and settle
+          benches
+        - startup slow 169 / 252 and 157 / 248 with LP high, top tt 266 / 384,
+          settle tt 150 / 240
+        - t90 16.53 / 15.73 ns and 20.25 / 18.99 ns with LP high (a tenth of
+          the margin is 8.4 ns); div_ratio 16.0009 / 16.0004 (0.00096);
+          idd 2.4631 / 2.4632 mA; settling error 0.00576 / 0.00575 % (0.0094)
+        - yes
+      * - Top bench's largest step 50 ps instead of 20 ps, with the 50 ps noise
+        - 263 / 266
+        - div_ratio 16.0009, idd 2.4631 mA, as the row above
+        - no, no time saved
+
+   The settled frequency of the settle bench moved from 2.6090 to 2.6051 GHz
+   with the coarser noise steps, because the truncation error then sets a
+   larger step, while the settling error between its two windows moved by
+   0.00001 %. The other benches hold no noise source, and their steps were
+   already compared in the first release. The 50 ps steps are expected to save
+   about 1,000 core-seconds, which leaves the sign-off near 12,500, over the
+   budget, listed in signoff/pending with the figure of the next CI run.

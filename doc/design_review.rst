@@ -218,9 +218,17 @@ Findings
      - EN low does not put the macro to sleep: 0.67 mA at tt with EN low and
        IREF flowing.
      - high
-     - Sleep mode (EN gates the periphery), not built in this release.
-     - Sleep bench, not written.
-     - Not built; listed in signoff/pending (sleep_bench, sleep_gating).
+     - EN gates every block: switches cut the core's bias copies and the VBP
+       divider, each buffer holds its input at VSS under an open header, each
+       TSPC stage pulls its output low and DIV comes from a NOR with ENB, and
+       the detector's divider and followers are cut while a 4 Mohm keeper
+       holds its gate bias. The detector stays biased whenever EN is high.
+     - Sleep bench (the whole circuit runs, EN falls, the VDD current less
+       IREF is read 1.0 to 1.5 us later), rows sleep_current (1 uA at tt),
+       sleep_current_corners (10 uA) and sleep_div_low at every corner.
+     - Met in the CI run at commit f8f2223: 0.56, 0.34 and 1.84 uA at tt, slow
+       and fast, DIV below 0.1 mV, against 799, 392 and 1,813 uA for the first
+       release on the same bench.
    * - 15
      - The model's knee was never fitted: the model bench kept the default knee
        and checked only the VTUNE ends.
@@ -246,16 +254,24 @@ Findings
    * - 17
      - Asleep, the buffers' self-bias resistors would carry about 10 uA each.
      - high
-     - Gated first inverter or opened resistor, with the sleep mode.
-     - Sleep bench and a planted fault without the buffer's gating, not written.
-     - Not built; listed in signoff/pending (sleep_gating, sleep_buffer_fault).
+     - A pull-down holds the buffer's input at VSS and a header above the first
+       inverter's PMOS opens, so that the resistor rests with both ends at VSS.
+     - Sleep bench at every corner, and the planted fault buffer_sleep (the
+       dummy-side buffer's EN tied to VDD), which must fail the sleep row.
+     - Met and caught in the CI run at commit f8f2223: the fault reads
+       147 uA at tt against 0.56 uA without it.
    * - 18
      - Low current by switching tail gates would kill the oscillation when LP
        falls.
      - high
-     - Drain switches on a third of the tail units, with the low-current mode.
-     - lp bench at slow, not written.
-     - Not built; listed in signoff/pending (lp_mode, lp_sweep).
+     - A 160 um PMOS in the drains of 10 of the 30 tail units opens when LP is
+       high, and their gates stay on the reference diode.
+     - lp bench at slow (LP rises and falls while the kicked core runs at code
+       15, VTUNE 0, row lp_swing_edges), the swing and startup rows with LP
+       high at slow, and make modes at every corner.
+     - Met in the CI run at commit f8f2223: 0.851 Vpp at its smallest across
+       both edges, 0.917 Vpp settled in low current and 19.0 ns start-up, all
+       at slow.
    * - 19
      - The knee rows first looked at code 8, and VTUNE set as a fraction of VDD
        would add about 60 MHz/V of false pushing.

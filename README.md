@@ -44,19 +44,19 @@ current by block and the main curves.
 | Row | Specification | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
 | Lowest frequency, GHz | at most 2.36 | 2.219 | 2.155 | 2.293 | extracted core | band |
-| Highest frequency, GHz | at least 2.52 | 2.630 | 2.571 | 2.699 | extracted core | band |
-| Overlap of adjacent codes, steps | at least 0.3334 | 1.16 | 0.91 | 1.44 | extracted core | band |
-| Start-up, enable to 90%, ns | at most 100 | 11.9 | 21.9 | 7.9 | extracted core | startup |
-| Differential swing, Vpp | at least 0.6 | 1.367 | 1.296 | 1.382 | extracted core | swing |
-| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.361 (worst) | | | extracted core | swing |
-| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.253 (worst) | | | extracted core | carry |
-| Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.4 | -121.1 | -117.9 | extracted core | pnoise |
-| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 15.9996 | 15.9987 | 16.0003 | extracted core | top |
+| Highest frequency, GHz | at least 2.52 | 2.630 | 2.570 | 2.698 | extracted core | band |
+| Overlap of adjacent codes, steps | at least 0.3334 | 1.17 | 0.92 | 1.45 | extracted core | band |
+| Start-up, enable to 90%, ns | at most 100 | 8.7 | 15.7 | 6.4 | extracted core | startup |
+| Differential swing, Vpp | at least 0.6 | 1.360 | 1.284 | 1.376 | extracted core | swing |
+| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.353 (worst) | | | extracted core | swing |
+| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.264 (worst) | | | extracted core | carry |
+| Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.4 | -121.0 | -117.9 | extracted core | pnoise |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 16.0004 | 16.0008 | 16.0004 | extracted core | top |
 | Supply current, whole circuit, mA | at most 4 | 2.46 | | | extracted core | top |
-| Counting run, error, counts | at most 1 | 0.172 | | | extracted core | count |
-| Detector slope, V/Vpp | at least 0.12 | 0.170 | 0.182 | 0.158 | schematic | detector |
-| Buffer self-bias loop, phase margin, deg | at least 60 | 86.3 | 79.3 | 89.2 | schematic | buffer |
-| Buffer self-bias start-up, ns | at most 100 | 0.85 | 3.32 | 2.90 | schematic | buffer |
+| Counting run, error, counts | at most 1 | 0.178 | | | extracted core | count |
+| Detector slope, V/Vpp | at least 0.12 | 0.168 | 0.181 | 0.155 | schematic | detector |
+| Buffer self-bias loop, phase margin, deg | at least 60 | 84.9 | 78.3 | 88.8 | schematic | buffer |
+| Buffer self-bias start-up, ns | at most 100 | 0.84 | 0.86 | 3.13 | schematic | buffer |
 | Model against transistors, codes 5 and 10 and code 0 at VDD/2, % | at most 1 | 0.082 | 0.062 | 0.112 | model against extracted core | model |
 | Counter testbench, failed checks | 0 | 0 | | | RTL, Icarus | logic |
 | Counter testbench, checks made | at least 100 | 276 | | | RTL, Icarus | logic |
@@ -64,26 +64,33 @@ current by block and the main curves.
 | Counter setup slack, worse of slow and fast, 5% derate, ns | at least 0 | 2.744 | | | routed counter | flow |
 | Counter hold slack, worse of slow and fast, 5% derate, ns | at least 0 | 0.123 | | | routed counter | flow |
 | Counter detailed-route violations | 0 | 0 | | | routed counter | flow |
-| Core swing, drawn core alone, Vpp | at least 0.6 | 1.367 | 1.296 | 1.382 | extracted core | swing (vco_core) |
+| Core swing, drawn core alone, Vpp | at least 0.6 | 1.360 | 1.284 | 1.376 | extracted core | swing (vco_core) |
 
-The tuning network's own rows (signoff/vco.toml) are taken at code 0, the
-highest band, where KVCO is largest. Phase noise figures are estimates from
+The project's own rows (signoff/vco.toml) follow. Those of the tuning network
+are taken at code 0, the highest band, where KVCO is largest, and the
+low-current rows run at slow, where the loop gain is least (make modes runs
+them at every corner; see Modes below). Phase noise figures are estimates from
 .noise; the total adds the FM term of the noise common to the varactor gates
 to the Leeson estimate, at the steepest VTUNE step below VDD/2 (the low knee)
 and at the steepest above it (the high knee), and the row reads the worse.
 
 | Own row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Total phase noise at the worse knee, 1 MHz, estimate, dBc/Hz | at most -108 (stretch -114) | -116.24 | -118.55 | -113.10 (stretch missed) | pnoise |
-| Total at the low / high knee, dBc/Hz | | -116.71 / -116.24 | -118.55 / -119.48 | -114.98 / -113.10 | pnoise |
+| Total phase noise at the worse knee, 1 MHz, estimate, dBc/Hz | at most -108 (stretch -114) | -116.28 | -118.50 | -113.17 (stretch missed) | pnoise |
+| Total at the low / high knee, dBc/Hz | | -116.79 / -116.28 | -118.50 / -119.50 | -114.85 / -113.17 | pnoise |
 | VTUNE of the low / high knee, V | | 0.525 / 0.675 | 0.3375 / 0.6075 | 0.2475 / 0.7425 | pnoise |
-| KVCO peak / mean, MHz/V | | 76.5 / 55.6 | 98.8 / 55.7 | 77.4 / 55.0 | pnoise |
-| KVCO peak over mean | at most 2 | 1.378 | 1.775 | 1.406 | pnoise |
+| KVCO peak / mean, MHz/V | | 76.5 / 55.7 | 99.0 / 55.9 | 77.6 / 55.1 | pnoise |
+| KVCO peak over mean | at most 2 | 1.373 | 1.772 | 1.407 | pnoise |
 | VTUNE of the KVCO peak, V | | 0.525 | 0.3375 | 0.2475 | pnoise |
-| Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 23.6 (missed) | 51.0 (missed) | 10.9 | pnoise |
-| Pushing at VTUNE 0 / peak / VDD, MHz/V | | 2.1 / -23.6 / 2.1 | -16.1 / -51.0 / -17.0 | 10.4 / 7.2 / 10.9 | pnoise |
-| Noise of a gate bias at 1 MHz, the larger, nV/rtHz | at most 5 | 23.1 (missed) | 18.0 (missed) | 38.0 (missed) | pnoise |
-| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0057 | 0.0055 | 0 | settle |
+| Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 24.6 (missed) | 54.9 (missed) | 10.3 | pnoise |
+| Pushing at VTUNE 0 / peak / VDD, MHz/V | | 2.1 / -24.6 / 2.1 | -19.0 / -54.9 / -21.0 | 9.6 / 6.6 / 10.3 | pnoise |
+| Noise of a gate bias at 1 MHz, the larger, nV/rtHz | at most 5 | 22.5 (missed) | 18.4 (missed) | 37.4 (missed) | pnoise |
+| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0057 | 0 | 0 | settle |
+| Sleep current, whole circuit, EN low, VDD less IREF, uA | at most 1 at tt, 10 at every corner | 0.56 | 0.34 | 1.84 | sleep |
+| DIV asleep, highest level, V | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | sleep |
+| Smallest swing across both LP edges, code 15, VTUNE 0, Vpp | at least 0.6 at slow | | 0.851 | | lp |
+| Swing in low current, Vpp | at least 0.6 at slow | | 0.917 | | swing, LP high |
+| Start-up in low current, ns | at most 100 at slow | | 19.0 | | startup, LP high |
 
 A settling error of 0 means that the two windows' frequencies agree to the six
 digits that the bench prints, within 0.0004%. Supply pushing and the bias noise
@@ -98,9 +105,9 @@ The model bench fits the varactor's knee at each corner from transistor runs
 at code 0: centre 0.36, 0.30 and 0.41 V and width 0.49, 0.34 and 0.69 V at tt,
 slow and fast.
 
-The core's tail holds at least 0.166 V across the mirror at slow (0.304 V at tt,
-0.441 V at fast), and the smaller loop gain of the two band ends is 2.24 at slow
-(2.17 at tt, 2.09 at fast), both printed by the swing and pnoise benches. At
+The core's tail holds at least 0.169 V across the mirror at slow (0.308 V at tt,
+0.445 V at fast), and the smaller loop gain of the two band ends is 2.14 at slow
+(2.10 at tt, 2.05 at fast), both printed by the swing and pnoise benches. At
 1.0 V the band reaches down to 2.293 GHz or lower and up to 2.573 GHz or higher
 at every corner, with at least 0.91 steps of overlap (stretch rows, met).
 
@@ -143,23 +150,24 @@ sign-off stays on the capacitive one, and the margins that it reports for the
 swing are larger than the resistive netlist's by the drops above.
 
 Every figure above but the wiring table's comes from the whole sign-off run
-that CI made on a clean clone on 2026-12-25 at commit da95ffe, in which
+that CI made on a clean clone on 2026-12-26 at commit f8f2223, in which
 signoff/vco.toml ends in SIGNOFF OPEN (every failure is in signoff/pending) and
 signoff/vco_core.toml in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
 process, supply, temperature and passives are recorded in doc/crossings.rst.
 
-The five planted faults are caught in that CI run. A tail mirror with about a
+The six planted faults are caught in that CI run. A tail mirror with about a
 quarter of its fingers fails the swing row (no oscillation at any corner), a
 missing via on a pair drain fails LVS, a bank MSB with half its units fails the
-model row (1.30 to 1.49%), a VBB diode drawn at L 0.2 um where 2 um was meant
-fails the KVCO flatness row (2.46 to 2.75), and a counting window one reference
-cycle long fails the counter testbench (171 failed checks).
+model row (1.31 to 1.47%), a VBB diode drawn at L 0.2 um where 2 um was meant
+fails the KVCO flatness row (2.46 to 2.74), a dummy-side buffer whose EN pin is
+tied to VDD fails the sleep row (147 uA at tt), and a counting window one
+reference cycle long fails the counter testbench (171 failed checks).
 
 Rows still unmet, and parts of the plan not built yet, are listed in
 signoff/pending, which CI prints: supply pushing and the gate-bias noise of
-the tuning network, and the sleep and low-current modes and the drawn
-periphery, which are not built in this release. The sign-off reports are
+the tuning network, and the drawn periphery, which is not built in this
+release. The sign-off reports are
 build/signoff/vco/report.json and build/signoff/vco_core/report.json.
 
 ## Commands
