@@ -1005,3 +1005,15 @@ Run time with the modes
    already compared in the first release. The 50 ps steps are expected to save
    about 1,000 core-seconds, which leaves the sign-off near 12,500, over the
    budget, listed in signoff/pending with the figure of the next CI run.
+
+Wiring after the redraw
+   ``make wiring`` at commit e02765d (2026-12-26) keeps the impedance drop
+   within 4.41% and the swing drop within 7.99% at every corner and band end,
+   against 4.61% and 8.31% before the redraw (table in the README, Wiring
+   resistance). The disabled tank's impedance itself fell by about 40 ohm at
+   each corner, to 446 ohm at tt, code 0, in both netlists alike: the tank
+   bench holds EN low, and each sleeping buffer now holds its input at VSS
+   through its 2 kohm pull-down behind the 0.25 pF coupling MIM. The running
+   tank does not see that load. A run of the same target on the layout
+   helper's copy with the old periphery read 486.7 ohm there and drops of
+   4.68% and 8.03%.

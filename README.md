@@ -111,7 +111,7 @@ The core's tail holds at least 0.169 V across the mirror at slow (0.308 V at tt,
 1.0 V the band reaches down to 2.293 GHz or lower and up to 2.573 GHz or higher
 at every corner, with at least 0.91 steps of overlap (stretch rows, met).
 
-The drawn core measures 72.0 by 458.2 um (32,987 um2, from LVS). It passes the
+The drawn core measures 72.0 by 467.0 um (33,620 um2, from LVS). It passes the
 kit's DRC deck with no error and matches its schematic in LVS, and the project's
 own kit-rule script finds every N+ area within 13.1 um of a substrate tie
 (LU.b, at most 20 um) and no wide-line spacing violation. Every tank
@@ -130,20 +130,24 @@ the core a second time with its wiring resistance (Magic through `signoff
 extract`, parasitics "rc") and runs the disabled tank's impedance at resonance
 and the swing bench on both netlists. The plan's budget is 5% for the
 impedance and 10% for the swing at every corner and band end. The table gives
-the run of 2026-12-25 at commit b9cd092, on the extracted core (capacitive /
-resistive).
+the run of 2026-12-26 at commit e02765d, on the extracted core (capacitive /
+resistive). The impedance is the disabled tank's, with EN low, where each
+sleeping buffer holds its input at VSS through about 2 kohm behind its
+coupling MIM. That load lowers both netlists' impedance alike (446 ohm against
+487 ohm at tt, code 0, before the sleep gating) and leaves the running tank
+untouched.
 
 | Corner, band end | Tank impedance, ohm | Drop | Swing, Vpp | Drop | Frequency, GHz |
 |---|---|---|---|---|---|
-| tt, high | 487.3 / 473.5 | 2.8% | 1.608 / 1.544 | 3.9% | 2.6299 / 2.6242 |
-| tt, low | 367.8 / 350.9 | 4.6% | 1.367 / 1.275 | 6.7% | 2.2187 / 2.2124 |
-| slow, high | 492.6 / 478.6 | 2.8% | 1.589 / 1.512 | 4.9% | 2.5694 / 2.5648 |
-| slow, low | 354.4 / 338.1 | 4.6% | 1.296 / 1.188 | 8.3% | 2.1542 / 2.1476 |
-| fast, high | 486.9 / 472.9 | 2.9% | 1.591 / 1.528 | 3.9% | 2.6991 / 2.6923 |
-| fast, low | 381.9 / 364.3 | 4.6% | 1.382 / 1.293 | 6.5% | 2.2934 / 2.2867 |
+| tt, high | 446.4 / 434.8 | 2.6% | 1.605 / 1.538 | 4.2% | 2.6294 / 2.6231 |
+| tt, low | 342.7 / 327.9 | 4.3% | 1.360 / 1.267 | 6.8% | 2.2184 / 2.2117 |
+| slow, high | 446.7 / 435.3 | 2.6% | 1.578 / 1.503 | 4.7% | 2.5689 / 2.5635 |
+| slow, low | 329.5 / 315.4 | 4.3% | 1.284 / 1.181 | 8.0% | 2.1541 / 2.1469 |
+| fast, high | 454.2 / 441.9 | 2.7% | 1.586 / 1.519 | 4.3% | 2.6985 / 2.6911 |
+| fast, low | 359.1 / 343.3 | 4.4% | 1.376 / 1.285 | 6.7% | 2.2929 / 2.2860 |
 
-The wiring takes 3.0% of the tank's power at code 0 and 4.6% at code 15 at
-tt. Before the tank path was redrawn, the same comparison found drops of up to
+The wiring takes 2.7% of the tank's power at code 0 and 4.4% at code 15 at
+tt (a share of a tank that the sleeping buffers load, as above). Before the tank path was redrawn, the same comparison found drops of up to
 26.2% in impedance and 41.8% in swing (design notes, Wiring resistance of the
 tank). The resistive netlist simulates three to five times slower, so the
 sign-off stays on the capacitive one, and the margins that it reports for the
