@@ -1014,6 +1014,6 @@ Wiring after the redraw
    each corner, to 446 ohm at tt, code 0, in both netlists alike: the tank
    bench holds EN low, and each sleeping buffer now holds its input at VSS
    through its 2 kohm pull-down behind the 0.25 pF coupling MIM. The running
-   tank does not see that load. A run of the same target on the layout
-   helper's copy with the old periphery read 486.7 ohm there and drops of
-   4.68% and 8.03%.
+   tank does not see that load. A run of the same target on the redrawn core
+   with the periphery before its sleep gating read 486.7 ohm there and drops
+   of 4.68% and 8.03%.
