@@ -179,7 +179,12 @@ def model_table(spec_dir):
              ("fit_error_pct", "frequency error at the fit points", "%"),
              ("edge_t90_ns", "model start-up from an EN edge to 90%", "ns"),
              ("c0_pf", "C0", "pF"), ("clsb_ff", "Clsb", "fF"), ("cvar_ff", "Cvar", "fF"),
-             ("vmid_v", "varactor knee centre, fitted", "V"), ("vknee_v", "varactor knee width, fitted", "V")]
+             ("vmid_v", "varactor knee centre, fitted", "V"), ("vknee_v", "varactor knee width, fitted", "V"),
+             ("lp_freq_error_pct", "frequency error with LP high at codes 0 and 15, VTUNE = VDD/2", "%"),
+             ("ilimlp0_ma", "limit current with LP high, code 0", "mA"),
+             ("ilimlp15_ma", "limit current with LP high, code 15", "mA"),
+             ("iddlp_ma", "core current with LP high, less IREF", "mA"),
+             ("isleep_ua", "core current with EN low, less IREF", "uA")]
     return figure_table(names, spec_dir / "model")
 
 
