@@ -1003,8 +1003,10 @@ Run time with the modes
    larger step, while the settling error between its two windows moved by
    0.00001 %. The other benches hold no noise source, and their steps were
    already compared in the first release. The 50 ps steps are expected to save
-   about 1,000 core-seconds, which leaves the sign-off near 12,500, over the
-   budget, listed in signoff/pending with the figure of the next CI run.
+   about 1,000 core-seconds. The CI run at commit e07903e, with them, spent
+   9,377 core-seconds on the rows, 112 on the drawn core and 3,070 on the
+   faults, 12,559 in all, and took 2,869 s on eight cores. The sign-off stays
+   over the budget, and signoff/pending lists it with that figure.
 
 Wiring after the redraw
    ``make wiring`` at commit e02765d (2026-12-26) keeps the impedance drop

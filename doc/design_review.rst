@@ -226,7 +226,7 @@ Findings
      - Sleep bench (the whole circuit runs, EN falls, the VDD current less
        IREF is read 1.0 to 1.5 us later), rows sleep_current (1 uA at tt),
        sleep_current_corners (10 uA) and sleep_div_low at every corner.
-     - Met in the CI run at commit f8f2223: 0.56, 0.34 and 1.84 uA at tt, slow
+     - Met in the CI run at commit e07903e: 0.56, 0.34 and 1.84 uA at tt, slow
        and fast, DIV below 0.1 mV, against 799, 392 and 1,813 uA for the first
        release on the same bench.
    * - 15
@@ -258,7 +258,7 @@ Findings
        inverter's PMOS opens, so that the resistor rests with both ends at VSS.
      - Sleep bench at every corner, and the planted fault buffer_sleep (the
        dummy-side buffer's EN tied to VDD), which must fail the sleep row.
-     - Met and caught in the CI run at commit f8f2223: the fault reads
+     - Met and caught in the CI run at commit e07903e: the fault reads
        147 uA at tt against 0.56 uA without it.
    * - 18
      - Low current by switching tail gates would kill the oscillation when LP
@@ -269,8 +269,8 @@ Findings
      - lp bench at slow (LP rises and falls while the kicked core runs at code
        15, VTUNE 0, row lp_swing_edges), the swing and startup rows with LP
        high at slow, and make modes at every corner.
-     - Met in the CI run at commit f8f2223: 0.851 Vpp at its smallest across
-       both edges, 0.917 Vpp settled in low current and 19.0 ns start-up, all
+     - Met in the CI run at commit e07903e: 0.851 Vpp at its smallest across
+       both edges, 0.917 Vpp settled in low current and 20.3 ns start-up, all
        at slow.
    * - 19
      - The knee rows first looked at code 8, and VTUNE set as a fraction of VDD
@@ -302,7 +302,11 @@ Findings
        settle runs 200 ns; coarser steps where a recorded comparison allows.
      - CI's run-time table in core-seconds (README, Run time).
      - 8,079 core-seconds in the CI run at commit 6cf0cb5, and 9,883 with the
-       second knee and the redrawn core in the CI run at commit da95ffe.
+       second knee and the redrawn core in the CI run at commit da95ffe. With
+       the sleep and low-current devices, the sleep and lp benches and the
+       sleep fault, 12,559 in the CI run at commit e07903e, over the budget
+       after three recorded attempts (design notes, Run time with the modes),
+       and listed in signoff/pending.
    * - 26
      - The total phase noise was taken at the steepest of eight VTUNE steps
        only, while the two varactor sections' gate noises differ. At fast the

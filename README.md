@@ -46,12 +46,12 @@ current by block and the main curves.
 | Lowest frequency, GHz | at most 2.36 | 2.219 | 2.155 | 2.293 | extracted core | band |
 | Highest frequency, GHz | at least 2.52 | 2.630 | 2.570 | 2.698 | extracted core | band |
 | Overlap of adjacent codes, steps | at least 0.3334 | 1.17 | 0.92 | 1.45 | extracted core | band |
-| Start-up, enable to 90%, ns | at most 100 | 8.7 | 15.7 | 6.4 | extracted core | startup |
+| Start-up, enable to 90%, ns | at most 100 | 8.8 | 16.5 | 6.0 | extracted core | startup |
 | Differential swing, Vpp | at least 0.6 | 1.360 | 1.284 | 1.376 | extracted core | swing |
 | Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.353 (worst) | | | extracted core | swing |
 | Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.264 (worst) | | | extracted core | carry |
 | Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.4 | -121.0 | -117.9 | extracted core | pnoise |
-| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 16.0004 | 16.0008 | 16.0004 | extracted core | top |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 16.0009 | 16.0006 | 16.0003 | extracted core | top |
 | Supply current, whole circuit, mA | at most 4 | 2.46 | | | extracted core | top |
 | Counting run, error, counts | at most 1 | 0.178 | | | extracted core | count |
 | Detector slope, V/Vpp | at least 0.12 | 0.168 | 0.181 | 0.155 | schematic | detector |
@@ -85,15 +85,14 @@ and at the steepest above it (the high knee), and the row reads the worse.
 | Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 24.6 (missed) | 54.9 (missed) | 10.3 | pnoise |
 | Pushing at VTUNE 0 / peak / VDD, MHz/V | | 2.1 / -24.6 / 2.1 | -19.0 / -54.9 / -21.0 | 9.6 / 6.6 / 10.3 | pnoise |
 | Noise of a gate bias at 1 MHz, the larger, nV/rtHz | at most 5 | 22.5 (missed) | 18.4 (missed) | 37.4 (missed) | pnoise |
-| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0057 | 0 | 0 | settle |
+| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0058 | 0.0059 | 0.0060 | settle |
 | Sleep current, whole circuit, EN low, VDD less IREF, uA | at most 1 at tt, 10 at every corner | 0.56 | 0.34 | 1.84 | sleep |
 | DIV asleep, highest level, V | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | sleep |
 | Smallest swing across both LP edges, code 15, VTUNE 0, Vpp | at least 0.6 at slow | | 0.851 | | lp |
 | Swing in low current, Vpp | at least 0.6 at slow | | 0.917 | | swing, LP high |
-| Start-up in low current, ns | at most 100 at slow | | 19.0 | | startup, LP high |
+| Start-up in low current, ns | at most 100 at slow | | 20.3 | | startup, LP high |
 
-A settling error of 0 means that the two windows' frequencies agree to the six
-digits that the bench prints, within 0.0004%. Supply pushing and the bias noise
+Supply pushing and the bias noise
 are unmet after three recorded attempts (doc/attempts, and the design notes'
 section Tuning network), and stand in signoff/pending with their best figures.
 The first release's figures on the same benches were -111.0, -113.2 and
@@ -102,7 +101,7 @@ The first release's figures on the same benches were -111.0, -113.2 and
 (design notes, First release at the knee).
 
 The model bench fits the varactor's knee at each corner from transistor runs
-at code 0: centre 0.36, 0.30 and 0.41 V and width 0.49, 0.34 and 0.69 V at tt,
+at code 0: centre 0.36, 0.30 and 0.41 V and width 0.50, 0.34 and 0.70 V at tt,
 slow and fast.
 
 The core's tail holds at least 0.169 V across the mirror at slow (0.308 V at tt,
@@ -154,7 +153,7 @@ sign-off stays on the capacitive one, and the margins that it reports for the
 swing are larger than the resistive netlist's by the drops above.
 
 Every figure above but the wiring table's comes from the whole sign-off run
-that CI made on a clean clone on 2026-12-26 at commit f8f2223, in which
+that CI made on a clean clone on 2026-12-26 at commit e07903e, in which
 signoff/vco.toml ends in SIGNOFF OPEN (every failure is in signoff/pending) and
 signoff/vco_core.toml in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
 passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
@@ -216,56 +215,53 @@ klayout module and matplotlib (`requirements.txt`, matplotlib only for
 The sign-off is budgeted in core-seconds, because a later machine may have only
 2 cores: its runs must stay within 11,000 core-seconds, so that CI takes about
 30 minutes on 8 cores and stays well inside CI's 120 minutes on 2. The CI run
-on a clean clone at commit da95ffe took 1,977 s in all; both sign-off
-configurations ran at once and finished 1,867 s after they started, and the
-build, tests and kit-rule script took the rest. The table gives each bench's
-runs (corners, supply points and mismatch samples) and their time, as CI prints
-it with tools/bench_times.py (`make times` after `make signoff`), against the
-plan's budget where the plan gives one. Each time is the wall time of one run,
-from its command file to the end of its log, with up to 8 runs at once on 8
-cores. Every ngspice run is single-threaded, so its time stands for its CPU
-time. The flow bench runs OpenROAD with two threads.
+on a clean clone at commit e07903e took 2,869 s in all on 8 cores and spent
+12,559 core-seconds, over the budget. At that rate a 2-core machine would need
+about 105 minutes for the runs and a few more for the build and tests, inside
+CI's 120 minutes but not the budget's 95. signoff/pending lists the miss. The
+table gives each bench's runs (corners, supply points and mismatch samples)
+and their time, as CI prints it with tools/bench_times.py (`make times` after
+`make signoff`), against the plan's budget where the plan gives one. Each time
+is the wall time of one run, from its command file to the end of its log, with
+up to 8 runs at once on 8 cores. Every ngspice run is single-threaded, so its
+time stands for its CPU time. The flow bench runs OpenROAD with two threads.
 
-| Bench | Plan, transients x ns per run | Runs | Core-seconds, all runs | Longest run, s | Plan's budget | First release |
+| Bench | Plan, transients x ns per run | Runs | Core-seconds, all runs | Longest run, s | Plan's budget | Before the modes (da95ffe) |
 |---|---|---|---|---|---|---|
-| band | 32 x 28 | 6 | 2,535 | 487 | | 4,374 |
-| startup | 2 x 120 | 3 | 681 | 233 | | 1,249 |
-| swing | 2 x 20 | 13 | 256 | 22 | | 410 |
-| carry | 4 x 28 | 10 | 579 | 63 | | 876 |
-| pnoise | 23 x 20 and .noise | 3 | 1,396 | 511 | 900 (300 a corner) | 103 |
-| settle | 1 x 200 after EN | 3 | 540 | 185 | 1,050 (350 a corner) | |
-| top | 2 x 150 | 3 | 1,026 | 360 | | 1,535 |
-| count | 1 x 445 | 1 | 476 | 476 | | 445 |
-| detector | 7 x 120 | 3 | 52 | 18 | | 48 |
-| buffer | ac and 1 x 200 | 3 | 30 | 14 | | 28 |
-| model | transistor runs at four codes and the knee, then the model | 3 | 479 | 171 | | 252 |
-| logic | Icarus, two testbenches | 1 | 6 | 6 | | 7 |
-| flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 77 | 77 | | 77 |
-| swing, signoff/vco_core.toml | 2 x 20 | 3 | 91 | 33 | | 169 |
-| five planted faults (pnoise, model, swing, logic; LVS) | | 10 | 1,659 | 432 | | |
-| total | | 66 | 9,883 | | 11,000 | 9,574 without faults |
+| band | 32 x 28 | 6 | 3,263 | 619 | | 2,535 |
+| startup | 2 x 120, and LP high at slow | 4 | 773 | 225 | | 681 |
+| swing | 2 x 20, and LP high at slow | 14 | 376 | 33 | | 256 |
+| carry | 4 x 28 | 10 | 683 | 80 | | 579 |
+| pnoise | 23 x 20 and .noise | 3 | 1,512 | 561 | 900 (300 a corner) | 1,396 |
+| settle | 1 x 200 after EN | 3 | 458 | 164 | 1,050 (350 a corner) | 540 |
+| top | 2 x 150 | 3 | 793 | 312 | | 1,026 |
+| count | 1 x 445 | 1 | 530 | 530 | | 476 |
+| sleep | 1 x 1,520, EN low from 20 ns | 3 | 70 | 25 | 180 (60 a corner) | |
+| lp | 1 x 80 at slow | 1 | 37 | 37 | 300 (100 a corner) | |
+| detector | 7 x 120 | 3 | 82 | 28 | | 52 |
+| buffer | ac and 1 x 200 | 3 | 26 | 10 | | 30 |
+| model | transistor runs at four codes, the knee and LP high, a sleep run, then the model | 3 | 685 | 232 | | 479 |
+| logic | Icarus, two testbenches | 1 | 8 | 8 | | 6 |
+| flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 79 | 79 | | 77 |
+| swing, signoff/vco_core.toml | 2 x 20 | 3 | 112 | 43 | | 91 |
+| six planted faults (pnoise, model, swing, sleep, logic; LVS) | | 11 | 3,070 | | | 1,659 (five) |
+| total | | 73 | 12,559 | | 11,000 | 9,883 |
 
 The faults' times were read with tools/bench_times.py from each fault's run
 folder (build/signoff/vco/faults/NAME/run/spec) of the same CI run; CI prints
-the benches' times only. The faults run after the rows, and the VBB-diode
-fault's three pnoise runs end the sign-off. The runs take 22% more than in the
-CI run at commit 6cf0cb5 (8,079 core-seconds), the last before the tank path
-was redrawn: the pnoise bench has three more transients for the second knee,
-and the core has 167 extracted transistors against 156, with the varactor in
-four fingers a section. The budget holds with 10% to spare. CI at commit
-56074b9 failed, because the locked limits of the periphery and the macro were
-not yet copied into signoff/ and the model bench stopped at slow (design
-notes, Model bench short of its last crossing at slow); it took 1,890 s. CI at
-commit e0eb742, which changes only documents after da95ffe, printed the same
-figure in every row in 1,914 s and 9,295 core-seconds with its faults.
-
-The band, startup, top, settle, carry and swing benches run at a coarser time
-step than the first release; each change was compared with the finer step at
-one corner and moves no figure by more than a tenth of its margin (design
-notes, Run time of the new sign-off). The pnoise bench runs over its budget of
-300 core-seconds a corner: its twenty-three 20 ns transients (band ends, nine
-VTUNE points, the two varactor knees, six pushing points and two bias shifts at
-each knee) are what the rows ask for, and a coarser step saved no time there.
+the benches' times only. The VBB-diode fault's three pnoise runs took 1,920
+core-seconds and the bank fault's three model runs 1,037; both run at the end
+beside each other. Each run that holds the core now takes about 30% longer
+than at commit da95ffe, because every such bench also holds both buffers, their
+loads and the detector, and their sleep devices and the core's new switches
+add to each time point (design notes, Run time with the modes). The startup,
+top and settle benches now step their noise source every 50 ps instead of
+20 ps, which a comparison at one corner showed to move no figure by a tenth
+of its margin and which saved about a third of their time. The pnoise bench
+runs over its budget of 300 core-seconds a corner: its twenty-three 20 ns
+transients (band ends, nine VTUNE points, the two varactor knees, six pushing
+points and two bias shifts at each knee) are what the rows ask for, and a
+coarser step saved no time there.
 
 ## Pins
 
