@@ -259,16 +259,16 @@ def mode_figure(folder, key):
 def modes_table(spec_dir, modes_dir):
     """Whole-circuit supply current in each mode at each corner."""
     rows = [
-        ["sleep (EN low), uA", *[number(read_figures(spec_dir / "sleep" / c / "post.log")["sleep_ua"])
+        ["sleep (EN low), uA, less the 50 uA reference", *[number(read_figures(spec_dir / "sleep" / c / "post.log")["sleep_ua"])
                                   for c in CORNERS], "sleep bench, signoff"],
-        ["normal, mA", *[number(read_figures(spec_dir / "top" / c / "post.log")["idd_ma"]) for c in CORNERS],
+        ["normal, mA, with the reference", *[number(read_figures(spec_dir / "top" / c / "post.log")["idd_ma"]) for c in CORNERS],
          "top bench, signoff"],
         ["low current (LP high), mA", *[mode_figure(modes_dir / "low_current" / "spec" / "top" / f"{c}_lp_1.0",
                                                      "idd_ma") for c in CORNERS], "top bench, make modes"],
         ["test (TM high), mA", *[mode_figure(modes_dir / "test" / "spec" / "top" / f"{c}_tm_1.0", "idd_ma")
                                  for c in CORNERS], "top bench, make modes"],
     ]
-    return table(["Mode, supply current less IREF in sleep", "tt", "slow", "fast", "Run"], rows)
+    return table(["Mode, supply current", "tt", "slow", "fast", "Run"], rows)
 
 
 def low_current_table(modes_dir):
@@ -278,6 +278,8 @@ def low_current_table(modes_dir):
              ("startup", "t90_ns", "start-up from EN to 90%", "ns"),
              ("pnoise", "pn_1mhz_dbc", "phase noise at 1 MHz, Leeson estimate from .noise, worse band end",
               "dBc/Hz"),
+             ("pnoise", "pn_total_1mhz_dbc", "phase noise at 1 MHz with the FM term, worse knee of code 0, "
+              "estimate from .noise", "dBc/Hz"),
              ("top", "idd_ma", "whole-circuit supply current", "mA")]
     rows = [[label, *[mode_figure(spec / bench / f"{c}_lp_1.0", key) for c in CORNERS], unit]
             for bench, key, label, unit in names]

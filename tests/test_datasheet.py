@@ -112,8 +112,8 @@ def test_modes_table_reads_each_mode(tmp_path):
         elif line.startswith("     - "):
             rows[current].append(line[7:])
     rows = {label: cells[:3] for label, cells in rows.items()}
-    assert rows["sleep (EN low), uA"] == [ds.number(0.2), ds.number(1.2), ds.number(2.2)]
-    assert rows["normal, mA"] == [ds.number(2.4), ds.number(3.4), ds.number(4.4)]
+    assert rows["sleep (EN low), uA, less the 50 uA reference"] == [ds.number(0.2), ds.number(1.2), ds.number(2.2)]
+    assert rows["normal, mA, with the reference"] == [ds.number(2.4), ds.number(3.4), ds.number(4.4)]
     assert rows["low current (LP high), mA"] == [ds.number(1.9), ds.number(2.9), ds.number(3.9)]
     assert rows["test (TM high), mA"] == [ds.number(2.5), "failed", "failed"]
 
