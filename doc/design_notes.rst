@@ -1019,3 +1019,14 @@ Wiring after the redraw
    tank does not see that load. A run of the same target on the redrawn core
    with the periphery before its sleep gating read 486.7 ohm there and drops
    of 4.68% and 8.03%.
+
+Model with LP
+   Once the model read LP, the EN-edge start term written as
+   ``-cedge * ddt(V(en, vss))`` lost its kick in OpenVAF's output, and the
+   model's start-up from an EN edge at tt went from 4.33 to 8.58 ns. Written as
+   ``-ddt(cedge * V(en, vss))``, the same equation, it returned to 4.33 ns, and
+   the model bench's tests now fail an edge start slower than 7 ns. With LP
+   high the transistors' frequency rises with the smaller swing (2.8159 against
+   2.7877 GHz at code 0, tt), which the model's fixed capacitance does not
+   follow, so its frequency error at the two low-current points is about 0.8 to
+   1.0%. The model row keeps its check points in normal mode.
