@@ -176,7 +176,8 @@ tank). The resistive netlist simulates three to five times slower, so the
 sign-off stays on the capacitive one, and the margins that it reports for the
 swing are larger than the resistive netlist's by the drops above.
 
-Every figure above but the wiring table's comes from the whole sign-off run
+Every figure above but those of the modes table's low-current and test rows
+and of the wiring table comes from the whole sign-off run
 that CI made on a clean clone on 2026-12-26 at commit e07903e, in which
 signoff/vco.toml ends in SIGNOFF OPEN (every failure is in signoff/pending) and
 signoff/vco_core.toml in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
