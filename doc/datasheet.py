@@ -258,15 +258,17 @@ def mode_figure(folder, key):
 
 def modes_table(spec_dir, modes_dir):
     """Whole-circuit supply current in each mode at each corner."""
+    def signoff_row(bench, key):
+        return [number(read_figures(spec_dir / bench / c / "post.log")[key]) for c in CORNERS]
+
+    def modes_row(step, setting):
+        return [mode_figure(modes_dir / step / "spec" / "top" / f"{c}_{setting}", "idd_ma") for c in CORNERS]
+
     rows = [
-        ["sleep (EN low), uA, less the 50 uA reference", *[number(read_figures(spec_dir / "sleep" / c / "post.log")["sleep_ua"])
-                                  for c in CORNERS], "sleep bench, signoff"],
-        ["normal, mA, with the reference", *[number(read_figures(spec_dir / "top" / c / "post.log")["idd_ma"]) for c in CORNERS],
-         "top bench, signoff"],
-        ["low current (LP high), mA", *[mode_figure(modes_dir / "low_current" / "spec" / "top" / f"{c}_lp_1.0",
-                                                     "idd_ma") for c in CORNERS], "top bench, make modes"],
-        ["test (TM high), mA", *[mode_figure(modes_dir / "test" / "spec" / "top" / f"{c}_tm_1.0", "idd_ma")
-                                 for c in CORNERS], "top bench, make modes"],
+        ["sleep (EN low), uA, less the 50 uA reference", *signoff_row("sleep", "sleep_ua"), "sleep bench, signoff"],
+        ["normal, mA, with the reference", *signoff_row("top", "idd_ma"), "top bench, signoff"],
+        ["low current (LP high), mA", *modes_row("low_current", "lp_1.0"), "top bench, make modes"],
+        ["test (TM high), mA", *modes_row("test", "tm_1.0"), "top bench, make modes"],
     ]
     return table(["Mode, supply current", "tt", "slow", "fast", "Run"], rows)
 
