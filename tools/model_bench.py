@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from vcomeas import ASLEEP_VPP, SLEEP_DELAY_NS, MeasureError, check_settled, read_points  # noqa: E402
+from vcomeas import MeasureError, check_asleep, check_settled, read_points  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 DECKS = ROOT / "benches" / "model"
@@ -138,11 +138,7 @@ def sleep_current(points):
     point = points[0]
     require(point, ("awake_ua", "awake_iref_ua", "win_vpp", "idd_ua", "iref_ua", "edge_ns", "window_from_ns"),
             "the sleep run")
-    if not point["window_from_ns"] - point["edge_ns"] >= SLEEP_DELAY_NS:
-        raise MeasureError(f"the window starts {point['window_from_ns'] - point['edge_ns']:.4g} ns "
-                           f"after EN fell, where {SLEEP_DELAY_NS} ns is the least")
-    if not point["win_vpp"] < ASLEEP_VPP:
-        raise MeasureError(f"the tank swings {point['win_vpp']:.4g} Vpp asleep, against {ASLEEP_VPP} Vpp")
+    check_asleep(point)
     asleep = (point["idd_ua"] - point["iref_ua"]) * 1e-6
     awake = (point["awake_ua"] - point["awake_iref_ua"]) * 1e-6
     if not asleep >= 0:

@@ -437,6 +437,16 @@ def settle_figures(points):
     return {"settle_error_pct": abs(shift), "settle_shift_pct": shift, "f_late_ghz": point["late_hz"] / 1e9}
 
 
+def check_asleep(point, asleep_vpp=ASLEEP_VPP):
+    """Fail a sleep window that starts too soon after EN fell, or a tank that still swings in it."""
+    if not point["window_from_ns"] - point["edge_ns"] >= SLEEP_DELAY_NS:
+        raise MeasureError(f"the window starts {point['window_from_ns'] - point['edge_ns']:.4g} ns "
+                           f"after EN fell, where {SLEEP_DELAY_NS} ns is the least")
+    if not point["win_vpp"] < asleep_vpp:
+        raise MeasureError(f"the tank still swings {point['win_vpp']:.4g} Vpp asleep, "
+                           f"against {asleep_vpp} Vpp")
+
+
 def sleep_figures(points, asleep_vpp=ASLEEP_VPP):
     """VDD current less the reference pin's current, from a window at least 1 us after EN fell."""
     if len(points) != 1:
@@ -446,12 +456,7 @@ def sleep_figures(points, asleep_vpp=ASLEEP_VPP):
     if not 0 < point["div_rise_ns"] < point["edge_ns"]:
         raise MeasureError(f"DIV first rose at {point['div_rise_ns']:.4g} ns, not before EN fell "
                            f"at {point['edge_ns']:.4g} ns, so the prescaler never ran")
-    if not point["window_from_ns"] - point["edge_ns"] >= SLEEP_DELAY_NS:
-        raise MeasureError(f"the window starts {point['window_from_ns'] - point['edge_ns']:.4g} ns "
-                           f"after EN fell, where {SLEEP_DELAY_NS} ns is the least")
-    if not point["win_vpp"] < asleep_vpp:
-        raise MeasureError(f"the tank still swings {point['win_vpp']:.4g} Vpp asleep, "
-                           f"against {asleep_vpp} Vpp")
+    check_asleep(point, asleep_vpp)
     return {
         "sleep_ua": point["idd_ua"] - point["iref_ua"],
         "div_max_v": point["div_max_v"],
