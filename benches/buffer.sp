@@ -4,6 +4,11 @@ Buffer self-bias loop gain and start-up
 * operating point has no solution without it. The shunt moves no bias by more than 1 pA.
 .option rshunt=1e12
 
+* The prescaler that the buffer clocks, for a configuration that does not list it; the
+* sign-off drops this copy where the prescaler is listed. Each output carries an estimated
+* 25 um wire to the prescaler's clock, about 3 fF.
+.include ../spice/vco_prescaler.spice
+
 * Tank node seen by each buffer: 300 ohm and 1.5 pF around the common mode
 vsup vdd 0 {vdd}
 vtank tank 0 {vdd/2}
@@ -13,22 +18,24 @@ ctank in 0 1.5p
 * Loop broken at the first inverter's gate. vinj and iinj are the voltage and current
 * injections of Middlebrook's double-injection method, and vinj keeps the DC loop closed.
 * EN tied to the supply on both copies, so that the buffer and prescaler run
-xcore in fb gate out vdd vdd 0 vco_buffer_core
+xbuf0 in fb gate out vdd vdd 0 vco_buffer
 vinj gate fb dc 0 ac 0
 iinj 0 gate dc 0 ac 0
 xpre out div vdd vdd 0 vco_prescaler
+cwireout out 0 3f
 
 * Start-up copy on a supply that ramps from 0 to vdd between 10 and 12 ns
 vramp vddr 0 pwl(0 0 10n 0 12n {vdd})
 vtankr tankr 0 pwl(0 0 10n 0 12n {vdd/2})
 rtankr tankr inr 300
 ctankr inr 0 1.5p
-xbuf inr outr vddr vddr 0 vco_buffer
+xbuf inr fbr fbr outr vddr vddr 0 vco_buffer
 xprer outr divr vddr vddr 0 vco_prescaler
+cwireoutr outr 0 3f
 
 .control
 set num_threads=1
-save fb gate vinj#branch vddr xbuf.bias
+save fb gate vinj#branch vddr fbr
 
 * voltage injection, then current injection
 alter vinj acmag=1
@@ -91,9 +98,9 @@ if t_supply < 0
   echo "buffer: supply never reached 90%"
   quit 1
 end
-let bias_end = v(xbuf.bias)[length(time) - 1]
+let bias_end = v(fbr)[length(time) - 1]
 let bias_150 = -1
-meas tran bias_150 find v(xbuf.bias) at=150n
+meas tran bias_150 find v(fbr) at=150n
 if bias_150 < 0
   echo "buffer: no bias value at 150 ns"
   quit 1
@@ -114,7 +121,7 @@ if bias_end > 0.7 * supply_end
 end
 
 * Last time the inverter input is more than 10 mV from its final value
-let outside = abs(v(xbuf.bias) - bias_end) gt 10m
+let outside = abs(v(fbr) - bias_end) gt 10m
 let t_last = vecmax(time * outside)
 let startup = (t_last - t_supply) * 1e9
 

@@ -34,10 +34,18 @@ xind vp vn 0 tank_inductor
 .include ../spice/vco_load.spice
 .include ../spice/vco_buffer.spice
 .include ../spice/vco_detector.spice
-xbufp vp clkp en vdd 0 vco_buffer
-xbufn vn clkn en vdd 0 vco_buffer
+xbufp vp fbp fbp clkp en vdd 0 vco_buffer
+xbufn vn fbn fbn clkn en vdd 0 vco_buffer
 xloadp clkp vdd 0 vco_load
 xloadn clkn vdd 0 vco_load
 xdetector vp vn en tm det dref vdd 0 vco_detector
 cdet det 0 10p
 cdref dref 0 10p
+
+* Top-level wires, estimated until the macro's extraction measures them: each tank node
+* carries the buffer's tap (20 um, about 4 fF) and the detector's (50 um, about 5 fF), and
+* each buffer output its 25 um to the next clocked gates (about 3 fF)
+cwirevp vp 0 9f
+cwirevn vn 0 9f
+cwireclkp clkp 0 3f
+cwireclkn clkn 0 3f

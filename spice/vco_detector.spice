@@ -54,14 +54,4 @@ xtrp REP TMB DREF VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u
 * local enable inverter
 xenp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; smallest pair, Wp/Wn 2/1 (delay_tt)
 xenn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the divider switch's 3 fF gate, FO1 delay 41 ps at Wn 0.5 (delay_slow)
-
-* wiring
-xwirep VP VSS cparasitic c=5f ; tank tap, 50 um
-xwiren VN VSS cparasitic c=5f ; tank tap, 50 um
-xwiregp GP VSS cparasitic c=3f ; coupling cap to gate, 30 um
-xwiregn GN VSS cparasitic c=3f ; coupling cap to gate, 30 um
-xwiregr GR VSS cparasitic c=3f ; matches xwiregp
-xwirehold HOLD VSS cparasitic c=5f ; followers to hold cap and gate, 50 um
-xwiredet DET VSS cparasitic c=10f ; to pin, 100 um
-xwiredref DREF VSS cparasitic c=10f ; to pin, 100 um
 .ends vco_detector

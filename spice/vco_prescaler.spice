@@ -18,7 +18,4 @@ xnoe DIV ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 * local enable inverter
 xenp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; smallest pair, Wp/Wn 2/1 (delay_tt)
 xenn ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 10 fF of gates (four stage holds and the NOR), FO2 delay 51 ps at Wn 0.5 (delay_slow)
-
-* wiring
-xwirediv DIV VSS cparasitic c=20f ; counter input and output pin
 .ends vco_prescaler
