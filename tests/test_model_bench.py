@@ -363,3 +363,24 @@ def test_sweep_card_missing_or_garbled(tmp_path):
     card.write_text(".model vcomodel vco c0=1.2e-12\n")
     with pytest.raises(MeasureError, match="no knee"):
         model_sweep.read_card(card)
+
+
+def test_deck_order_accepts_the_bench_decks():
+    decks = {path.name: path.read_text() for path in mb.DECKS.iterdir()}
+    assert any("cells.spice" in text for text in decks.values())
+    mb.check_deck_order(decks)
+
+
+@pytest.mark.parametrize("deck", [
+    ".include header.spice\n.include fixture.inc\n.include cells.spice\n",
+    ".include ../spice/vco_buffer.spice\n.include cells.spice\n",
+])
+def test_deck_order_rejects_an_include_ahead_of_the_netlist(deck):
+    with pytest.raises(MeasureError, match="before the sign-off's netlist"):
+        mb.check_deck_order({"transistor.sp": deck})
+
+
+def test_deck_order_rejects_a_subcircuit_of_its_own():
+    fixture = "* fixture\n.subckt vco_buffer IN FB GATE OUT EN VDD VSS\n.ends\n"
+    with pytest.raises(MeasureError, match="defines a subcircuit"):
+        mb.check_deck_order({"transistor.sp": ".include header.spice\n.include cells.spice\n", "fixture.inc": fixture})

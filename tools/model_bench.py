@@ -273,6 +273,24 @@ def run_deck(folder, deck, log_name):
     return text
 
 
+def check_deck_order(decks):
+    """Fail where a deck could define a listed cell ahead of the sign-off's netlist.
+
+    ngspice keeps the first definition of a subcircuit and ignores a later one, so every deck
+    that simulates transistors must include cells.spice before any file of its own, and no
+    file of the bench may define a subcircuit. decks maps a file name to its text.
+    """
+    for name, text in decks.items():
+        includes = [line.split()[1].strip('"') for line in text.splitlines()
+                    if line.lower().startswith(".include") and len(line.split()) > 1]
+        if any(line.lower().lstrip().startswith(".subckt") for line in text.splitlines()):
+            raise MeasureError(f"{name} defines a subcircuit, which could shadow a listed cell")
+        if "cells.spice" in includes:
+            before = includes[:includes.index("cells.spice")]
+            if any(path != "header.spice" for path in before):
+                raise MeasureError(f"{name} includes {before[-1]} before the sign-off's netlist")
+
+
 def setup(folder):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -286,8 +304,10 @@ def setup(folder):
     (folder / "header.spice").write_text(pathlib.Path(header).read_text())
     (folder / "cells.spice").write_text(pathlib.Path(netlist).read_text())
     (folder / "model_header.spice").write_text(f".param vdd={float(vdd):g}\n")
-    for source in DECKS.iterdir():
-        (folder / source.name).write_text(source.read_text())
+    decks = {source.name: source.read_text() for source in DECKS.iterdir()}
+    check_deck_order(decks)
+    for name, text in decks.items():
+        (folder / name).write_text(text)
     spiceinit(folder)
     return float(vdd)
 
