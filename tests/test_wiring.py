@@ -1,5 +1,6 @@
 """Tank wiring loss and the resistive comparison"""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -136,3 +137,42 @@ def test_loss_command_lists_the_rest():
     assert result.returncode == 0
     assert "wiring takes 11.00% of the tank's power (1 resistors between two nets left out)" in result.stdout
     assert "1 more nets take 2.000% together" in result.stdout
+
+
+def test_periphery_known_figures():
+    rows, lowest, worst = wiring.compare_periphery(CASES / "wiring_periphery_c", CASES / "wiring_periphery_rc", ["tt", "slow"])
+    drops = {corner: drop for corner, _, _, drop in rows}
+    assert drops["tt"] == pytest.approx(10.0)
+    assert drops["slow"] == pytest.approx(3.0)
+    assert lowest == (pytest.approx(0.10), "slow")
+    assert worst == (pytest.approx(10.0), "tt")
+
+
+@pytest.mark.parametrize("corners", [["tt", "slow"], ["slow", "tt"]])
+def test_periphery_picks_the_worst_in_either_order(corners):
+    _, lowest, worst = wiring.compare_periphery(CASES / "wiring_periphery_c", CASES / "wiring_periphery_rc", corners)
+    assert lowest[1] == "slow"
+    assert worst[1] == "tt"
+
+
+def test_periphery_verdict():
+    result = run_tool("periphery", CASES / "wiring_periphery_c", CASES / "wiring_periphery_rc", "--corner", "tt,slow")
+    assert result.returncode == 1
+    assert "lowest 0.1000 V/Vpp at slow (at least 0.12): missed" in result.stdout
+    assert "worst 10.00% at tt (budget 10%): met" in result.stdout
+    result = run_tool("periphery", CASES / "wiring_periphery_c", CASES / "wiring_periphery_rc", "--corner", "tt")
+    assert result.returncode == 0
+
+
+def test_periphery_missing_or_garbled_fails(tmp_path):
+    shutil.copytree(CASES / "wiring_periphery_rc", tmp_path / "rc")
+    log = tmp_path / "rc" / "buffer" / "spec" / "prescaler" / "tt" / "run.log"
+    log.write_text("div_ratio = 16\nclk_vpp = none\n")
+    with pytest.raises(wiring.WiringError, match="not a number"):
+        wiring.compare_periphery(CASES / "wiring_periphery_c", tmp_path / "rc", ["tt"])
+    log.write_text("div_ratio = 16\n")
+    with pytest.raises(wiring.WiringError, match="lacks clk_vpp"):
+        wiring.compare_periphery(CASES / "wiring_periphery_c", tmp_path / "rc", ["tt"])
+    log.unlink()
+    with pytest.raises(wiring.WiringError, match="not found"):
+        wiring.compare_periphery(CASES / "wiring_periphery_c", tmp_path / "rc", ["tt"])

@@ -15,6 +15,10 @@ CORNERS = ("tt", "slow", "fast")
 ENDS = ("high", "low")
 TANK_BUDGET_PCT = 5.0
 SWING_BUDGET_PCT = 10.0
+# The buffer's output swing at 2.7 GHz keeps the tank swing's budget, and the detector's
+# slope on the resistive netlist must still meet its row
+BUFFER_BUDGET_PCT = 10.0
+DETECTOR_SLOPE_MIN = 0.12
 
 
 class WiringError(Exception):
@@ -257,6 +261,47 @@ def compare(capacitive_dir, resistive_dir, corners=CORNERS):
     return rows, worst
 
 
+def periphery_figures(run_dir, corner):
+    """Detector slope from the detector bench and the buffer's output swing from the prescaler bench at 2.7 GHz."""
+    run_dir = pathlib.Path(run_dir)
+    logs = {"slope": (run_dir / "spec" / "detector" / corner / "run.log", "slope_v_per_vpp"),
+            "clk_vpp": (run_dir / "buffer" / "spec" / "prescaler" / corner / "run.log", "clk_vpp")}
+    result = {}
+    for key, (path, name) in logs.items():
+        if not path.is_file():
+            raise WiringError(f"{path} not found")
+        found = figures(path.read_text(errors="replace"))
+        if name not in found:
+            raise WiringError(f"{path} lacks {name}")
+        result[key] = found[name]
+    return result
+
+
+def compare_periphery(capacitive_dir, resistive_dir, corners=CORNERS):
+    """Detector slope and buffer swing on both netlists, the lowest resistive slope and the worst swing drop."""
+    rows, lowest, worst = [], (math.inf, ""), (-math.inf, "")
+    for corner in corners:
+        c, r = periphery_figures(capacitive_dir, corner), periphery_figures(resistive_dir, corner)
+        drop = 100 * (c["clk_vpp"] - r["clk_vpp"]) / c["clk_vpp"]
+        lowest = min(lowest, (r["slope"], corner))
+        worst = max(worst, (drop, corner))
+        rows.append((corner, c, r, drop))
+    return rows, lowest, worst
+
+
+def print_periphery(rows, lowest, worst):
+    print("corner  slope_c V/Vpp  slope_rc V/Vpp  change%   clk_c Vpp  clk_rc Vpp  drop%")
+    for corner, c, r, drop in rows:
+        change = 100 * (r["slope"] - c["slope"]) / c["slope"]
+        print(f"{corner:6} {c['slope']:14.4f} {r['slope']:15.4f} {change:8.2f}   {c['clk_vpp']:9.3f} "
+              f"{r['clk_vpp']:11.3f} {drop:6.2f}")
+    print(f"detector slope on the resistive netlist, lowest {lowest[0]:.4f} V/Vpp at {lowest[1]} "
+          f"(at least {DETECTOR_SLOPE_MIN:g}): {'met' if lowest[0] >= DETECTOR_SLOPE_MIN else 'missed'}")
+    print(f"buffer output swing drop at 2.7 GHz, worst {worst[0]:.2f}% at {worst[1]} "
+          f"(budget {BUFFER_BUDGET_PCT:g}%): {'met' if worst[0] <= BUFFER_BUDGET_PCT else 'missed'}")
+    return lowest[0] >= DETECTOR_SLOPE_MIN and worst[0] <= BUFFER_BUDGET_PCT
+
+
 def print_compare(rows, worst):
     print("corner end   Z_c ohm  Z_rc ohm  drop%   fres_c GHz fres_rc GHz  Vpp_c  Vpp_rc  drop%   f_c GHz  f_rc GHz")
     for corner, end, c, r, drop in rows:
@@ -283,6 +328,10 @@ def main():
     both.add_argument("capacitive")
     both.add_argument("resistive")
     both.add_argument("--corner", default=",".join(CORNERS))
+    blocks = commands.add_parser("periphery", help="detector slope and buffer swing, capacitive against resistive")
+    blocks.add_argument("capacitive", help="run folder with spec/detector and buffer/spec/prescaler")
+    blocks.add_argument("resistive")
+    blocks.add_argument("--corner", default=",".join(CORNERS))
     args = parser.parse_args()
     try:
         if args.command == "loss":
@@ -297,6 +346,8 @@ def main():
             if rest:
                 print(f"{len(rest)} more nets take {sum(row[0] for row in rest):.3f}% together")
             return 0
+        if args.command == "periphery":
+            return 0 if print_periphery(*compare_periphery(args.capacitive, args.resistive, args.corner.split(","))) else 1
         rows, worst = compare(args.capacitive, args.resistive, args.corner.split(","))
         return 0 if print_compare(rows, worst) else 1
     except WiringError as error:
