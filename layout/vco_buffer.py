@@ -61,8 +61,8 @@ def draw_rails(cell, x0, x1, vss, vdd, well):
     box(cell, "nwell", well[0], 0.0, well[1], vdd[1] + 0.3)
 
 
-def column(cell, x, nmos, pmos):
-    """NMOS below and PMOS flipped above at x, gates joined on Metal1 to a Metal2 pad on the left.
+def column(cell, x, nmos, pmos, pad=True):
+    """NMOS below and PMOS flipped above at x, gates joined on Metal1, by default to a Metal2 pad on the left.
 
     Returns the x of the drain stripes.
     """
@@ -70,7 +70,8 @@ def column(cell, x, nmos, pmos):
     place(cell, pmos.cell, x, GAP + pmos.finger, x_reflection=True)
     right = max(nmos.gate[2], pmos.gate[2])
     box(cell, "m1", x - 0.55, -GAP + 0.19, x + right, GAP - 0.19)
-    stack(cell, x - 0.35, 0.0, "m1", "m2")
+    if pad:
+        stack(cell, x - 0.35, 0.0, "m1", "m2")
     return x + nmos.drains()[0]
 
 
@@ -90,17 +91,17 @@ def sources_to_rails(cell, x, device, vss, vdd, pmos, stripes=None):
             box(cell, "m1", x + stripe - 0.08, vss[1], x + stripe + 0.08, -GAP - device.finger + 0.2)
 
 
-def inverter(cell, x, nmos, pmos, vss, vdd, header=False):
+def inverter(cell, x, nmos, pmos, vss, vdd, first=False):
     """One inverter column with its output on a Metal2 strip over both drains; returns the output x.
 
-    With header, the PMOS source is left for a header instead of going to VDD.
+    The first stage leaves its PMOS source to the header and its gate pad to the caller.
     """
-    out = column(cell, x, nmos, pmos)
+    out = column(cell, x, nmos, pmos, pad=not first)
     drain_via(cell, out, -GAP - nmos.finger, -GAP)
     drain_via(cell, out, GAP, GAP + pmos.finger)
     box(cell, "m2", out - 0.15, -GAP - nmos.finger + 0.1, out + 0.15, GAP + pmos.finger - 0.1)
     sources_to_rails(cell, x, nmos, vss, vdd, False)
-    if not header:
+    if not first:
         sources_to_rails(cell, x, pmos, vss, vdd, True)
     return out
 
@@ -203,13 +204,14 @@ def buffer():
     # Draw the chain, each output on to the next gate
     outputs = []
     for (name, nmos, pmos), x in zip(chain, x_chain):
-        outputs.append(inverter(cell, x, nmos, pmos, vss, vdd, header=name == "S1"))
+        outputs.append(inverter(cell, x, nmos, pmos, vss, vdd, first=name == "S1"))
     for out, x in zip(outputs, x_chain[1:]):
         jog(cell, out, x)
 
-    # Lift the first gate to its pin beside FB, where each instance joins them
-    stack(cell, x_gate, 0.0, "m2", "m4")
-    pin(cell, "GATE", "m4", x_gate - 0.2, -0.2, x_gate + 0.2, 0.2)
+    # Lift the first gate to its pin beside FB, where each instance joins them, on via arrays
+    # because the coupling MIM's current flows this way into the gates
+    tap(cell, x_gate - 0.3, -0.45, x_gate + 0.4, 0.45, "m1", "m4")
+    pin(cell, "GATE", "m4", x_gate - 0.3, -0.45, x_gate + 0.4, 0.45)
 
     # Run B from the resistor's end to the first output on Metal3
     box(cell, "m3", b_x - 0.2, B_Y - 0.2, outputs[0] + 0.15, B_Y + 0.2)
