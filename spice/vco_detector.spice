@@ -22,17 +22,17 @@ xrbn GN VB VSS rhigh w=0.5u l=10u b=0 ; matches xrbp
 
 * detector followers on a shared hold node
 xfhead VDDF ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; sleep switch above the three followers' drains, about 30 mV at 112 uA at tt, where the followers have 0.8 V to spare; asleep their gates stay at VB
-xfp VDDF GP HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; gm/ID 24 at L 0.13 (nmos_tt), 37.5 uA, weak inversion for a sharp peak
-xfn VDDF GN HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; matches xfp
+xfp VDDF GP HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=9.12p ad=16.32p ps=49.52u pd=98.72u ; gm/ID 24 at L 0.13 (nmos_tt), 37.5 uA, weak inversion for a sharp peak
+xfn VDDF GN HOLD VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=9.12p ad=16.32p ps=49.52u pd=98.72u ; matches xfp
 xch HOLD VSS cap_cmim w=26u l=26u ; 1 pF, ripple about 6 mV pp at 0.9 Vpp
-xsd HOLD NB VSS VSS sg13_lv_nmos w=50u l=1u ng=8 as=11.38p ad=9.5p ps=66.14u pd=53.04u ; 8 bias units, 75 uA, gm/ID 16 at L 1.0 (nmos_tt)
+xsd HOLD NB VSS VSS sg13_lv_nmos w=50u l=1u ng=8 as=17p ad=17p ps=105.44u pd=105.44u ; 8 bias units, 75 uA, gm/ID 16 at L 1.0 (nmos_tt)
 
 * replica follower, same gate network without signal
 xccr GR VSS cap_cmim w=28u l=28u ; matches xccp
 xrbr GR VB VSS rhigh w=0.5u l=10u b=0 ; matches xrbp
-xfr VDDF GR REP VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; as xfp, at its current density (nmos_tt)
+xfr VDDF GR REP VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=9.12p ad=16.32p ps=49.52u pd=98.72u ; as xfp, at its current density (nmos_tt)
 xchr REP VSS cap_cmim w=18.5u l=18.5u ; 0.5 pF, half of xch for half the current
-xsr REP NB VSS VSS sg13_lv_nmos w=25u l=1u ng=4 as=6.625p ad=4.75p ps=39.62u pd=26.52u ; 4 bias units, 37.5 uA, gm/ID 16 at L 1.0 (nmos_tt)
+xsr REP NB VSS VSS sg13_lv_nmos w=25u l=1u ng=4 as=8.5p ad=8.5p ps=52.72u pd=52.72u ; 4 bias units, 37.5 uA, gm/ID 16 at L 1.0 (nmos_tt)
 
 * sink bias
 xrref VDD NB VSS rhigh w=0.5u l=31u b=0 ; about 9 uA at 1.2 V

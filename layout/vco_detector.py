@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+"""VCO peak detector layout"""
+
+from pathlib import Path
+
+import gdstk
+
+from draw import Row, box, bus_bands, cuts, mim, mos, pcell, pin, place, resistor, snap, stack, strap, tap, tie
+
+# Device table (um)
+COUPLING = 28.0
+HOLD_CAP = 26.0
+REPLICA_CAP = 18.5
+VB_CAP = 10.0
+MIM_GAP = 2.0
+FOLLOWER = dict(w=24, l=0.13, ng=2)
+FOLLOWER_ORDER = "PNRRNP"
+FOLLOWER_GAP = 1.6
+SINK = dict(w=6.25, l=1.0, ng=1)
+SINK_ORDER = "DDRDRDNDRDRDD"
+RES_W = 0.5
+BIAS_R = 10.0
+DIVIDER_R = 25.0
+REF_R = 31.0
+KEEPER_R = 450.0
+KEEPER_FOLDS = 9
+RES_PITCH = 1.35
+NB_SWITCH = dict(w=10, l=0.13, ng=1)
+HEADER = dict(w=8, l=0.13, ng=2)
+LOGIC_N = dict(w=2, l=0.13, ng=1)
+PASS_N = dict(w=4, l=0.13, ng=1)
+LOGIC_P = dict(w=2, l=0.13, ng=1)
+EN_INV_N = dict(w=0.5, l=0.13, ng=1)
+EN_INV_P = dict(w=1, l=0.13, ng=1)
+TM_INV_N = dict(w=1, l=0.13, ng=1)
+TM_INV_P = dict(w=2, l=0.13, ng=1)
+
+# Floorplan (um), MIM row from y = 0 up, centred on xccr
+FOLLOWER_Y = -22.0
+SINK_Y = -33.5
+BIAS_X = -18.9
+BIAS_BOTTOM = -20.08
+VB_X = -21.4
+KEEPER_X = -72.6
+KEEPER_TOP = -4.3
+VSS_SPINE = (-72.6, -70.6)
+VSS_LINES = (-6.0, 6.0)
+VDD_SPINE = (66.0, 68.0)
+BOTTOM = -50.0
+VDD_RAIL = (-50.0, -48.0)
+VB_CAP_AT = (-12.0, -46.5)
+NMOS_X = 26.2
+PMOS_X = 45.8
+INVERTER_X = (52.5, 55.5)
+INVERTER_Y = -11.0
+LINES_A = {"NB": 22.6, "NBS": 23.3, "DVS": 24.0}
+LINES_B = ["EN", "ENB", "TM", "TMB", "TME", "HOLD", "REP", "DET", "DREF", "VT", "VDDF"]
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout" / "vco_detector.gds"
+
+
+def log(message):
+    print(f"vco_detector: {message}", flush=True)
+
+
+# MIM row, left to right: instance, top plate, bottom plate, size, tab side
+MIMS = [("xch", "HOLD", "VSS", HOLD_CAP, 1), ("xccp", "GP", "VP", COUPLING, 1), ("xccr", "GR", "VSS", COUPLING, 0),
+        ("xccn", "GN", "VN", COUPLING, -1), ("xchr", "REP", "VSS", REPLICA_CAP, -1)]
+TAB_W = 4.0
+TAP_Y = (-3.3, -1.2)
+STRAP_Y = (29.6, 34.0)
+VSS_TOP = (35.0, 37.0)
+
+
+def draw_mims(top):
+    """Coupling and hold MIMs side by side, tank straps above, top plates tabbed down; returns each tab's x span."""
+    widths = [size for *_, size, _ in MIMS]
+    x = -0.5 * COUPLING - MIM_GAP - COUPLING - MIM_GAP - HOLD_CAP
+    tabs = {}
+    for (name, plate, bottom, size, side), width in zip(MIMS, widths):
+        mim(top, size, x, 0.0)
+        left, right = x, x + size
+
+        # Tab the top plate down to a via stack under the row
+        if side > 0:
+            x0 = right - 0.5 - TAB_W
+        elif side < 0:
+            x0 = left + 0.5
+        else:
+            x0 = 0.5 * (left + right) - 0.5 * TAB_W
+        tap(top, x0, TAP_Y[0], x0 + TAB_W, TAP_Y[1], "m3", "tm1")
+        box(top, "tm1", x0, TAP_Y[0], x0 + TAB_W, 1.0)
+        tabs[plate] = (x0, x0 + TAB_W)
+
+        # Join a tank plate to its TopMetal2 strap, a ground plate to the VSS rail above the row
+        if bottom == "VSS":
+            box(top, "m5", left - 0.6, size, right + 0.6, VSS_TOP[1])
+            tap(top, left - 0.6, VSS_TOP[0], right + 0.6, VSS_TOP[1], "m4", "m5")
+        else:
+            box(top, "m5", left - 0.6, size, right + 0.6, STRAP_Y[1])
+            tap(top, left - 0.6, STRAP_Y[0], right + 0.6, STRAP_Y[1], "m5", "tm2")
+            pin(top, bottom, "tm2", left - 0.6, STRAP_Y[0], right + 0.6, STRAP_Y[1])
+        x = right + MIM_GAP
+    return tabs
+
+
+def draw_followers(top, y0, buses):
+    """Followers and replica interdigitated between two dummies, drains joined on VDDF at the bottom.
+
+    The shared VDDF takes each unit's outer stripes, so that HOLD and REP see one inner stripe each.
+    Returns the row's x span, the x where VDDF leaves the row and each gate net's riser spans.
+    """
+    unit = mos("nmos", **FOLLOWER)
+    finger = unit.finger
+    pitch = unit.width + FOLLOWER_GAP
+    slots = ["dummy"] + list(FOLLOWER_ORDER) + ["dummy"]
+    x0 = snap(-0.5 * (len(slots) * pitch - FOLLOWER_GAP))
+    band = (y0 + 0.15, y0 + 1.05)
+    drain = (y0 + finger - 1.05, y0 + finger - 0.15)
+    nets = {"P": ("HOLD", "GP"), "N": ("HOLD", "GN"), "R": ("REP", "GR")}
+    tie_y = (y0 - 1.1, y0 - 0.6)
+    risers = {net: [] for _, net in nets.values()}
+    for index, slot in enumerate(slots):
+        x = x0 + index * pitch
+        place(top, unit.cell, x, y0)
+        stripes = [x + stripe for stripe in unit.stripes]
+        if slot == "dummy":
+            # Tie every terminal of a dummy to the substrate tie below it
+            strap(top, stripes, *band)
+            box(top, "m2", stripes[0] - 0.125, tie_y[0], stripes[-1] + 0.125, band[1])
+            cuts(top, "m1", stripes[0] - 0.125, tie_y[0], stripes[-1] + 0.125, tie_y[1])
+            box(top, "m1", stripes[0] - 0.08, y0 + finger - 0.2, x + unit.gate[0] + 0.1, y0 + unit.gate[3])
+            continue
+        drain_net, gate_net = nets[slot]
+        strap(top, [x + stripe for stripe in unit.sources()], *band)
+
+        # Raise the inner stripe to its bus on Metal3
+        middle = x + unit.drains()[0]
+        strap(top, [middle], *drain)
+        box(top, "m2", x + 0.1, drain[0], x + unit.width - 0.1, drain[1])
+        cuts(top, "m2", middle - 0.15, drain[0], middle + 0.15, drain[1])
+        b0, b1 = buses[drain_net]
+        box(top, "m3", middle - 0.15, drain[0], middle + 0.15, b1)
+        cuts(top, "m2", middle - 0.15, b0, middle + 0.15, b1)
+
+        # Carry the gate strip into the gap on the left and up a wide riser, through via arrays
+        gate = (y0 + unit.gate[1], y0 + unit.gate[3])
+        riser = (x - 1.3, x - 0.6)
+        risers[gate_net].append(riser)
+        box(top, "m1", riser[0], gate[0], x + unit.gate[2], gate[1])
+        box(top, "m2", riser[0], gate[0], x + unit.gate[2], gate[1])
+        cuts(top, "m1", riser[0], gate[0], x + unit.gate[2], gate[1])
+        box(top, "m2", riser[0], gate[0], riser[1], gate[0] + 0.7)
+        b0, b1 = buses[gate_net]
+        box(top, "m3", riser[0], gate[0], riser[1], b1)
+        cuts(top, "m2", riser[0], gate[0], riser[1], gate[0] + 0.7)
+        cuts(top, "m2", riser[0], b0, riser[1], b1)
+
+    # Join the VDDF stripes and tie the row's substrate
+    first, last = x0 + pitch, x0 + (len(slots) - 2) * pitch + unit.width
+    box(top, "m2", first, band[0], last + FOLLOWER_GAP - 0.5, band[1])
+    right = x0 + len(slots) * pitch - FOLLOWER_GAP
+    tie(top, x0, tie_y[0], right, tie_y[1], substrate=True)
+    return (x0, right), last + 0.5 * FOLLOWER_GAP, risers
+
+
+
+def draw_sinks(top, y0):
+    """Sinks and their bias diode in one row between dummies, xnb's source apart on NBS."""
+    row = Row("sinks", "nmos", SINK, SINK_ORDER, apart="N")
+    row.tap(well=False)
+    buses = bus_bands(row.unit.finger + 0.95, HOLD=0.4, REP=0.4, NB=0.4, NBS=0.4)
+    row.hookups(buses, {"D": ("HOLD", "NB"), "R": ("REP", "NB"), "N": ("NB", "NB", "NBS")})
+    x0 = snap(-0.5 * row.width)
+    place(top, row.cell, x0, y0)
+    units = [x0 + x for slot, x, _ in row.slots if slot != "dummy"]
+    return row, x0, {net: (y0 + a, y0 + b) for net, (a, b) in buses.items()}, units
+
+
+def draw_bias(top, buses, tabs):
+    """Gate bias resistors standing beside the followers, VB ends joined at the bottom.
+
+    A riser that lands inside its own net's tab takes the tab's vias.
+    """
+    device = pcell("rhigh", w=RES_W, l=BIAS_R, b=0)
+    top_y = BIAS_BOTTOM + BIAS_R + 0.28
+    for index, net in enumerate(("GP", "GR", "GN")):
+        x = BIAS_X + index * RES_PITCH
+        place(top, device, x - 0.5 * RES_W, BIAS_BOTTOM)
+        stack(top, x, top_y, "m1", "m3")
+        b0, b1 = buses[net]
+        box(top, "m3", x - 0.2, top_y, x + 0.2, b1)
+        if not tabs[net][0] <= x <= tabs[net][1]:
+            cuts(top, "m2", x - 0.2, b0, x + 0.2, b1)
+    low = BIAS_BOTTOM - 0.28
+    box(top, "m1", VB_X - 0.15, low - 0.15, BIAS_X + 2 * RES_PITCH + 0.15, low + 0.15)
+    stack(top, VB_X, low, "m1", "m3")
+    return low
+
+
+def draw_resistors(top):
+    """Keeper folded over 27 rows, then the divider; returns the contact of each node that leaves the block."""
+    length = KEEPER_R / KEEPER_FOLDS
+    right = KEEPER_X + length + 0.56
+    rows = 3 * KEEPER_FOLDS
+    for index in range(rows):
+        y = KEEPER_TOP - index * RES_PITCH
+        if index % 2 == 0:
+            resistor(top, "rhigh", length, KEEPER_X, y, 1, w=RES_W)
+        else:
+            resistor(top, "rhigh", length, right, y, -1, w=RES_W)
+        if index + 1 < rows:
+            x = right if index % 2 == 0 else KEEPER_X
+            box(top, "m1", x - 0.15, y - RES_PITCH - 0.15, x + 0.15, y + 0.15)
+    vss = (KEEPER_X, KEEPER_TOP)
+    vdd = (right, KEEPER_TOP - (rows - 1) * RES_PITCH)
+    vb = (KEEPER_X, KEEPER_TOP - (2 * KEEPER_FOLDS - 0.5) * RES_PITCH)
+
+    # Lay xrdb1 and xrdb2 end to end on the next row and xrdt on the row below, VB ends on the left
+    y_low, y_top = KEEPER_TOP - rows * RES_PITCH, KEEPER_TOP - (rows + 1) * RES_PITCH
+    middle = resistor(top, "rhigh", DIVIDER_R, KEEPER_X, y_low, 1, w=RES_W)
+    dvs = resistor(top, "rhigh", DIVIDER_R, middle + 1.0, y_low, 1, w=RES_W)
+    box(top, "m1", middle - 0.15, y_low - 0.15, middle + 1.15, y_low + 0.15)
+    vt = resistor(top, "rhigh", DIVIDER_R, KEEPER_X, y_top, 1, w=RES_W)
+
+    # Run VB down the left end on Metal2, over the keeper's own folds
+    stack(top, *vb, "m1", "m2")
+    for y in (y_low, y_top):
+        stack(top, KEEPER_X, y, "m1", "m2")
+    box(top, "m2", KEEPER_X - 0.2, y_top, KEEPER_X + 0.2, vb[1])
+    return {"VSS": vss, "VDD": vdd, "VB": vb, "DVS": (dvs, y_low), "VT": (vt, y_top)}
+
+
+def inverter(top, nmos, pmos, x, y0, rise=4.3):
+    """NMOS at y0, PMOS flipped above, gates joined on Metal1 at the left; returns the input pad and output x."""
+    place(top, nmos.cell, x, y0)
+    place(top, pmos.cell, x, y0 + rise, x_reflection=True)
+    box(top, "m1", x - 0.55, y0 + nmos.gate[1], x + nmos.gate[2], y0 + rise - pmos.gate[1])
+    pad = (x - 0.35, y0 + nmos.gate[1] + 0.46)
+    stack(top, *pad, "m1", "m2")
+
+    # Drop the sources to the ties, join the drains on Metal2
+    source_n, drain_n = nmos.stripes[:2]
+    source_p, drain_p = pmos.stripes[:2]
+    box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
+    box(top, "m1", x + source_p - 0.08, y0 + rise - 0.2, x + source_p + 0.08, y0 + rise + 0.9)
+    out = x + drain_n
+    for low, high in ((y0 + 0.1, y0 + nmos.finger - 0.1), (y0 + rise - pmos.finger + 0.1, y0 + rise - 0.1)):
+        box(top, "m1", out - 0.125, low, out + 0.125, high)
+        cuts(top, "m1", out - 0.125, low, out + 0.125, high)
+    box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + rise - 0.1)
+    return pad, out
+
+
+class Lines:
+    """Vertical Metal3 lines at fixed x, each drawn over the span of the joints made on it."""
+
+    def __init__(self, xs):
+        self.xs = xs
+        self.spans = {net: [] for net in xs}
+
+    def join(self, top, net, y0, y1, x_from):
+        """Metal2 from x_from at height y0..y1 over to the line, with a via on it."""
+        x = self.xs[net]
+        box(top, "m2", min(x_from, x - 0.15), y0, max(x_from, x + 0.15), y1)
+        cuts(top, "m2", x - 0.15, y0, x + 0.15, y1)
+        self.spans[net] += [y0, y1]
+
+    def reach(self, net, y):
+        self.spans[net].append(y)
+
+    def draw(self, top):
+        for net, ys in self.spans.items():
+            if ys:
+                box(top, "m3", self.xs[net] - 0.15, min(ys), self.xs[net] + 0.15, max(ys))
+
+
+def draw_logic(top, lines):
+    """Switches, NAND and test-mode gates in an NMOS and a PMOS row, buses out to the lines between them."""
+    n_others = {"B": mos("nmos", **LOGIC_N), "T": mos("nmos", **LOGIC_N), "I": mos("nmos", **LOGIC_N),
+                "D": mos("nmos", **PASS_N), "R": mos("nmos", **PASS_N)}
+    nrow = Row("logic_n", "nmos", NB_SWITCH, "SBTIDR", dummies=False, apart="IDR", others=n_others)
+    nrow.tap(well=False)
+    nbuses = bus_bands(13.0, NBS=0.4, DVS=0.4, TN=0.4, TMB=0.4, TM=0.4, EN=0.4, TME=0.4, HOLD=0.4, REP=0.4,
+                       DET=0.4, DREF=0.4)
+    nrow.hookups(nbuses, {"S": ("NBS", "EN"), "B": ("DVS", "EN"), "T": ("TN", "EN"), "I": ("TMB", "TM", "TN"),
+                          "D": ("HOLD", "TME", "DET"), "R": ("REP", "TME", "DREF")})
+    place(top, nrow.cell, NMOS_X, SINK_Y)
+    for net, (y0, y1) in nbuses.items():
+        if net in LINES_A:
+            lines.join(top, net, SINK_Y + y0, SINK_Y + y1, NMOS_X - 0.6)
+        elif net != "TN":
+            lines.join(top, net, SINK_Y + y0, SINK_Y + y1, NMOS_X + nrow.width)
+
+    p_others = {"V": mos("pmos", **LOGIC_P), "I": mos("pmos", **LOGIC_P), "E": mos("pmos", **LOGIC_P)}
+    prow = Row("logic_p", "pmos", HEADER, "FVIEDR", dummies=False, apart="DR", others=p_others)
+    prow.tap(well=True)
+    pbuses = bus_bands(5.0, VDDF=0.4, VT=0.4, TMB=0.4, TM=0.4, EN=0.4, ENB=0.4, HOLD=0.4, REP=0.4, DET=0.4,
+                       DREF=0.4)
+    prow.hookups(pbuses, {"F": ("VDDF", "ENB"), "V": ("VT", "ENB"), "I": ("TMB", "TM"), "E": ("TMB", "EN"),
+                          "D": ("HOLD", "TMB", "DET"), "R": ("REP", "TMB", "DREF")})
+    place(top, prow.cell, PMOS_X, SINK_Y)
+    for net, (y0, y1) in pbuses.items():
+        lines.join(top, net, SINK_Y + y0, SINK_Y + y1, PMOS_X - 0.6)
+
+    # Feed the PMOS row's tie from the VDD spine, past the sources kept apart
+    tie_y = (SINK_Y - 1.1, SINK_Y - 0.6)
+    right = PMOS_X + prow.width
+    box(top, "m2", right - 2.0, tie_y[0], VDD_SPINE[1], tie_y[1])
+    cuts(top, "m1", right - 2.0, tie_y[0], right, tie_y[1])
+    tap(top, VDD_SPINE[0], tie_y[0] - 0.5, VDD_SPINE[1], tie_y[1], "m2", "m4")
+
+    # Bridge the NMOS row's tie to the sinks' tie, without contacts
+    for layer in ("activ", "m1"):
+        box(top, layer, NMOS_X - 6.0, tie_y[0], NMOS_X + 0.5, tie_y[1])
+    box(top, "psd", NMOS_X - 6.1, tie_y[0] - 0.1, NMOS_X + 0.6, tie_y[1] + 0.1)
+
+    # Place both inverters above the PMOS row, ties shared, inputs and outputs out on Metal2
+    y0 = INVERTER_Y
+    pads = []
+    for x, (n_spec, p_spec) in zip(INVERTER_X, ((EN_INV_N, EN_INV_P), (TM_INV_N, TM_INV_P))):
+        pads.append(inverter(top, mos("nmos", **n_spec), mos("pmos", **p_spec), x, y0))
+    left, right = INVERTER_X[0] - 1.0, INVERTER_X[-1] + 2.5
+    tie(top, left, y0 - 1.2, right, y0 - 0.6, substrate=True)
+    tie(top, left, y0 + 4.9, right, y0 + 5.5)
+    box(top, "nwell", left - 0.3, y0 + 1.99, right + 0.3, y0 + 5.8)
+    box(top, "m1", right, y0 + 4.9, VDD_SPINE[1], y0 + 5.5)
+    stack(top, 0.5 * sum(VDD_SPINE), y0 + 5.2, "m1", "m4")
+    vss_x = right - 0.5
+    stack(top, vss_x, y0 - 0.9, "m1", "m4")
+    box(top, "m4", vss_x - 0.4, y0 - 1.1, vss_x + 0.4, VSS_TOP[1])
+
+    (en_pad, enb_x), (tmb_pad, tme_x) = pads
+    lines.join(top, "EN", en_pad[1] - 0.2, en_pad[1] + 0.2, en_pad[0])
+    lines.join(top, "ENB", y0 + 0.2, y0 + 0.6, enb_x)
+    rise = y0 + 5.6
+    stack(top, tmb_pad[0], tmb_pad[1], "m2", "m3")
+    box(top, "m3", tmb_pad[0] - 0.2, tmb_pad[1], tmb_pad[0] + 0.2, rise + 0.2)
+    cuts(top, "m2", tmb_pad[0] - 0.2, rise - 0.2, tmb_pad[0] + 0.2, rise + 0.2)
+    lines.join(top, "TMB", rise - 0.2, rise + 0.2, tmb_pad[0] + 0.2)
+    box(top, "m2", tme_x - 0.15, y0 + 4.2, tme_x + 0.15, y0 + 5.1)
+    lines.join(top, "TME", y0 + 4.7, y0 + 5.1, tme_x + 0.15)
+    return nrow, prow
+
+
+def main():
+    log("drawing vco_detector")
+    top = gdstk.Cell("vco_detector")
+    lines = Lines({**LINES_A, **{net: 37.2 + 0.7 * index for index, net in enumerate(LINES_B)}})
+
+    # Draw the MIM row with its tank straps and ground rail
+    tabs = draw_mims(top)
+    box(top, "m4", VSS_SPINE[0], VSS_TOP[0], tabs["REP"][0] + REPLICA_CAP - 0.5 + 0.6, VSS_TOP[1])
+
+    # Place the followers under the coupling MIMs, buses between
+    buses = {net: (FOLLOWER_Y + y0, FOLLOWER_Y + y1) for net, (y0, y1) in
+             bus_bands(13.4, REP=0.4, HOLD=0.4, GR=0.8, GN=0.8, GP=0.8).items()}
+    span, vddf_x, risers = draw_followers(top, FOLLOWER_Y, buses)
+    reach = {"GP": (tabs["GP"][0], span[1]), "GR": (BIAS_X - 0.2, span[1]), "GN": (BIAS_X - 0.2, tabs["GN"][1]),
+             "HOLD": (tabs["HOLD"][0], span[1]), "REP": (span[0], tabs["REP"][1])}
+    for net, (x0, x1) in reach.items():
+        box(top, "m2", x0, buses[net][0], x1, buses[net][1])
+
+    # Drop each tab's Metal3 onto its bus; a tab over a gate riser of its own net uses the riser's vias
+    for net, (x0, x1) in tabs.items():
+        b0, b1 = buses[net]
+        box(top, "m3", x0, b0, x1, TAP_Y[0])
+        if not any(x0 <= left and right <= x1 for left, right in risers.get(net, [])):
+            cuts(top, "m2", x0, b0, x1, b1)
+    lines.join(top, "HOLD", *buses["HOLD"], span[1])
+    lines.join(top, "REP", *buses["REP"], lines.xs["REP"])
+
+    # Carry VDDF out on Metal4 to its line
+    band_y = FOLLOWER_Y + 0.6
+    stack(top, vddf_x, band_y, "m2", "m4")
+    box(top, "m4", vddf_x - 0.2, band_y - 0.3, lines.xs["VDDF"] + 0.2, band_y + 0.3)
+    stack(top, lines.xs["VDDF"], band_y, "m3", "m4")
+    lines.reach("VDDF", band_y)
+
+    # Place the sinks below, HOLD and REP linked up to the follower buses
+    sinks, sink_x, sink_buses, units = draw_sinks(top, SINK_Y)
+    for net, x in (("HOLD", units[1] + 0.7), ("REP", units[-2] + 0.7)):
+        low, high = sink_buses[net], buses[net]
+        box(top, "m3", x - 0.15, low[0], x + 0.15, high[1])
+        cuts(top, "m2", x - 0.15, low[0], x + 0.15, low[1])
+        cuts(top, "m2", x - 0.15, high[0], x + 0.15, high[1])
+    for net in ("NB", "NBS"):
+        lines.join(top, net, *sink_buses[net], sink_x + sinks.width)
+
+    # Tie both rows to VSS lines that rise under xccr to the ground rail
+    for x in VSS_LINES:
+        tap(top, x - 0.4, FOLLOWER_Y - 1.1, x + 0.4, FOLLOWER_Y - 0.6, "m1", "m4")
+        tap(top, x - 0.4, SINK_Y - 1.1, x + 0.4, SINK_Y - 0.6, "m2", "m4")
+        box(top, "m4", x - 0.4, SINK_Y - 1.1, x + 0.4, VSS_TOP[1])
+
+    # Draw the bias resistors, keeper and divider, and join VB
+    vb_low = draw_bias(top, buses, tabs)
+    nodes = draw_resistors(top)
+    stack(top, *nodes["VSS"], "m1", "m4")
+    vb_y = nodes["VB"][1]
+    box(top, "m2", KEEPER_X - 0.2, vb_y - 0.2, VB_X + 0.2, vb_y + 0.2)
+    stack(top, VB_X, vb_y, "m2", "m3")
+
+    # Place the VB MIM below the sinks, top plate out to the VB line, bottom plate onto a VSS line
+    cap_x, cap_y = VB_CAP_AT
+    mim(top, VB_CAP, cap_x, cap_y)
+    tab_y = (cap_y + 4.0, cap_y + 6.0)
+    box(top, "tm1", cap_x - 4.5, tab_y[0], cap_x + 1.0, tab_y[1])
+    tap(top, cap_x - 4.5, tab_y[0], cap_x - 2.0, tab_y[1], "m3", "tm1")
+    box(top, "m3", VB_X - 0.15, tab_y[0], cap_x - 2.0, tab_y[1])
+    box(top, "m3", VB_X - 0.15, tab_y[0], VB_X + 0.15, vb_low)
+    x = VSS_LINES[0]
+    box(top, "m4", x - 0.4, cap_y + 3.0, x + 0.4, SINK_Y - 1.1)
+    cuts(top, "m4", x - 0.4, cap_y + 3.0, x + 0.4, cap_y + VB_CAP - 1.0)
+
+    # Draw the logic and its lines, and run the divider's ends out to them
+    draw_logic(top, lines)
+    for net in ("DVS", "VT"):
+        x, y = nodes[net]
+        stack(top, x, y, "m1", "m2")
+        lines.join(top, net, y - 0.2, y + 0.2, x)
+
+    # Feed the reference resistor from NB to VDD
+    ref_y = SINK_Y - 2.7
+    far = resistor(top, "rhigh", REF_R, lines.xs["NB"], ref_y, 1, w=RES_W)
+    stack(top, lines.xs["NB"], ref_y, "m1", "m3")
+    lines.reach("NB", ref_y)
+    for x, y in ((far, ref_y), nodes["VDD"]):
+        stack(top, x, y, "m1", "m4")
+        box(top, "m4", x - 0.2, VDD_RAIL[0], x + 0.2, y)
+    lines.draw(top)
+
+    # Draw the rails and the pins on the bottom edge
+    box(top, "m4", nodes["VDD"][0] - 0.2, VDD_RAIL[0], VDD_SPINE[1], VDD_RAIL[1])
+    box(top, "m4", VDD_SPINE[0], VDD_RAIL[0], VDD_SPINE[1], VSS_TOP[1])
+    box(top, "m4", VSS_SPINE[0], BOTTOM, VSS_SPINE[1], VSS_TOP[1])
+    pin(top, "VDD", "m4", VDD_SPINE[0], VDD_RAIL[0], VDD_SPINE[1], VDD_RAIL[0] + 4.0)
+    pin(top, "VSS", "m4", VSS_SPINE[0], BOTTOM, VSS_SPINE[1], BOTTOM + 4.0)
+    for net in ("EN", "TM", "DET", "DREF"):
+        x = lines.xs[net]
+        box(top, "m3", x - 0.15, BOTTOM, x + 0.15, min(lines.spans[net]))
+        pin(top, net, "m3", x - 0.15, BOTTOM, x + 0.15, BOTTOM + 1.0)
+
+    library = gdstk.Library("vco_detector", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(OUT))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    log(f"wrote {OUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
