@@ -18,13 +18,6 @@ FOLLOWER_ORDER = "PNRRNP"
 FOLLOWER_GAP = 1.6
 SINK = dict(w=6.25, l=1.0, ng=1)
 SINK_ORDER = "DDRDRDNDRDRDD"
-RES_W = 0.5
-BIAS_R = 10.0
-DIVIDER_R = 25.0
-REF_R = 31.0
-KEEPER_R = 450.0
-KEEPER_FOLDS = 9
-RES_PITCH = 1.35
 NB_SWITCH = dict(w=10, l=0.13, ng=1)
 HEADER = dict(w=8, l=0.13, ng=2)
 LOGIC_N = dict(w=2, l=0.13, ng=1)
@@ -34,51 +27,84 @@ EN_INV_N = dict(w=0.5, l=0.13, ng=1)
 EN_INV_P = dict(w=1, l=0.13, ng=1)
 TM_INV_N = dict(w=1, l=0.13, ng=1)
 TM_INV_P = dict(w=2, l=0.13, ng=1)
+RES_W = 0.5
+BIAS_R = 10.0
+DIVIDER_R = 25.0
+REF_R = 31.0
+KEEPER_R = 450.0
+KEEPER_FOLDS = 9
+# SalBlock spacing (Sal.b) sets the pitch of side-by-side rhigh segments
+RES_PITCH = 1.35
 
 # Floorplan (um), MIM row from y = 0 up, centred on xccr
+TAB_W = 4.0
+TAP_Y = (-3.3, -1.2)
+STRAP_Y = (29.6, 34.0)
+VSS_TOP = (35.0, 37.0)
 FOLLOWER_Y = -22.0
 SINK_Y = -33.5
 BIAS_X = -18.9
 BIAS_BOTTOM = -20.08
 VB_X = -21.4
+VB_CAP_AT = (-21.6, -20.0)
 KEEPER_X = -72.6
 KEEPER_TOP = -4.3
+DIVIDER_X = -20.5
+DIVIDER_Y = -36.0
 VSS_SPINE = (-72.6, -70.6)
 VSS_LINES = (-6.0, 6.0)
-VDD_SPINE = (66.0, 68.0)
-BOTTOM = -50.0
-VDD_RAIL = (-50.0, -48.0)
-VB_CAP_AT = (-12.0, -46.5)
+VDD_SPINE = (62.5, 64.5)
+VDD_RAIL = (-42.0, -40.2)
+BOTTOM = -42.0
 NMOS_X = 26.2
 PMOS_X = 45.8
 INVERTER_X = (52.5, 55.5)
 INVERTER_Y = -11.0
-LINES_A = {"NB": 22.6, "NBS": 23.3, "DVS": 24.0}
+# Follower buses over the row; GR sits further from GN than GN from GP, which evens out the two gates' load
+FOLLOWER_BUSES = {"REP": (13.4, 13.8), "HOLD": (14.2, 14.6), "GR": (15.0, 15.8), "GN": (16.8, 17.6), "GP": (18.0, 18.8)}
+LINES_A = {"NBS": 23.0, "DVS": 23.8}
 LINES_B = ["EN", "ENB", "TM", "TMB", "TME", "HOLD", "REP", "DET", "DREF", "VT", "VDDF"]
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "layout" / "vco_detector.gds"
+
+# MIM row, left to right: instance, top plate, bottom plate, size, side of the top plate's tab
+MIMS = [("xch", "HOLD", "VSS", HOLD_CAP, 1), ("xccp", "GP", "VP", COUPLING, 1), ("xccr", "GR", "VSS", COUPLING, 0),
+        ("xccn", "GN", "VN", COUPLING, -1), ("xchr", "REP", "VSS", REPLICA_CAP, -1)]
 
 
 def log(message):
     print(f"vco_detector: {message}", flush=True)
 
 
-# MIM row, left to right: instance, top plate, bottom plate, size, tab side
-MIMS = [("xch", "HOLD", "VSS", HOLD_CAP, 1), ("xccp", "GP", "VP", COUPLING, 1), ("xccr", "GR", "VSS", COUPLING, 0),
-        ("xccn", "GN", "VN", COUPLING, -1), ("xchr", "REP", "VSS", REPLICA_CAP, -1)]
-TAB_W = 4.0
-TAP_Y = (-3.3, -1.2)
-STRAP_Y = (29.6, 34.0)
-VSS_TOP = (35.0, 37.0)
+class Lines:
+    """Vertical Metal3 lines at fixed x, each drawn over the span of the joints made on it."""
+
+    def __init__(self, xs):
+        self.xs = xs
+        self.spans = {net: [] for net in xs}
+
+    def join(self, top, net, y0, y1, x_from):
+        """Metal2 from x_from at height y0..y1 over to the line, with a via on it."""
+        x = self.xs[net]
+        box(top, "m2", min(x_from, x - 0.15), y0, max(x_from, x + 0.15), y1)
+        cuts(top, "m2", x - 0.15, y0, x + 0.15, y1)
+        self.spans[net] += [y0, y1]
+
+    def reach(self, net, y):
+        self.spans[net].append(y)
+
+    def draw(self, top):
+        for net, ys in self.spans.items():
+            if ys:
+                box(top, "m3", self.xs[net] - 0.15, min(ys), self.xs[net] + 0.15, max(ys))
 
 
 def draw_mims(top):
     """Coupling and hold MIMs side by side, tank straps above, top plates tabbed down; returns each tab's x span."""
-    widths = [size for *_, size, _ in MIMS]
     x = -0.5 * COUPLING - MIM_GAP - COUPLING - MIM_GAP - HOLD_CAP
     tabs = {}
-    for (name, plate, bottom, size, side), width in zip(MIMS, widths):
+    for name, plate, bottom, size, side in MIMS:
         mim(top, size, x, 0.0)
         left, right = x, x + size
 
@@ -112,28 +138,33 @@ def draw_followers(top, y0, buses):
     Returns the row's x span, the x where VDDF leaves the row and each gate net's riser spans.
     """
     unit = mos("nmos", **FOLLOWER)
+    dummy = mos("nmos", unit.finger, FOLLOWER["l"], 1)
     finger = unit.finger
-    pitch = unit.width + FOLLOWER_GAP
     slots = ["dummy"] + list(FOLLOWER_ORDER) + ["dummy"]
-    x0 = snap(-0.5 * (len(slots) * pitch - FOLLOWER_GAP))
+    devices = [dummy if slot == "dummy" else unit for slot in slots]
+    width = sum(device.width for device in devices) + FOLLOWER_GAP * (len(slots) - 1)
+    x = snap(-0.5 * width)
+    left = x
     band = (y0 + 0.15, y0 + 1.05)
     drain = (y0 + finger - 1.05, y0 + finger - 0.15)
-    nets = {"P": ("HOLD", "GP"), "N": ("HOLD", "GN"), "R": ("REP", "GR")}
     tie_y = (y0 - 1.1, y0 - 0.6)
+    nets = {"P": ("HOLD", "GP"), "N": ("HOLD", "GN"), "R": ("REP", "GR")}
     risers = {net: [] for _, net in nets.values()}
-    for index, slot in enumerate(slots):
-        x = x0 + index * pitch
-        place(top, unit.cell, x, y0)
-        stripes = [x + stripe for stripe in unit.stripes]
+    sources = []
+    for slot, device in zip(slots, devices):
+        place(top, device.cell, x, y0)
+        stripes = [x + stripe for stripe in device.stripes]
         if slot == "dummy":
             # Tie every terminal of a dummy to the substrate tie below it
             strap(top, stripes, *band)
             box(top, "m2", stripes[0] - 0.125, tie_y[0], stripes[-1] + 0.125, band[1])
             cuts(top, "m1", stripes[0] - 0.125, tie_y[0], stripes[-1] + 0.125, tie_y[1])
-            box(top, "m1", stripes[0] - 0.08, y0 + finger - 0.2, x + unit.gate[0] + 0.1, y0 + unit.gate[3])
+            box(top, "m1", stripes[0] - 0.08, y0 + finger - 0.2, x + device.gate[0] + 0.1, y0 + device.gate[3])
+            x += device.width + FOLLOWER_GAP
             continue
         drain_net, gate_net = nets[slot]
         strap(top, [x + stripe for stripe in unit.sources()], *band)
+        sources.append(x)
 
         # Raise the inner stripe to its bus on Metal3
         middle = x + unit.drains()[0]
@@ -156,14 +187,14 @@ def draw_followers(top, y0, buses):
         box(top, "m3", riser[0], gate[0], riser[1], b1)
         cuts(top, "m2", riser[0], gate[0], riser[1], gate[0] + 0.7)
         cuts(top, "m2", riser[0], b0, riser[1], b1)
+        x += device.width + FOLLOWER_GAP
 
     # Join the VDDF stripes and tie the row's substrate
-    first, last = x0 + pitch, x0 + (len(slots) - 2) * pitch + unit.width
-    box(top, "m2", first, band[0], last + FOLLOWER_GAP - 0.5, band[1])
-    right = x0 + len(slots) * pitch - FOLLOWER_GAP
-    tie(top, x0, tie_y[0], right, tie_y[1], substrate=True)
-    return (x0, right), last + 0.5 * FOLLOWER_GAP, risers
-
+    last = sources[-1] + unit.width
+    box(top, "m2", sources[0], band[0], last + FOLLOWER_GAP - 0.5, band[1])
+    right = x - FOLLOWER_GAP
+    tie(top, left, tie_y[0], right, tie_y[1], substrate=True)
+    return (left, right), last + 0.5 * FOLLOWER_GAP, risers
 
 
 def draw_sinks(top, y0):
@@ -199,8 +230,8 @@ def draw_bias(top, buses, tabs):
     return low
 
 
-def draw_resistors(top):
-    """Keeper folded over 27 rows, then the divider; returns the contact of each node that leaves the block."""
+def draw_keeper(top):
+    """Keeper folded over 27 rows, xrkb2 first; returns its VSS, VB and VDD contacts."""
     length = KEEPER_R / KEEPER_FOLDS
     right = KEEPER_X + length + 0.56
     rows = 3 * KEEPER_FOLDS
@@ -213,23 +244,24 @@ def draw_resistors(top):
         if index + 1 < rows:
             x = right if index % 2 == 0 else KEEPER_X
             box(top, "m1", x - 0.15, y - RES_PITCH - 0.15, x + 0.15, y + 0.15)
-    vss = (KEEPER_X, KEEPER_TOP)
-    vdd = (right, KEEPER_TOP - (rows - 1) * RES_PITCH)
-    vb = (KEEPER_X, KEEPER_TOP - (2 * KEEPER_FOLDS - 0.5) * RES_PITCH)
+    return {"VSS": (KEEPER_X, KEEPER_TOP), "VB": (KEEPER_X, KEEPER_TOP - (2 * KEEPER_FOLDS - 0.5) * RES_PITCH),
+            "VDD": (right, KEEPER_TOP - (rows - 1) * RES_PITCH)}
 
-    # Lay xrdb1 and xrdb2 end to end on the next row and xrdt on the row below, VB ends on the left
-    y_low, y_top = KEEPER_TOP - rows * RES_PITCH, KEEPER_TOP - (rows + 1) * RES_PITCH
-    middle = resistor(top, "rhigh", DIVIDER_R, KEEPER_X, y_low, 1, w=RES_W)
-    dvs = resistor(top, "rhigh", DIVIDER_R, middle + 1.0, y_low, 1, w=RES_W)
-    box(top, "m1", middle - 0.15, y_low - 0.15, middle + 1.15, y_low + 0.15)
-    vt = resistor(top, "rhigh", DIVIDER_R, KEEPER_X, y_top, 1, w=RES_W)
 
-    # Run VB down the left end on Metal2, over the keeper's own folds
-    stack(top, *vb, "m1", "m2")
-    for y in (y_low, y_top):
-        stack(top, KEEPER_X, y, "m1", "m2")
-    box(top, "m2", KEEPER_X - 0.2, y_top, KEEPER_X + 0.2, vb[1])
-    return {"VSS": vss, "VDD": vdd, "VB": vb, "DVS": (dvs, y_low), "VT": (vt, y_top)}
+def draw_divider(top, nb_x):
+    """Divider and reference resistor on three rows under the sinks; returns the contact of each far node."""
+    upper, middle, lower = (DIVIDER_Y - index * RES_PITCH for index in range(3))
+    tap_x = resistor(top, "rhigh", DIVIDER_R, DIVIDER_X, upper, 1, w=RES_W)
+    dvs = resistor(top, "rhigh", DIVIDER_R, tap_x + 1.0, upper, 1, w=RES_W)
+    box(top, "m1", tap_x - 0.15, upper - 0.15, tap_x + 1.15, upper + 0.15)
+    vdd = resistor(top, "rhigh", REF_R, nb_x, middle, -1, w=RES_W)
+    vt = resistor(top, "rhigh", DIVIDER_R, DIVIDER_X, lower, 1, w=RES_W)
+
+    # Join the VB ends to the VB line on Metal1
+    for y in (upper, lower):
+        stack(top, VB_X, y, "m1", "m3")
+        box(top, "m1", VB_X, y - 0.15, DIVIDER_X, y + 0.15)
+    return {"DVS": (dvs, upper), "NB": (nb_x, middle), "VDD": (vdd, middle), "VT": (vt, lower)}
 
 
 def inverter(top, nmos, pmos, x, y0, rise=4.3):
@@ -242,7 +274,7 @@ def inverter(top, nmos, pmos, x, y0, rise=4.3):
 
     # Drop the sources to the ties, join the drains on Metal2
     source_n, drain_n = nmos.stripes[:2]
-    source_p, drain_p = pmos.stripes[:2]
+    source_p = pmos.stripes[0]
     box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
     box(top, "m1", x + source_p - 0.08, y0 + rise - 0.2, x + source_p + 0.08, y0 + rise + 0.9)
     out = x + drain_n
@@ -251,29 +283,6 @@ def inverter(top, nmos, pmos, x, y0, rise=4.3):
         cuts(top, "m1", out - 0.125, low, out + 0.125, high)
     box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + rise - 0.1)
     return pad, out
-
-
-class Lines:
-    """Vertical Metal3 lines at fixed x, each drawn over the span of the joints made on it."""
-
-    def __init__(self, xs):
-        self.xs = xs
-        self.spans = {net: [] for net in xs}
-
-    def join(self, top, net, y0, y1, x_from):
-        """Metal2 from x_from at height y0..y1 over to the line, with a via on it."""
-        x = self.xs[net]
-        box(top, "m2", min(x_from, x - 0.15), y0, max(x_from, x + 0.15), y1)
-        cuts(top, "m2", x - 0.15, y0, x + 0.15, y1)
-        self.spans[net] += [y0, y1]
-
-    def reach(self, net, y):
-        self.spans[net].append(y)
-
-    def draw(self, top):
-        for net, ys in self.spans.items():
-            if ys:
-                box(top, "m3", self.xs[net] - 0.15, min(ys), self.xs[net] + 0.15, max(ys))
 
 
 def draw_logic(top, lines):
@@ -293,6 +302,7 @@ def draw_logic(top, lines):
         elif net != "TN":
             lines.join(top, net, SINK_Y + y0, SINK_Y + y1, NMOS_X + nrow.width)
 
+    # Keep the PMOS buses below the NMOS ones, since both reach into the lines between the rows
     p_others = {"V": mos("pmos", **LOGIC_P), "I": mos("pmos", **LOGIC_P), "E": mos("pmos", **LOGIC_P)}
     prow = Row("logic_p", "pmos", HEADER, "FVIEDR", dummies=False, apart="DR", others=p_others)
     prow.tap(well=True)
@@ -304,7 +314,7 @@ def draw_logic(top, lines):
     for net, (y0, y1) in pbuses.items():
         lines.join(top, net, SINK_Y + y0, SINK_Y + y1, PMOS_X - 0.6)
 
-    # Feed the PMOS row's tie from the VDD spine, past the sources kept apart
+    # Feed the PMOS row's tie from the VDD spine, under the sources kept apart
     tie_y = (SINK_Y - 1.1, SINK_Y - 0.6)
     right = PMOS_X + prow.width
     box(top, "m2", right - 2.0, tie_y[0], VDD_SPINE[1], tie_y[1])
@@ -316,7 +326,7 @@ def draw_logic(top, lines):
         box(top, layer, NMOS_X - 6.0, tie_y[0], NMOS_X + 0.5, tie_y[1])
     box(top, "psd", NMOS_X - 6.1, tie_y[0] - 0.1, NMOS_X + 0.6, tie_y[1] + 0.1)
 
-    # Place both inverters above the PMOS row, ties shared, inputs and outputs out on Metal2
+    # Place both inverters above the PMOS row with shared ties
     y0 = INVERTER_Y
     pads = []
     for x, (n_spec, p_spec) in zip(INVERTER_X, ((EN_INV_N, EN_INV_P), (TM_INV_N, TM_INV_P))):
@@ -331,6 +341,7 @@ def draw_logic(top, lines):
     stack(top, vss_x, y0 - 0.9, "m1", "m4")
     box(top, "m4", vss_x - 0.4, y0 - 1.1, vss_x + 0.4, VSS_TOP[1])
 
+    # Run the inverters' inputs and outputs out to the lines on Metal2, the second pair above the first
     (en_pad, enb_x), (tmb_pad, tme_x) = pads
     lines.join(top, "EN", en_pad[1] - 0.2, en_pad[1] + 0.2, en_pad[0])
     lines.join(top, "ENB", y0 + 0.2, y0 + 0.6, enb_x)
@@ -341,7 +352,6 @@ def draw_logic(top, lines):
     lines.join(top, "TMB", rise - 0.2, rise + 0.2, tmb_pad[0] + 0.2)
     box(top, "m2", tme_x - 0.15, y0 + 4.2, tme_x + 0.15, y0 + 5.1)
     lines.join(top, "TME", y0 + 4.7, y0 + 5.1, tme_x + 0.15)
-    return nrow, prow
 
 
 def main():
@@ -351,11 +361,10 @@ def main():
 
     # Draw the MIM row with its tank straps and ground rail
     tabs = draw_mims(top)
-    box(top, "m4", VSS_SPINE[0], VSS_TOP[0], tabs["REP"][0] + REPLICA_CAP - 0.5 + 0.6, VSS_TOP[1])
+    box(top, "m4", VSS_SPINE[0], VSS_TOP[0], tabs["REP"][0] + REPLICA_CAP + 0.1, VSS_TOP[1])
 
     # Place the followers under the coupling MIMs, buses between
-    buses = {net: (FOLLOWER_Y + y0, FOLLOWER_Y + y1) for net, (y0, y1) in
-             bus_bands(13.4, REP=0.4, HOLD=0.4, GR=0.8, GN=0.8, GP=0.8).items()}
+    buses = {net: (FOLLOWER_Y + y0, FOLLOWER_Y + y1) for net, (y0, y1) in FOLLOWER_BUSES.items()}
     span, vddf_x, risers = draw_followers(top, FOLLOWER_Y, buses)
     reach = {"GP": (tabs["GP"][0], span[1]), "GR": (BIAS_X - 0.2, span[1]), "GN": (BIAS_X - 0.2, tabs["GN"][1]),
              "HOLD": (tabs["HOLD"][0], span[1]), "REP": (span[0], tabs["REP"][1])}
@@ -385,8 +394,7 @@ def main():
         box(top, "m3", x - 0.15, low[0], x + 0.15, high[1])
         cuts(top, "m2", x - 0.15, low[0], x + 0.15, low[1])
         cuts(top, "m2", x - 0.15, high[0], x + 0.15, high[1])
-    for net in ("NB", "NBS"):
-        lines.join(top, net, *sink_buses[net], sink_x + sinks.width)
+    lines.join(top, "NBS", *sink_buses["NBS"], sink_x + sinks.width)
 
     # Tie both rows to VSS lines that rise under xccr to the ground rail
     for x in VSS_LINES:
@@ -394,25 +402,33 @@ def main():
         tap(top, x - 0.4, SINK_Y - 1.1, x + 0.4, SINK_Y - 0.6, "m2", "m4")
         box(top, "m4", x - 0.4, SINK_Y - 1.1, x + 0.4, VSS_TOP[1])
 
-    # Draw the bias resistors, keeper and divider, and join VB
+    # Draw the bias resistors and the keeper, and join their VB ends on a Metal3 line
     vb_low = draw_bias(top, buses, tabs)
-    nodes = draw_resistors(top)
-    stack(top, *nodes["VSS"], "m1", "m4")
-    vb_y = nodes["VB"][1]
+    keeper = draw_keeper(top)
+    stack(top, *keeper["VSS"], "m1", "m4")
+    vb_y = keeper["VB"][1]
+    stack(top, *keeper["VB"], "m1", "m2")
     box(top, "m2", KEEPER_X - 0.2, vb_y - 0.2, VB_X + 0.2, vb_y + 0.2)
     stack(top, VB_X, vb_y, "m2", "m3")
 
-    # Place the VB MIM below the sinks, top plate out to the VB line, bottom plate onto a VSS line
+    # Lay the VB MIM over the bias resistors, top plate tabbed down to the VB line, bottom plate to a VSS line
     cap_x, cap_y = VB_CAP_AT
     mim(top, VB_CAP, cap_x, cap_y)
-    tab_y = (cap_y + 4.0, cap_y + 6.0)
-    box(top, "tm1", cap_x - 4.5, tab_y[0], cap_x + 1.0, tab_y[1])
-    tap(top, cap_x - 4.5, tab_y[0], cap_x - 2.0, tab_y[1], "m3", "tm1")
-    box(top, "m3", VB_X - 0.15, tab_y[0], cap_x - 2.0, tab_y[1])
-    box(top, "m3", VB_X - 0.15, tab_y[0], VB_X + 0.15, vb_low)
-    x = VSS_LINES[0]
-    box(top, "m4", x - 0.4, cap_y + 3.0, x + 0.4, SINK_Y - 1.1)
-    cuts(top, "m4", x - 0.4, cap_y + 3.0, x + 0.4, cap_y + VB_CAP - 1.0)
+    tab = (cap_x + 0.05, cap_x + 2.6)
+    box(top, "tm1", tab[0], cap_y - 3.0, tab[1], cap_y + 1.0)
+    tap(top, tab[0], cap_y - 3.0, tab[1], cap_y - 1.2, "m3", "tm1")
+    ground = (cap_y + 4.0, cap_y + 6.0)
+    box(top, "m4", cap_x + VB_CAP - 1.6, ground[0], VSS_LINES[0] + 0.4, ground[1])
+    cuts(top, "m4", cap_x + VB_CAP - 1.6, ground[0], cap_x + VB_CAP - 0.2, ground[1])
+
+    # Lay the divider and the reference resistor under the sinks; NB drops to it between two sink units
+    nb_x = units[-1] + 0.7
+    nodes = draw_divider(top, nb_x)
+    low, high = sink_buses["NB"]
+    stack(top, *nodes["NB"], "m1", "m3")
+    box(top, "m3", nb_x - 0.15, nodes["NB"][1], nb_x + 0.15, high)
+    cuts(top, "m2", nb_x - 0.15, low, nb_x + 0.15, high)
+    box(top, "m3", VB_X - 0.15, nodes["VT"][1], VB_X + 0.15, vb_low)
 
     # Draw the logic and its lines, and run the divider's ends out to them
     draw_logic(top, lines)
@@ -420,21 +436,17 @@ def main():
         x, y = nodes[net]
         stack(top, x, y, "m1", "m2")
         lines.join(top, net, y - 0.2, y + 0.2, x)
-
-    # Feed the reference resistor from NB to VDD
-    ref_y = SINK_Y - 2.7
-    far = resistor(top, "rhigh", REF_R, lines.xs["NB"], ref_y, 1, w=RES_W)
-    stack(top, lines.xs["NB"], ref_y, "m1", "m3")
-    lines.reach("NB", ref_y)
-    for x, y in ((far, ref_y), nodes["VDD"]):
-        stack(top, x, y, "m1", "m4")
-        box(top, "m4", x - 0.2, VDD_RAIL[0], x + 0.2, y)
     lines.draw(top)
 
-    # Draw the rails and the pins on the bottom edge
-    box(top, "m4", nodes["VDD"][0] - 0.2, VDD_RAIL[0], VDD_SPINE[1], VDD_RAIL[1])
-    box(top, "m4", VDD_SPINE[0], VDD_RAIL[0], VDD_SPINE[1], VSS_TOP[1])
+    # Drop both VDD ends to the rail, and draw the rails and spines
+    for x, y in (nodes["VDD"], keeper["VDD"]):
+        stack(top, x, y, "m1", "m4")
+        box(top, "m4", x - 0.2, VDD_RAIL[0], x + 0.2, y)
+    box(top, "m4", keeper["VDD"][0] - 0.2, VDD_RAIL[0], VDD_SPINE[1], VDD_RAIL[1])
+    box(top, "m4", VDD_SPINE[0], VDD_RAIL[0], VDD_SPINE[1], TAP_Y[1])
     box(top, "m4", VSS_SPINE[0], BOTTOM, VSS_SPINE[1], VSS_TOP[1])
+
+    # Label the supplies at the bottom of their spines and the logic pins at the bottom edge
     pin(top, "VDD", "m4", VDD_SPINE[0], VDD_RAIL[0], VDD_SPINE[1], VDD_RAIL[0] + 4.0)
     pin(top, "VSS", "m4", VSS_SPINE[0], BOTTOM, VSS_SPINE[1], BOTTOM + 4.0)
     for net in ("EN", "TM", "DET", "DREF"):
