@@ -60,7 +60,7 @@ NMOS_X = 26.2
 PMOS_X = 45.8
 INVERTER_X = (52.5, 55.5)
 INVERTER_Y = -11.0
-# Follower buses over the row; GR sits further from GN than GN from GP, which evens out the two gates' load
+# Follower buses over the row. GR stands further from GN than GN from GP, to even out the load on the two gates.
 FOLLOWER_BUSES = {"REP": (13.4, 13.8), "HOLD": (14.2, 14.6), "GR": (15.0, 15.8), "GN": (16.8, 17.6), "GP": (18.0, 18.8)}
 LINES_A = {"NBS": 23.0, "DVS": 23.8}
 LINES_B = ["EN", "ENB", "TM", "TMB", "TME", "HOLD", "REP", "DET", "DREF", "VT", "VDDF"]
@@ -101,14 +101,14 @@ class Lines:
 
 
 def draw_mims(top):
-    """Coupling and hold MIMs side by side, tank straps above, top plates tabbed down; returns each tab's x span."""
+    """Coupling and hold MIMs side by side with the tank straps above. Returns each top-plate tab's x span."""
     x = -0.5 * COUPLING - MIM_GAP - COUPLING - MIM_GAP - HOLD_CAP
     tabs = {}
     for name, plate, bottom, size, side in MIMS:
         mim(top, size, x, 0.0)
         left, right = x, x + size
 
-        # Tab the top plate down to a via stack under the row
+        # Tab the top plate down
         if side > 0:
             x0 = right - 0.5 - TAB_W
         elif side < 0:
@@ -119,7 +119,7 @@ def draw_mims(top):
         box(top, "tm1", x0, TAP_Y[0], x0 + TAB_W, 1.0)
         tabs[plate] = (x0, x0 + TAB_W)
 
-        # Join a tank plate to its TopMetal2 strap, a ground plate to the VSS rail above the row
+        # Strap the bottom plate
         if bottom == "VSS":
             box(top, "m5", left - 0.6, size, right + 0.6, VSS_TOP[1])
             tap(top, left - 0.6, VSS_TOP[0], right + 0.6, VSS_TOP[1], "m4", "m5")
@@ -155,7 +155,7 @@ def draw_followers(top, y0, buses):
         place(top, device.cell, x, y0)
         stripes = [x + stripe for stripe in device.stripes]
         if slot == "dummy":
-            # Tie every terminal of a dummy to the substrate tie below it
+            # Tie the dummy to VSS
             strap(top, stripes, *band)
             box(top, "m2", stripes[0] - 0.125, tie_y[0], stripes[-1] + 0.125, band[1])
             cuts(top, "m1", stripes[0] - 0.125, tie_y[0], stripes[-1] + 0.125, tie_y[1])
@@ -166,7 +166,7 @@ def draw_followers(top, y0, buses):
         strap(top, [x + stripe for stripe in unit.sources()], *band)
         sources.append(x)
 
-        # Raise the inner stripe to its bus on Metal3
+        # Raise the source to its bus
         middle = x + unit.drains()[0]
         strap(top, [middle], *drain)
         box(top, "m2", x + 0.1, drain[0], x + unit.width - 0.1, drain[1])
@@ -175,7 +175,7 @@ def draw_followers(top, y0, buses):
         box(top, "m3", middle - 0.15, drain[0], middle + 0.15, b1)
         cuts(top, "m2", middle - 0.15, b0, middle + 0.15, b1)
 
-        # Carry the gate strip into the gap on the left and up a wide riser, through via arrays
+        # The gate carries the coupling MIM's current, so it rises on via arrays in the gap to its left.
         gate = (y0 + unit.gate[1], y0 + unit.gate[3])
         riser = (x - 1.3, x - 0.6)
         risers[gate_net].append(riser)
@@ -189,7 +189,7 @@ def draw_followers(top, y0, buses):
         cuts(top, "m2", riser[0], b0, riser[1], b1)
         x += device.width + FOLLOWER_GAP
 
-    # Join the VDDF stripes and tie the row's substrate
+    # Join VDDF and tie the row
     last = sources[-1] + unit.width
     box(top, "m2", sources[0], band[0], last + FOLLOWER_GAP - 0.5, band[1])
     right = x - FOLLOWER_GAP
@@ -231,7 +231,7 @@ def draw_bias(top, buses, tabs):
 
 
 def draw_keeper(top):
-    """Keeper folded over 27 rows, xrkb2 first; returns its VSS, VB and VDD contacts."""
+    """Keeper folded over 27 rows, xrkb2 first. Returns its VSS, VB and VDD contacts."""
     length = KEEPER_R / KEEPER_FOLDS
     right = KEEPER_X + length + 0.56
     rows = 3 * KEEPER_FOLDS
@@ -249,7 +249,7 @@ def draw_keeper(top):
 
 
 def draw_divider(top, nb_x):
-    """Divider and reference resistor on three rows under the sinks; returns the contact of each far node."""
+    """Divider and reference resistor on three rows under the sinks. Returns the contact of each far node."""
     upper, middle, lower = (DIVIDER_Y - index * RES_PITCH for index in range(3))
     tap_x = resistor(top, "rhigh", DIVIDER_R, DIVIDER_X, upper, 1, w=RES_W)
     dvs = resistor(top, "rhigh", DIVIDER_R, tap_x + 1.0, upper, 1, w=RES_W)
@@ -257,7 +257,7 @@ def draw_divider(top, nb_x):
     vdd = resistor(top, "rhigh", REF_R, nb_x, middle, -1, w=RES_W)
     vt = resistor(top, "rhigh", DIVIDER_R, DIVIDER_X, lower, 1, w=RES_W)
 
-    # Join the VB ends to the VB line on Metal1
+    # Join the VB ends
     for y in (upper, lower):
         stack(top, VB_X, y, "m1", "m3")
         box(top, "m1", VB_X, y - 0.15, DIVIDER_X, y + 0.15)
@@ -265,14 +265,14 @@ def draw_divider(top, nb_x):
 
 
 def inverter(top, nmos, pmos, x, y0, rise=4.3):
-    """NMOS at y0, PMOS flipped above, gates joined on Metal1 at the left; returns the input pad and output x."""
+    """NMOS at y0 and PMOS flipped above, gates joined at the left. Returns the input pad and the output x."""
     place(top, nmos.cell, x, y0)
     place(top, pmos.cell, x, y0 + rise, x_reflection=True)
     box(top, "m1", x - 0.55, y0 + nmos.gate[1], x + nmos.gate[2], y0 + rise - pmos.gate[1])
     pad = (x - 0.35, y0 + nmos.gate[1] + 0.46)
     stack(top, *pad, "m1", "m2")
 
-    # Drop the sources to the ties, join the drains on Metal2
+    # Drop sources, join drains
     source_n, drain_n = nmos.stripes[:2]
     source_p = pmos.stripes[0]
     box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
@@ -302,7 +302,7 @@ def draw_logic(top, lines):
         elif net != "TN":
             lines.join(top, net, SINK_Y + y0, SINK_Y + y1, NMOS_X + nrow.width)
 
-    # Keep the PMOS buses below the NMOS ones, since both reach into the lines between the rows
+    # Keep the PMOS buses below the NMOS ones, because both reach into the lines between the rows.
     p_others = {"V": mos("pmos", **LOGIC_P), "I": mos("pmos", **LOGIC_P), "E": mos("pmos", **LOGIC_P)}
     prow = Row("logic_p", "pmos", HEADER, "FVIEDR", dummies=False, apart="DR", others=p_others)
     prow.tap(well=True)
@@ -314,19 +314,19 @@ def draw_logic(top, lines):
     for net, (y0, y1) in pbuses.items():
         lines.join(top, net, SINK_Y + y0, SINK_Y + y1, PMOS_X - 0.6)
 
-    # Feed the PMOS row's tie from the VDD spine, under the sources kept apart
+    # Feed the PMOS tie
     tie_y = (SINK_Y - 1.1, SINK_Y - 0.6)
     right = PMOS_X + prow.width
     box(top, "m2", right - 2.0, tie_y[0], VDD_SPINE[1], tie_y[1])
     cuts(top, "m1", right - 2.0, tie_y[0], right, tie_y[1])
     tap(top, VDD_SPINE[0], tie_y[0] - 0.5, VDD_SPINE[1], tie_y[1], "m2", "m4")
 
-    # Bridge the NMOS row's tie to the sinks' tie, without contacts
+    # Bridge the two NMOS ties without contacts, whose pitches would clash where the ties meet.
     for layer in ("activ", "m1"):
         box(top, layer, NMOS_X - 6.0, tie_y[0], NMOS_X + 0.5, tie_y[1])
     box(top, "psd", NMOS_X - 6.1, tie_y[0] - 0.1, NMOS_X + 0.6, tie_y[1] + 0.1)
 
-    # Place both inverters above the PMOS row with shared ties
+    # Place both inverters
     y0 = INVERTER_Y
     pads = []
     for x, (n_spec, p_spec) in zip(INVERTER_X, ((EN_INV_N, EN_INV_P), (TM_INV_N, TM_INV_P))):
@@ -341,7 +341,7 @@ def draw_logic(top, lines):
     stack(top, vss_x, y0 - 0.9, "m1", "m4")
     box(top, "m4", vss_x - 0.4, y0 - 1.1, vss_x + 0.4, VSS_TOP[1])
 
-    # Run the inverters' inputs and outputs out to the lines on Metal2, the second pair above the first
+    # Run inverter pins to lines
     (en_pad, enb_x), (tmb_pad, tme_x) = pads
     lines.join(top, "EN", en_pad[1] - 0.2, en_pad[1] + 0.2, en_pad[0])
     lines.join(top, "ENB", y0 + 0.2, y0 + 0.6, enb_x)
@@ -359,11 +359,11 @@ def main():
     top = gdstk.Cell("vco_detector")
     lines = Lines({**LINES_A, **{net: 37.2 + 0.7 * index for index, net in enumerate(LINES_B)}})
 
-    # Draw the MIM row with its tank straps and ground rail
+    # Draw the MIM row
     tabs = draw_mims(top)
     box(top, "m4", VSS_SPINE[0], VSS_TOP[0], tabs["REP"][0] + REPLICA_CAP + 0.1, VSS_TOP[1])
 
-    # Place the followers under the coupling MIMs, buses between
+    # Place the followers
     buses = {net: (FOLLOWER_Y + y0, FOLLOWER_Y + y1) for net, (y0, y1) in FOLLOWER_BUSES.items()}
     span, vddf_x, risers = draw_followers(top, FOLLOWER_Y, buses)
     reach = {"GP": (tabs["GP"][0], span[1]), "GR": (BIAS_X - 0.2, span[1]), "GN": (BIAS_X - 0.2, tabs["GN"][1]),
@@ -371,7 +371,7 @@ def main():
     for net, (x0, x1) in reach.items():
         box(top, "m2", x0, buses[net][0], x1, buses[net][1])
 
-    # Drop each tab's Metal3 onto its bus; a tab over a gate riser of its own net uses the riser's vias
+    # A tab over a gate riser of its own net uses the riser's vias, because two arrays would overlap.
     for net, (x0, x1) in tabs.items():
         b0, b1 = buses[net]
         box(top, "m3", x0, b0, x1, TAP_Y[0])
@@ -380,14 +380,14 @@ def main():
     lines.join(top, "HOLD", *buses["HOLD"], span[1])
     lines.join(top, "REP", *buses["REP"], lines.xs["REP"])
 
-    # Carry VDDF out on Metal4 to its line
+    # Carry VDDF out on Metal4
     band_y = FOLLOWER_Y + 0.6
     stack(top, vddf_x, band_y, "m2", "m4")
     box(top, "m4", vddf_x - 0.2, band_y - 0.3, lines.xs["VDDF"] + 0.2, band_y + 0.3)
     stack(top, lines.xs["VDDF"], band_y, "m3", "m4")
     lines.reach("VDDF", band_y)
 
-    # Place the sinks below, HOLD and REP linked up to the follower buses
+    # Place the sinks
     sinks, sink_x, sink_buses, units = draw_sinks(top, SINK_Y)
     for net, x in (("HOLD", units[1] + 0.7), ("REP", units[-2] + 0.7)):
         low, high = sink_buses[net], buses[net]
@@ -396,13 +396,13 @@ def main():
         cuts(top, "m2", x - 0.15, high[0], x + 0.15, high[1])
     lines.join(top, "NBS", *sink_buses["NBS"], sink_x + sinks.width)
 
-    # Tie both rows to VSS lines that rise under xccr to the ground rail
+    # Tie both rows to VSS
     for x in VSS_LINES:
         tap(top, x - 0.4, FOLLOWER_Y - 1.1, x + 0.4, FOLLOWER_Y - 0.6, "m1", "m4")
         tap(top, x - 0.4, SINK_Y - 1.1, x + 0.4, SINK_Y - 0.6, "m2", "m4")
         box(top, "m4", x - 0.4, SINK_Y - 1.1, x + 0.4, VSS_TOP[1])
 
-    # Draw the bias resistors and the keeper, and join their VB ends on a Metal3 line
+    # Draw the bias resistors and keeper
     vb_low = draw_bias(top, buses, tabs)
     keeper = draw_keeper(top)
     stack(top, *keeper["VSS"], "m1", "m4")
@@ -411,7 +411,7 @@ def main():
     box(top, "m2", KEEPER_X - 0.2, vb_y - 0.2, VB_X + 0.2, vb_y + 0.2)
     stack(top, VB_X, vb_y, "m2", "m3")
 
-    # Lay the VB MIM over the bias resistors, top plate tabbed down to the VB line, bottom plate to a VSS line
+    # Lay the VB MIM over them
     cap_x, cap_y = VB_CAP_AT
     mim(top, VB_CAP, cap_x, cap_y)
     tab = (cap_x + 0.05, cap_x + 2.6)
@@ -421,7 +421,7 @@ def main():
     box(top, "m4", cap_x + VB_CAP - 1.6, ground[0], VSS_LINES[0] + 0.4, ground[1])
     cuts(top, "m4", cap_x + VB_CAP - 1.6, ground[0], cap_x + VB_CAP - 0.2, ground[1])
 
-    # Lay the divider and the reference resistor under the sinks; NB drops to it between two sink units
+    # Lay the divider under the sinks
     nb_x = units[-1] + 0.7
     nodes = draw_divider(top, nb_x)
     low, high = sink_buses["NB"]
@@ -430,7 +430,7 @@ def main():
     cuts(top, "m2", nb_x - 0.15, low, nb_x + 0.15, high)
     box(top, "m3", VB_X - 0.15, nodes["VT"][1], VB_X + 0.15, vb_low)
 
-    # Draw the logic and its lines, and run the divider's ends out to them
+    # Draw the logic and lines
     draw_logic(top, lines)
     for net in ("DVS", "VT"):
         x, y = nodes[net]
@@ -438,7 +438,7 @@ def main():
         lines.join(top, net, y - 0.2, y + 0.2, x)
     lines.draw(top)
 
-    # Drop both VDD ends to the rail, and draw the rails and spines
+    # Draw the supply rails
     for x, y in (nodes["VDD"], keeper["VDD"]):
         stack(top, x, y, "m1", "m4")
         box(top, "m4", x - 0.2, VDD_RAIL[0], x + 0.2, y)
@@ -446,7 +446,7 @@ def main():
     box(top, "m4", VDD_SPINE[0], VDD_RAIL[0], VDD_SPINE[1], TAP_Y[1])
     box(top, "m4", VSS_SPINE[0], BOTTOM, VSS_SPINE[1], VSS_TOP[1])
 
-    # Label the supplies at the bottom of their spines and the logic pins at the bottom edge
+    # Label the pins
     pin(top, "VDD", "m4", VDD_SPINE[0], VDD_RAIL[0], VDD_SPINE[1], VDD_RAIL[0] + 4.0)
     pin(top, "VSS", "m4", VSS_SPINE[0], BOTTOM, VSS_SPINE[1], BOTTOM + 4.0)
     for net in ("EN", "TM", "DET", "DREF"):
