@@ -44,9 +44,10 @@ END_COLUMNS = [3 * STAGE_PITCH + 6 * PITCH, 3 * STAGE_PITCH + 7 * PITCH, 3 * STA
 RIGHT = END_COLUMNS[-1] + 1.82
 LEFT = JOG - STAGE_PITCH - 0.15
 
-# NMOS tops at 1.0, PMOS bottoms at P_BASE, Metal2 tracks in the channel between their gates
+# NMOS tops at 1.0, PMOS bottoms at P_BASE, Metal2 tracks in the channel between their gates.
+# ENB runs between CLK and OUT to shield them, because OUT floats while CLK is low.
 P_BASE = 4.75
-TRACK = {"ENB": 1.8, "Y": 2.35, "X": 2.9, "OUT": 3.45, "CLK": 4.0}
+TRACK = {"Y": 1.8, "X": 2.35, "OUT": 2.9, "ENB": 3.45, "CLK": 4.0}
 TRACK_HALF = 0.15
 N_JUMP = (-0.4, -0.18)
 P_JUMP = (P_BASE + 1.18, P_BASE + 1.4)
