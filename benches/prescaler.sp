@@ -39,18 +39,18 @@ cdiv div 0 10f
 set num_threads=1
 save div
 
-* Run 10 ns of start-up and then 160 input periods, so that the 9 edges measured
-* are there for any ratio up to 17 and a wrong ratio reads as itself
+* Run 20 ns of start-up, by which the buffers' clock has settled at slow, then 160 input
+* periods, so that the 9 edges measured are there for any ratio up to 17
 let f_in = @vsp[sin][2]
-let tstop = 10n + 10 * 16 / f_in
+let tstop = 20n + 160 / f_in
 tran 10p $&tstop 0 10p
 
 * seed every measure so that a failed one is caught
 let half = @vsup[dc] / 2
 let first = -1
 let last = -1
-meas tran first when v(div)=$&half rise=1 from=10n
-meas tran last when v(div)=$&half rise=9 from=10n
+meas tran first when v(div)=$&half rise=1 from=20n
+meas tran last when v(div)=$&half rise=9 from=20n
 
 * a run cut short or a divider that stops leaves too few edges
 let tend = time[length(time) - 1]
@@ -59,7 +59,7 @@ if tend < 0.9999 * tstop
   quit 1
 end
 if first < 0 | last < 0
-  echo "prescaler: DIV has fewer than 9 rising edges after 10 ns"
+  echo "prescaler: DIV has fewer than 9 rising edges after 20 ns"
   quit 1
 end
 
