@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import box, cuts, mos, pin, place, snap, stack, tie
+from draw import box, cuts, mos, pin, place, stack, tie
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "layout" / "vco_prescaler.gds"
@@ -18,7 +18,7 @@ STAGE = {
     "mp2": ("pmos", 1.0, 1, ("N1", "X")),
     "mp4": ("pmos", 1.0, 2, ("VDD", "Y")),
     "mp7": ("pmos", 2.0, 3, ("VDD", "OUT")),
-    "mn3": ("nmos", 0.5, 0, ("X", "VSS")),
+    "mn3": ("nmos", 0.5, 0, ("VSS", "X")),
     "mn6": ("nmos", 1.0, 1, ("VSS", "N2")),
     "mn5": ("nmos", 1.0, 2, ("N2", "Y")),
     "mn9": ("nmos", 1.0, 3, ("VSS", "N3")),
@@ -26,39 +26,45 @@ STAGE = {
     "mn10": ("nmos", 0.5, 5, ("OUT", "VSS")),
 }
 
-# Enable inverter and output NOR after the last stage: kind, width, fingers, column and stripe nets
+# Output NOR and enable inverter after the last stage: kind, width, fingers, column and stripe nets
 END = {
-    "xenp": ("pmos", 1.0, 1, 0, ("VDD", "ENB")),
-    "xenn": ("nmos", 0.5, 1, 0, ("VSS", "ENB")),
+    "xpo": ("pmos", 4.0, 2, 0, ("PO", "DIV", "PO")),
+    "xno": ("nmos", 1.0, 1, 0, ("VSS", "DIV")),
     "xpoe": ("pmos", 4.0, 2, 1, ("VDD", "PO", "VDD")),
-    "xnoe": ("nmos", 0.5, 1, 1, ("VSS", "DIV")),
-    "xpo": ("pmos", 4.0, 2, 2, ("PO", "DIV", "PO")),
-    "xno": ("nmos", 1.0, 1, 2, ("DIV", "VSS")),
+    "xnoe": ("nmos", 0.5, 1, 1, ("DIV", "VSS")),
+    "xenp": ("pmos", 1.0, 1, 2, ("VDD", "ENB")),
+    "xenn": ("nmos", 0.5, 1, 2, ("VSS", "ENB")),
 }
 
-PITCH = 1.4
-STAGE_PITCH = 9.0
-# Column of the clock jog from one stage's OUT track to the next stage's CLK track
-JOG = 8.26
-END_COLUMNS = [3 * STAGE_PITCH + 6 * PITCH, 3 * STAGE_PITCH + 7 * PITCH, 3 * STAGE_PITCH + 7 * PITCH + 1.92]
-RIGHT = END_COLUMNS[-1] + 1.82
+PITCH = 1.1
+STAGE_PITCH = 7.2
+# Clock jog from one stage's OUT row down to the next stage's CLK row
+JOG = 6.5
 LEFT = JOG - STAGE_PITCH - 0.15
+END_X = 4 * STAGE_PITCH
+END_PITCH = 1.75
+RIGHT = END_X + 2 * END_PITCH + 1.41
 
-# NMOS tops at 1.0, PMOS bottoms at P_BASE, Metal2 tracks in the channel between their gates.
-# ENB runs between CLK and OUT to shield them, because OUT floats while CLK is low.
-P_BASE = 4.75
-TRACK = {"Y": 1.8, "X": 2.35, "OUT": 2.9, "ENB": 3.45, "CLK": 4.0}
-TRACK_HALF = 0.15
+# NMOS tops at 1.0 and PMOS bottoms at P_BASE, so that the two gate rows sit 0.28 um apart.
+# Metal2 runs over each gate row, OUT on Metal3 over the PMOS and ENB on Metal4.
+P_BASE = 2.3
+ROWS = {"n": (1.2, 1.5), "p": (P_BASE - 0.5, P_BASE - 0.2), "out": (P_BASE + 0.7, P_BASE + 1.0)}
+N_PAD = 0.75
+P_PAD = P_BASE + 0.25
 N_JUMP = (-0.4, -0.18)
 P_JUMP = (P_BASE + 1.18, P_BASE + 1.4)
 VSS_RAIL = (-1.75, -0.75)
 VDD_RAIL = (P_BASE + 2.35, P_BASE + 3.35)
-# Top of the PMOS source and drain implant, 0.3 um clear of the well tie
+# Top of the PMOS implant, 0.3 um clear of the well tie
 PSD_TOP = P_BASE + 2.3
 
 
 def log(message):
     print(f"vco_prescaler: {message}", flush=True)
+
+
+def middle(row):
+    return 0.5 * sum(ROWS[row])
 
 
 class Column:
@@ -68,41 +74,54 @@ class Column:
         self.kind, self.x = kind, x
         self.device = mos(kind, w, L, ng)
         finger = self.device.finger
+        left, bottom, right, top = self.device.gate
         if kind == "nmos":
             self.bottom, self.top = 1.0 - finger, 1.0
             place(cell, self.device.cell, x, self.bottom)
-            gate = self.device.gate
-            self.gate = (x + gate[0], self.bottom + gate[1], x + gate[2], self.bottom + gate[3])
+            self.gate = (x + left, self.bottom + bottom, x + right, self.bottom + top)
         else:
             self.bottom, self.top = P_BASE, P_BASE + finger
             place(cell, self.device.cell, x, self.top, x_reflection=True)
-            gate = self.device.gate
-            self.gate = (x + gate[0], self.top - gate[3], x + gate[2], self.top - gate[1])
+            self.gate = (x + left, self.top - top, x + right, self.top - bottom)
 
     def stripe(self, index):
         return self.x + self.device.stripes[index]
 
-    def rail_side(self):
-        """Stripe end that faces the supply rail, and the rail's far edge."""
+    def rail_end(self):
+        """Stripe end that faces the supply rail, and a height inside the rail."""
         if self.kind == "nmos":
             return self.bottom, VSS_RAIL[0] + 0.2
         return self.top, VDD_RAIL[1] - 0.2
 
     def pad(self):
-        """Height of the via pad on a stripe, at the end facing the channel."""
-        return self.top - 0.25 if self.kind == "nmos" else self.bottom + 0.25
+        return N_PAD if self.kind == "nmos" else P_PAD
 
 
-def to_rail(cell, column, index):
-    end, rail = column.rail_side()
-    x = column.stripe(index)
-    box(cell, "m1", x - 0.08, end, x + 0.08, rail)
+def place_columns(cell, table, origins):
+    columns = {}
+    for name, (kind, w, *rest) in table.items():
+        ng, index = (1, rest[0]) if len(rest) == 2 else rest[:2]
+        columns[name] = Column(cell, kind, w, ng, origins[index])
+    return columns
 
 
-def supplies(cell, column, nets):
-    for index, net in enumerate(nets):
-        if net in ("VDD", "VSS"):
-            to_rail(cell, column, index)
+def supplies(cell, columns, table):
+    """Run every source stripe on VDD or VSS into its rail."""
+    for name, (*_, nets) in table.items():
+        column = columns[name]
+        for index, net in enumerate(nets):
+            if net in ("VDD", "VSS"):
+                end, rail = column.rail_end()
+                x = column.stripe(index)
+                box(cell, "m1", x - 0.08, end, x + 0.08, rail)
+
+
+def implant(cell, columns):
+    """pSD over a run of PMOS, so that the gaps between their own implants close."""
+    pmos = [column for column in columns.values() if column.kind == "pmos"]
+    left = min(column.x for column in pmos)
+    right = max(column.x + column.device.width + 0.15 for column in pmos)
+    box(cell, "psd", left - 0.18, P_BASE - 0.3, right + 0.03, PSD_TOP)
 
 
 def jumper(cell, left, left_index, right, right_index):
@@ -110,133 +129,152 @@ def jumper(cell, left, left_index, right, right_index):
     y0, y1 = N_JUMP if left.kind == "nmos" else P_JUMP
     x0, x1 = left.stripe(left_index), right.stripe(right_index)
     for column, x in ((left, x0), (right, x1)):
-        end = column.rail_side()[0]
+        end = column.rail_end()[0]
         box(cell, "m1", x - 0.08, end, x + 0.08, y0 if column.kind == "nmos" else y1)
     box(cell, "m1", x0 - 0.08, y0, x1 + 0.08, y1)
 
 
-def riser(cell, column, index, y_to, tracks):
-    """Metal3 from a stripe's via pad to y_to, with Via2 down onto each track named."""
-    x, y = column.stripe(index), column.pad()
-    stack(cell, x, y, "m1", "m3")
-    box(cell, "m3", x - 0.15, min(y, y_to), x + 0.15, max(y, y_to))
-    for net in tracks:
-        cuts(cell, "m2", x - 0.15, TRACK[net] - TRACK_HALF, x + 0.15, TRACK[net] + TRACK_HALF)
+def gate_tap(cell, column, x, y):
+    """Metal1 from a gate strip to a Via1 at x, y, along the strip's row or straight up or down."""
+    left, bottom, right, top = column.gate
+    if bottom <= y <= top:
+        box(cell, "m1", min(left, x - 0.15), bottom, max(right, x + 0.15), top)
+    else:
+        box(cell, "m1", left, min(bottom, y - 0.15), right, max(top, y + 0.15))
+    cuts(cell, "m1", x - 0.13, y - 0.15, x + 0.13, y + 0.15)
     return x
 
 
-def gate_to(cell, column, net):
-    """Metal1 from a gate strip into the channel, with Via1 onto the track of net."""
-    x0, y0, x1, y1 = column.gate
-    low, high = TRACK[net] - TRACK_HALF, TRACK[net] + TRACK_HALF
-    box(cell, "m1", x0, min(y0, low), x1, max(y1, high))
-    cuts(cell, "m1", x0, low, x1, high)
-    return 0.5 * (x0 + x1)
-
-
-def join_gates(cell, lower, upper, net):
-    """Metal1 from the NMOS gate strip up to the PMOS gate strip of one column, with Via1 onto net."""
+def join_gates(cell, lower, upper):
     box(cell, "m1", lower.gate[0], lower.gate[1], lower.gate[2], upper.gate[3])
-    return gate_to(cell, lower, net)
 
 
-def track(cell, net, x0, x1):
-    box(cell, "m2", x0 - TRACK_HALF, TRACK[net] - TRACK_HALF, x1 + TRACK_HALF, TRACK[net] + TRACK_HALF)
+def riser(cell, x, y0, y1, rows=()):
+    """Metal3 from y0 to y1 at x, with Via2 down onto each Metal2 row named."""
+    ys = [y0, y1] + [y for row in rows for y in ROWS[row]]
+    box(cell, "m3", x - 0.15, min(ys), x + 0.15, max(ys))
+    for row in rows:
+        cuts(cell, "m2", x - 0.15, ROWS[row][0], x + 0.15, ROWS[row][1])
 
 
-def implant(cell, columns):
-    """pSD over a run of PMOS, so that the gaps between their own implants close."""
-    left = min(column.x for column in columns)
-    right = max(column.x + column.device.width + 0.15 for column in columns)
-    box(cell, "psd", left - 0.18, P_BASE - 0.3, right + 0.03, PSD_TOP)
+def out_tap(cell, column, x):
+    """Gate strip up to the OUT row: Via1 and Via2 on the gate row left of the device, then Metal3."""
+    y = middle("n")
+    gate_tap(cell, column, x, y)
+    stack(cell, x, y, "m1", "m3")
+    riser(cell, x, y, ROWS["out"][1])
+
+
+def segment(cell, row, x0, x1, layer="m2"):
+    y0, y1 = ROWS[row]
+    box(cell, layer, min(x0, x1) - 0.15, y0, max(x0, x1) + 0.15, y1)
 
 
 def draw_stage():
-    """One TSPC divide-by-2: CLK enters on its track at the left, OUT leaves on its track at the right."""
+    """One TSPC divide-by-2: CLK enters on the PMOS gate row at the left, OUT leaves on Metal3 at the right."""
     cell = gdstk.Cell("vco_tspc_div2")
-    columns = {}
-    for name, (kind, w, index, _) in STAGE.items():
-        columns[name] = Column(cell, kind, w, 1, index * PITCH)
-    implant(cell, [column for column in columns.values() if column.kind == "pmos"])
-
-    # Tie sources to the rails
-    for name, (*_, nets) in STAGE.items():
-        supplies(cell, columns[name], nets)
+    columns = place_columns(cell, STAGE, [index * PITCH for index in range(6)])
+    mp1, mp2, mp4, mp7 = (columns[name] for name in ("mp1", "mp2", "mp4", "mp7"))
+    mn3, mn6, mn5, mn9, mn8, mn10 = (columns[name] for name in ("mn3", "mn6", "mn5", "mn9", "mn8", "mn10"))
+    implant(cell, columns)
+    supplies(cell, columns, STAGE)
 
     # Join the series nodes and the two OUT drains beside the rails
-    jumper(cell, columns["mp1"], 1, columns["mp2"], 0)
-    jumper(cell, columns["mn6"], 1, columns["mn5"], 0)
-    jumper(cell, columns["mn9"], 1, columns["mn8"], 0)
-    jumper(cell, columns["mn8"], 1, columns["mn10"], 0)
+    jumper(cell, mp1, 1, mp2, 0)
+    jumper(cell, mn6, 1, mn5, 0)
+    jumper(cell, mn9, 1, mn8, 0)
+    jumper(cell, mn8, 1, mn10, 0)
 
-    # Bring the gates to their tracks
-    taps = {net: [] for net in ("CLK", "OUT", "X", "Y")}
-    taps["OUT"].append(join_gates(cell, columns["mn3"], columns["mp1"], "OUT"))
-    taps["CLK"].append(join_gates(cell, columns["mn6"], columns["mp2"], "CLK"))
-    taps["CLK"].append(gate_to(cell, columns["mp4"], "CLK"))
-    taps["X"].append(gate_to(cell, columns["mn5"], "X"))
-    taps["Y"].append(join_gates(cell, columns["mn9"], columns["mp7"], "Y"))
-    taps["CLK"].append(gate_to(cell, columns["mn8"], "CLK"))
-    gate_to(cell, columns["mn10"], "ENB")
+    # Join the gates of the latch input, the first clocked pair and the output pair
+    join_gates(cell, mn3, mp1)
+    join_gates(cell, mn6, mp2)
+    join_gates(cell, mn9, mp7)
 
-    # Bring the drains to their tracks on Metal3
-    taps["X"].append(riser(cell, columns["mn3"], 0, TRACK["X"] + TRACK_HALF, ["X"]))
-    taps["X"].append(riser(cell, columns["mp2"], 1, TRACK["X"] - TRACK_HALF, ["X"]))
-    taps["Y"].append(riser(cell, columns["mn5"], 1, columns["mp4"].pad(), ["Y"]))
-    stack(cell, columns["mp4"].stripe(1), columns["mp4"].pad(), "m1", "m3")
-    taps["OUT"].append(riser(cell, columns["mp7"], 1, TRACK["OUT"] - TRACK_HALF, ["OUT"]))
-    taps["OUT"].append(riser(cell, columns["mn8"], 1, TRACK["OUT"] + TRACK_HALF, ["OUT"]))
+    # Run X and Y over the NMOS on Metal2, clear of the CLK row, and up to the mn5 and output pair gates
+    y0, y1 = N_PAD - 0.15, N_PAD + 0.15
+    x = mn3.stripe(1)
+    stack(cell, x, N_PAD, "m1", "m2")
+    x_gate = gate_tap(cell, mn5, mn5.x + 0.05, middle("n"))
+    box(cell, "m2", x - 0.15, y0, x_gate + 0.15, y1)
+    box(cell, "m2", x_gate - 0.15, y0, x_gate + 0.15, ROWS["n"][1])
+    stack(cell, mp2.stripe(1), P_PAD, "m1", "m3")
+    riser(cell, mp2.stripe(1), P_PAD, y0)
+    cuts(cell, "m2", mp2.stripe(1) - 0.15, y0, mp2.stripe(1) + 0.15, y1)
+    x = mn5.stripe(1)
+    for y in (N_PAD, P_PAD):
+        stack(cell, x, y, "m1", "m3")
+    riser(cell, x, N_PAD, P_PAD)
+    x_gate = gate_tap(cell, mn9, mn9.x + 0.405, middle("n"))
+    box(cell, "m2", x - 0.15, y0, x_gate + 0.15, y1)
+    box(cell, "m2", x_gate - 0.15, y0, x_gate + 0.15, ROWS["n"][1])
 
-    # Run the tracks, CLK in from the left edge and OUT out to the jog
-    taps["CLK"].append(LEFT + TRACK_HALF)
-    taps["OUT"].append(JOG)
-    for net, xs in taps.items():
-        track(cell, net, min(xs), max(xs))
+    # Bring CLK in on the PMOS gate row to mp2 and mn6, mp4 and mn8
+    y = middle("p")
+    taps = [gate_tap(cell, column, column.x + 0.405, y) for column in (mp2, mp4, mn8)]
+    segment(cell, "p", LEFT + 0.15, max(taps))
+
+    # Carry OUT on Metal3 from the mp7 and mn8 drains and the latch gates out to the jog
+    stack(cell, mp7.stripe(1), middle("out"), "m1", "m3")
+    stack(cell, mn8.stripe(1), N_PAD, "m1", "m3")
+    riser(cell, mn8.stripe(1), N_PAD, ROWS["out"][1])
+    out_tap(cell, mn3, mn3.x - 0.1)
+    segment(cell, "out", mn3.x - 0.1, JOG, "m3")
+
+    # Lift ENB from the mn10 gate to its Metal4 line
+    stack(cell, mn10.x + 0.405, middle("n"), "m1", "m4")
     return cell
 
 
 def draw_end(top):
-    """Enable inverter and the NOR that drives DIV; returns the gate taps of ENB and Q16."""
-    columns = {}
-    for name, (kind, w, ng, index, _) in END.items():
-        columns[name] = Column(top, kind, w, ng, END_COLUMNS[index])
-    implant(top, [column for column in columns.values() if column.kind == "pmos"])
-
-    # Tie sources to the rails
-    for name, (*_, nets) in END.items():
-        supplies(top, columns[name], nets)
+    """Output NOR and enable inverter; returns the x of ENB on Metal4 at each end."""
+    origins = [END_X + index * END_PITCH for index in range(3)]
+    columns = place_columns(top, END, origins)
+    xpo, xno, xpoe, xnoe, xenp, xenn = (columns[name] for name in END)
+    implant(top, columns)
+    supplies(top, columns, END)
+    for lower, upper in ((xno, xpo), (xnoe, xpoe), (xenn, xenp)):
+        join_gates(top, lower, upper)
 
     # Join the NMOS drains on DIV beside the rail
-    jumper(top, columns["xnoe"], 1, columns["xno"], 0)
+    jumper(top, xno, 1, xnoe, 0)
 
     # Strap PO across the PMOS pair on Metal2, clear of the DIV pad below
     strap = P_BASE + 1.5
-    xs = [columns["xpoe"].stripe(1), columns["xpo"].stripe(0), columns["xpo"].stripe(2)]
+    xs = [xpo.stripe(0), xpo.stripe(2), xpoe.stripe(1)]
     for x in xs:
         stack(top, x, strap, "m1", "m2")
-    box(top, "m2", xs[0] - 0.2, strap - 0.2, xs[-1] + 0.2, strap + 0.2)
+    box(top, "m2", min(xs) - 0.2, strap - 0.2, max(xs) + 0.2, strap + 0.2)
 
-    # Bring ENB, DIV and EN to their tracks
-    enb = riser(top, columns["xenn"], 1, columns["xenp"].pad(), ["ENB"])
-    stack(top, enb, columns["xenp"].pad(), "m1", "m3")
-    div = riser(top, columns["xno"], 0, TRACK["CLK"] + TRACK_HALF, ["CLK"])
-    riser(top, columns["xpo"], 1, TRACK["CLK"] - TRACK_HALF, ["CLK"])
-    en = join_gates(top, columns["xenn"], columns["xenp"], "X")
-    taps = {"ENB": join_gates(top, columns["xnoe"], columns["xpoe"], "ENB"),
-            "Q16": join_gates(top, columns["xno"], columns["xpo"], "OUT")}
+    # Take Q16 down from the last stage's OUT row to the NOR gates
+    out_tap(top, xno, xno.x - 0.1)
+    segment(top, "out", 3 * STAGE_PITCH + JOG, xno.x - 0.1, "m3")
 
-    # Run DIV and EN out to the right edge, where their pins sit
-    track(top, "CLK", div, RIGHT - TRACK_HALF)
-    track(top, "X", en, RIGHT - TRACK_HALF)
-    pin(top, "DIV", "m2", RIGHT - 0.6, TRACK["CLK"] - TRACK_HALF, RIGHT, TRACK["CLK"] + TRACK_HALF)
-    pin(top, "EN", "m2", RIGHT - 0.6, TRACK["X"] - TRACK_HALF, RIGHT, TRACK["X"] + TRACK_HALF)
-    return taps, enb
+    # Run DIV from the NOR drains out on the NMOS gate row, EN in on the PMOS gate row
+    x = xno.stripe(1)
+    for y in (N_PAD, P_PAD):
+        stack(top, x, y, "m1", "m3")
+    riser(top, x, N_PAD, P_PAD, ["n"])
+    segment(top, "n", x, RIGHT - 0.15)
+    segment(top, "p", gate_tap(top, xenn, xenn.x + 0.405, middle("p")), RIGHT - 0.15)
+    for net, row in (("DIV", "n"), ("EN", "p")):
+        pin(top, net, "m2", RIGHT - 0.6, ROWS[row][0], RIGHT, ROWS[row][1])
+
+    # Lift ENB from the inverter drains and the NOR gate to Metal4
+    x = xenn.stripe(1)
+    for y in (N_PAD, P_PAD):
+        stack(top, x, y, "m1", "m3")
+    riser(top, x, N_PAD, P_PAD)
+    cuts(top, "m3", x - 0.15, ROWS["n"][0], x + 0.15, ROWS["n"][1])
+    x_gate = gate_tap(top, xnoe, xnoe.x + 0.405, middle("p"))
+    stack(top, x_gate, middle("p"), "m1", "m4")
+    box(top, "m4", x_gate - 0.2, ROWS["n"][0], x_gate + 0.2, middle("p") + 0.2)
+    return x
 
 
 def draw_rails(top):
     """VSS rail over a substrate tie and VDD rail over a well tie, on Metal1 and Metal2 across the row."""
     left, right = LEFT - 0.3, RIGHT
-    tie(top, left + 0.2, VSS_RAIL[0] + 0.25, right - 0.2, VSS_RAIL[1] - 0.25, substrate=True)
+    tie(top, left + 0.3, VSS_RAIL[0] + 0.25, right - 0.3, VSS_RAIL[1] - 0.25, substrate=True)
     tie(top, left + 0.3, VDD_RAIL[0] + 0.25, right - 0.3, VDD_RAIL[1] - 0.25)
     box(top, "nwell", left, P_BASE - 0.45, right, VDD_RAIL[1] + 0.3)
     for net, (y0, y1) in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
@@ -250,20 +288,16 @@ def main():
     top = gdstk.Cell("vco_prescaler")
     stage = draw_stage()
 
-    # Place four stages in a row, each OUT jogging up to the next CLK track
+    # Place four stages in a row, each OUT jogging down to the next CLK row
     for index in range(4):
         place(top, stage, index * STAGE_PITCH, 0)
     for index in range(3):
-        x = index * STAGE_PITCH + JOG
-        box(top, "m3", x - 0.15, TRACK["OUT"] - TRACK_HALF, x + 0.15, TRACK["CLK"] + TRACK_HALF)
-        for net in ("OUT", "CLK"):
-            cuts(top, "m2", x - 0.15, TRACK[net] - TRACK_HALF, x + 0.15, TRACK[net] + TRACK_HALF)
-    pin(top, "CLK", "m2", LEFT, TRACK["CLK"] - TRACK_HALF, LEFT + 0.5, TRACK["CLK"] + TRACK_HALF)
+        riser(top, index * STAGE_PITCH + JOG, ROWS["p"][0], ROWS["out"][1], ["p"])
+    pin(top, "CLK", "m2", LEFT, ROWS["p"][0], LEFT + 0.5, ROWS["p"][1])
 
-    # Add the enable inverter and output driver, Q16 on from the last stage and ENB back along the row
-    taps, enb = draw_end(top)
-    track(top, "OUT", 3 * STAGE_PITCH + JOG, taps["Q16"])
-    track(top, "ENB", snap(5 * PITCH + 0.405), max(taps["ENB"], enb))
+    # Add the output NOR and enable inverter, and ENB back along the row on Metal4
+    enb = draw_end(top)
+    segment(top, "n", 5 * PITCH + 0.405, enb, "m4")
     draw_rails(top)
 
     library = gdstk.Library("vco_prescaler", unit=1e-6, precision=1e-9)
