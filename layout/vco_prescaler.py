@@ -45,8 +45,9 @@ END_X = 4 * STAGE_PITCH
 END_PITCH = 1.75
 RIGHT = END_X + 2 * END_PITCH + 1.41
 
-# NMOS tops at 1.0 and PMOS bottoms at P_BASE, so that the two gate rows sit 0.28 um apart.
-# Metal2 runs over each gate row, OUT on Metal3 over the PMOS and ENB on Metal4.
+# Keep the NMOS and PMOS gate rows 0.28 um apart, with CLK on Metal2 over the PMOS gates, OUT on
+# Metal3 and ENB on Metal4. The wiring on X, Y and OUT sets how fast the first stage toggles, and
+# with a longer channel the extracted stage divided by 3 at slow.
 P_BASE = 2.3
 ROWS = {"n": (1.2, 1.5), "p": (P_BASE - 0.5, P_BASE - 0.2), "out": (P_BASE + 0.7, P_BASE + 1.0)}
 N_PAD = 0.75
