@@ -44,16 +44,18 @@ $(BUILD)/model/vco.osdi: model/vco.va
 	@mkdir -p $(BUILD)/model
 	openvaf $< -o $@
 
-# core layout from the kit's PCells, and its picture for the documents
+# every block's layout from the kit's PCells, and their pictures for the documents
+BLOCKS := vco_core vco_buffer vco_detector vco_prescaler
+DRAWN := vco_core vco_buffer vco_load vco_detector vco_prescaler
 layout:
-	$(PYTHON) layout/vco_core.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 layout-png: layout
-	$(PYTHON) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $(BLOCKS)
 
-# the kit's LU.b tie distance and wide-line spacing, measured on the core
+# the kit's LU.b tie distance and wide-line spacing, measured on every drawn cell
 kitrules: layout
-	$(PYTHON) tools/kit_rules.py $(BUILD)/layout/vco_core.gds
+	@for cell in $(DRAWN); do $(PYTHON) tools/kit_rules.py $(BUILD)/layout/$$cell.gds || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -65,26 +67,31 @@ main: all
 signoff: all
 	$(SIGNOFF) run signoff/vco.toml
 
-# core extracted with capacitance only against with wiring resistance too, outside CI:
-# disabled tank's impedance and swing at both band ends, then the loss by net
+# every drawn block extracted with capacitance only against with wiring resistance too, outside CI:
+# disabled tank's impedance and swing at both band ends, the loss by net, the detector's slope
+# and the buffer's output swing at 2.7 GHz
 WIRING_CORNERS := tt,slow,fast
 WIRING_JOBS ?= 6
 wiring: all
 	@mkdir -p $(BUILD)/wiring
-	$(SIGNOFF) sim wiring/capacitive.toml tank swing --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) \
-	  --out $(BUILD)/wiring/capacitive > $(BUILD)/wiring/capacitive.log 2>&1 || { cat $(BUILD)/wiring/capacitive.log; exit 1; }
-	$(SIGNOFF) sim wiring/resistive.toml tank swing --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) \
-	  --out $(BUILD)/wiring/resistive > $(BUILD)/wiring/resistive.log 2>&1 || { cat $(BUILD)/wiring/resistive.log; exit 1; }
+	@for netlist in capacitive resistive; do \
+	  $(SIGNOFF) sim wiring/$$netlist.toml tank swing detector --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) \
+	    --out $(BUILD)/wiring/$$netlist > $(BUILD)/wiring/$$netlist.log 2>&1 || { cat $(BUILD)/wiring/$$netlist.log; exit 1; }; \
+	  $(SIGNOFF) sim wiring/$$netlist.toml prescaler --at fin=2.7e9 --corner $(WIRING_CORNERS) -j $(WIRING_JOBS) \
+	    --out $(BUILD)/wiring/$$netlist/buffer > $(BUILD)/wiring/$$netlist.buffer.log 2>&1 || { cat $(BUILD)/wiring/$$netlist.buffer.log; exit 1; }; \
+	done
 	@for corner in $(subst $(comma), ,$(WIRING_CORNERS)); do for end in high low; do \
 	  $(PYTHON) tools/wiring.py loss $(BUILD)/wiring/resistive/spec/tank/$$corner tank_$$end.raw --top 8 || exit 1; \
 	done; done > $(BUILD)/wiring/loss.log; status=$$?; cat $(BUILD)/wiring/loss.log; exit $$status
 	@$(PYTHON) tools/wiring.py compare $(BUILD)/wiring/capacitive/spec $(BUILD)/wiring/resistive/spec \
 	  --corner $(WIRING_CORNERS) > $(BUILD)/wiring/compare.log; status=$$?; cat $(BUILD)/wiring/compare.log; exit $$status
+	@$(PYTHON) tools/wiring.py periphery $(BUILD)/wiring/capacitive $(BUILD)/wiring/resistive \
+	  --corner $(WIRING_CORNERS) > $(BUILD)/wiring/periphery.log; status=$$?; cat $(BUILD)/wiring/periphery.log; exit $$status
 
-# shortest bench of each block at the four crossings, outside CI
+# shortest bench of each block at the four crossings, every block drawn, outside CI
 CROSSINGS := ff_low_hot_bcs,ss_low_hot_wcs,ss_low_cold_bcs,ff_high_hot_wcs
 crossings: all
-	$(SIGNOFF) sim crossings/crossings.toml band swing startup buffer detector top settle pnoise \
+	$(SIGNOFF) sim crossings/crossings.toml band swing startup buffer detector prescaler top settle pnoise \
 	  --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 # code 0 at VTUNE 0 for 300 ns at slow, against the band run's window

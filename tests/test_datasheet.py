@@ -1,5 +1,6 @@
 """Datasheet tables."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -126,3 +127,34 @@ def test_modes_table_needs_the_sleep_run(tmp_path):
 def test_mode_figure_garbled_is_failed(tmp_path):
     write_post(tmp_path, "idd_ma = 1.9x\n")
     assert ds.mode_figure(tmp_path, "idd_ma") == "failed"
+
+
+def write_reports(root, areas):
+    for config, (cells, _) in ds.BLOCKS.items():
+        folder = root / config
+        folder.mkdir(parents=True)
+        figures = {f"{cell}.area_um2": areas[cell] for cell in cells if cell in areas}
+        (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "figures": figures}))
+
+
+def test_area_table_lists_every_drawn_cell(tmp_path):
+    areas = {"vco_core": 33620.0, "vco_buffer": 709.65, "vco_load": 33.58, "vco_detector": 4200.4, "vco_prescaler": 512.0}
+    write_reports(tmp_path, areas)
+    text = ds.area_table(tmp_path, "the run")
+    for cell, shown in (("vco_core", "33,620"), ("vco_buffer", "710"), ("vco_load", "34"), ("vco_detector", "4,200"),
+                        ("vco_prescaler", "512")):
+        lines = text.splitlines()
+        row = lines.index(f"   * - {cell}")
+        assert lines[row + 1] == f"     - {shown}"
+
+
+def test_area_table_missing_report_or_figure_fails(tmp_path):
+    areas = {"vco_core": 33620.0, "vco_buffer": 709.65, "vco_detector": 4200.4, "vco_prescaler": 512.0}
+    write_reports(tmp_path, areas)
+    with pytest.raises(ds.DatasheetError, match="no vco_load.area_um2"):
+        ds.area_table(tmp_path, "the run")
+    report = tmp_path / "vco_buffer" / "report.json"
+    report.write_text(json.dumps({"figures": {"vco_buffer.area_um2": 709.65, "vco_load.area_um2": 33.58}}))
+    (tmp_path / "vco_detector" / "report.json").unlink()
+    with pytest.raises(ds.DatasheetError, match="not found"):
+        ds.area_table(tmp_path, "the run")
