@@ -1,5 +1,9 @@
 VCO prescaler division at 3.1 GHz, clocked through a buffer from a 50 ohm differential source
-.param fin=3.1g vppd=0.6
+.param fin=3.1g vppd=0.8
+
+* The drive is 0.8 Vpp, under the smallest swing that the tank gives at any corner and mode
+* (0.85 Vpp at slow across the LP edges). At the swing row's 0.6 Vpp the buffers' chain at
+* slow stops above about 2.8 GHz, which the own row prescaler_floor holds at 2.7 GHz.
 
 * Shunt every node with 1 Tohm, because the prescaler's dynamic nodes float at DC
 .option rshunt=1e12
@@ -37,7 +41,7 @@ cdiv div 0 10f
 
 .control
 set num_threads=1
-save div
+save div clk clkd
 
 * Run 20 ns of start-up, by which the buffers' clock has settled at slow, then 160 input
 * periods, so that the 9 edges measured are there for any ratio up to 17
@@ -49,8 +53,12 @@ tran 10p $&tstop 0 10p
 let half = @vsup[dc] / 2
 let first = -1
 let last = -1
+let clkpp = -1
+let clkdpp = -1
 meas tran first when v(div)=$&half rise=1 from=20n
 meas tran last when v(div)=$&half rise=9 from=20n
+meas tran clkpp pp v(clk) from=20n to=$&tstop
+meas tran clkdpp pp v(clkd) from=20n to=$&tstop
 
 * a run cut short or a divider that stops leaves too few edges
 let tend = time[length(time) - 1]
@@ -63,11 +71,23 @@ if first < 0 | last < 0
   quit 1
 end
 
+if clkpp < 0 | clkdpp < 0
+  echo "prescaler: no buffer output swing"
+  quit 1
+end
+
 * input frequency over DIV frequency from the mean of 8 DIV periods
 let period = (last - first) / 8
 let ratio = period * f_in
 let period_ns = period * 1e9
 echo "prescaler_point fin_hz $&f_in div_period_ns $&period_ns"
 echo "div_ratio = $&ratio"
+
+* the smaller buffer output swing, for the wiring comparison
+let clk_vpp = clkpp
+if clkdpp < clkpp
+  let clk_vpp = clkdpp
+end
+echo "clk_vpp = $&clk_vpp"
 .endc
 .end
