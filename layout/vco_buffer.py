@@ -9,8 +9,8 @@ from draw import box, cuts, mim, mos, pcell, pin, place, stack, strap, tap, tie
 
 # Device table (um)
 CHAIN = [
-    ("S1", dict(w=4, l=0.13, ng=1), dict(w=8, l=0.13, ng=1)),
-    ("S2", dict(w=2, l=0.13, ng=1), dict(w=4, l=0.13, ng=1)),
+    ("S1", dict(w=4, l=0.13, ng=2), dict(w=8, l=0.13, ng=2)),
+    ("S2", dict(w=2, l=0.13, ng=1), dict(w=4, l=0.13, ng=2)),
     ("S3", dict(w=1, l=0.13, ng=1), dict(w=2, l=0.13, ng=1)),
     ("S4", dict(w=0.5, l=0.13, ng=1), dict(w=1, l=0.13, ng=1)),
     ("S5", dict(w=1, l=0.13, ng=1), dict(w=2, l=0.13, ng=1)),
@@ -50,14 +50,18 @@ def rails(nmos_height, pmos_height):
     return (vss_top - 1.3, vss_top), (vdd_bottom, vdd_bottom + 1.3)
 
 
-def draw_rails(cell, x0, x1, vss, vdd, well):
-    """Substrate tie and VSS rail along the bottom, well tie and VDD rail along the top."""
-    tie(cell, x0, vss[0] + 0.2, x1, vss[1] - 0.2, substrate=True)
+def draw_rails(cell, x0, x1, vss, vdd, well, vss_x0=None):
+    """Substrate tie and VSS rail along the bottom, well tie and VDD rail along the top.
+
+    The VSS rail may start further right, at vss_x0.
+    """
+    vss_x0 = x0 if vss_x0 is None else vss_x0
+    tie(cell, vss_x0, vss[0] + 0.2, x1, vss[1] - 0.2, substrate=True)
     tie(cell, well[0] + 0.5, vdd[0] + 0.2, well[1] - 0.5, vdd[1] - 0.2)
-    for net, (y0, y1) in (("VSS", vss), ("VDD", vdd)):
-        box(cell, "m1", x0, y0, x1, y1)
-        cuts(cell, "m1", x0, y0, x1, y1)
-        pin(cell, net, "m2", x0, y0, x1, y1)
+    for net, (y0, y1), left in (("VSS", vss, vss_x0), ("VDD", vdd, x0)):
+        box(cell, "m1", left, y0, x1, y1)
+        cuts(cell, "m1", left, y0, x1, y1)
+        pin(cell, net, "m2", left, y0, x1, y1)
     box(cell, "nwell", well[0], 0.0, well[1], vdd[1] + 0.3)
 
 
@@ -89,6 +93,15 @@ def sources_to_rails(cell, x, device, vss, vdd, pmos, stripes=None):
             box(cell, "m1", x + stripe - 0.08, GAP + device.finger - 0.2, x + stripe + 0.08, vdd[0])
         else:
             box(cell, "m1", x + stripe - 0.08, vss[1], x + stripe + 0.08, -GAP - device.finger + 0.2)
+
+
+def join_sources(cell, x, device):
+    """Metal1 bar beyond the free end of a flipped PMOS, joining its source stripes."""
+    end = GAP + device.finger
+    sources = [x + stripe for stripe in device.sources()]
+    for stripe in sources:
+        box(cell, "m1", stripe - 0.08, end - 0.2, stripe + 0.08, end + 0.46)
+    box(cell, "m1", sources[0] - 0.08, end + 0.2, sources[-1] + 0.08, end + 0.46)
 
 
 def inverter(cell, x, nmos, pmos, vss, vdd, first=False):
@@ -164,7 +177,9 @@ def buffer():
     header = mos("pmos", **HEADER)
     sleep = mos("nmos", **SLEEP_FB)
     enable_n, enable_p = mos("nmos", **ENABLE_N), mos("pmos", **ENABLE_P)
-    vss, vdd = rails(chain[0][1].finger, chain[0][2].finger)
+    nmos_height = max([nmos.finger for _, nmos, _ in chain] + [sleep.finger, enable_n.finger])
+    pmos_height = max([pmos.finger for _, _, pmos in chain] + [header.finger, enable_p.finger])
+    vss, vdd = rails(nmos_height, pmos_height)
 
     # Place the MIM, and the resistor under the FB tap
     fb_left = draw_input(cell)
@@ -176,7 +191,10 @@ def buffer():
     x_chain = [x_switch + header.width + 0.9 + PITCH * index for index in range(len(chain))]
     right = x_chain[-1] + 2.0
     well = (x_enable - 1.0, x_chain[-1] + 1.4)
-    draw_rails(cell, fb_left - 0.5, right, vss, vdd, well)
+
+    # Start the VSS rail at the enable inverter, because at the height of the two-finger
+    # NMOS it would run through the resistor heads on B_Y
+    draw_rails(cell, fb_left - 0.5, right, vss, vdd, well, vss_x0=well[0])
 
     # Draw the enable inverter and hand ENB to the header and FB switch gates
     enb = inverter(cell, x_enable, enable_n, enable_p, vss, vdd)
@@ -197,9 +215,12 @@ def buffer():
     box(cell, "m4", fb_left, FB_Y - 0.2, x_gate + 0.2, FB_Y + 0.2)
     pin(cell, "FB", "m4", x_gate - 0.2, FB_Y - 0.2, x_gate + 0.2, FB_Y + 0.2)
 
-    # Join the header drain to the first PMOS source on PS
-    ps_y = GAP + 0.5 * chain[0][2].finger
-    strap(cell, [drain, x_chain[0] + chain[0][2].sources()[0]], ps_y - 0.45, ps_y + 0.45)
+    # Join the header drain to the first PMOS sources on PS, the far source over the top
+    # so that PS stays off the Metal2 of B
+    first_p = chain[0][2]
+    ps_y = GAP + 0.5 * first_p.finger
+    strap(cell, [drain, x_chain[0] + first_p.sources()[0]], ps_y - 0.45, ps_y + 0.45)
+    join_sources(cell, x_chain[0], first_p)
 
     # Draw the chain, each output on to the next gate
     outputs = []
@@ -213,9 +234,11 @@ def buffer():
     tap(cell, x_gate - 0.3, -0.45, x_gate + 0.4, 0.45, "m1", "m4")
     pin(cell, "GATE", "m4", x_gate - 0.3, -0.45, x_gate + 0.4, 0.45)
 
-    # Run B from the resistor's end to the first output on Metal3
+    # Run B from the resistor's end along B_Y and up to the foot of the first output strip on Metal3
+    foot = -GAP - chain[0][1].finger + 0.1
     box(cell, "m3", b_x - 0.2, B_Y - 0.2, outputs[0] + 0.15, B_Y + 0.2)
-    cuts(cell, "m2", outputs[0] - 0.15, B_Y - 0.2, outputs[0] + 0.15, B_Y + 0.2)
+    box(cell, "m3", outputs[0] - 0.15, B_Y - 0.2, outputs[0] + 0.15, foot + 0.4)
+    cuts(cell, "m2", outputs[0] - 0.15, foot, outputs[0] + 0.15, foot + 0.4)
 
     # Bring OUT to the right edge
     pin(cell, "OUT", "m2", outputs[-1] - 0.15, -0.2, right, 0.2)

@@ -8,12 +8,12 @@ xcc FB IN cap_cmim w=12.9u l=12.9u ; 0.25 pF against about 30 fF of gate passes 
 xrf B FB VSS rhigh w=0.5u l=40u b=0 ; about 120 kohm, self-bias pole near 5 MHz, well under the output pole
 
 * self-biased inverter, trip near VDD/2
-xp1 B GATE PS VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; twice xn1, 1.08 vs 2.26 uA/um at 0.54 V (pmos_slow, nmos_slow)
-xn1 B GATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 22 uA/um at 0.6 V (nmos_tt), 90 uA, gm/ID 22 at 0.54 V (nmos_slow)
+xp1 B GATE PS VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice xn1, 1.08 vs 2.26 uA/um at 0.54 V (pmos_slow, nmos_slow)
+xn1 B GATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 22 uA/um at 0.6 V (nmos_tt), 90 uA, gm/ID 22 at 0.54 V (nmos_slow)
 xhead PS ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; sleep header, twice xp1 at full Vgs (pmos_tt), 11 mV at tt and 27 mV at fast, trip point 7 mV lower at tt; off asleep, so that FB at VSS leaves no current in xp1 and rf
 
 * gain stages, each half the width of the one before so that the slow corner keeps some gain
-xp2 C B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; ratio as xp1
+xp2 C B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; ratio as xp1
 xn2 C B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of xn1, FO1 delay 38 ps at Wn 2 (delay_slow)
 xp3 D C VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; ratio as xp1
 xn3 D C VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of xn2, FO1 delay 39 ps at Wn 1 (delay_slow)
