@@ -29,6 +29,7 @@ IN_TAP = (4.0, 6.0)
 GAP = 0.7
 PITCH = 2.0
 SEGMENT_PITCH = 1.4
+DRAIN_PAD = 0.5
 
 # Heights of the MIM's centre and of the tracks that cross the resistor and the enable columns
 MIDDLE = 2.0
@@ -105,14 +106,17 @@ def join_sources(cell, x, device):
 
 
 def inverter(cell, x, nmos, pmos, vss, vdd, first=False):
-    """One inverter column with its output on a Metal2 strip over both drains; returns the output x.
+    """One inverter column with its drains joined across the gates on Metal2; returns the output x.
 
     The first stage leaves its PMOS source to the header and its gate pad to the caller.
     """
     out = column(cell, x, nmos, pmos, pad=not first)
-    drain_via(cell, out, -GAP - nmos.finger, -GAP)
-    drain_via(cell, out, GAP, GAP + pmos.finger)
-    box(cell, "m2", out - 0.15, -GAP - nmos.finger + 0.1, out + 0.15, GAP + pmos.finger - 0.1)
+
+    # Contact the drains only at their inner ends, because a Metal2 strip along the
+    # fingers loads the output and adds no useful conductance at these currents
+    drain_via(cell, out, -GAP - min(nmos.finger, DRAIN_PAD), -GAP)
+    drain_via(cell, out, GAP, GAP + min(pmos.finger, DRAIN_PAD))
+    box(cell, "m2", out - 0.15, -GAP - 0.4, out + 0.15, GAP + 0.4)
     sources_to_rails(cell, x, nmos, vss, vdd, False)
     if not first:
         sources_to_rails(cell, x, pmos, vss, vdd, True)
@@ -234,11 +238,13 @@ def buffer():
     tap(cell, x_gate - 0.3, -0.45, x_gate + 0.4, 0.45, "m1", "m4")
     pin(cell, "GATE", "m4", x_gate - 0.3, -0.45, x_gate + 0.4, 0.45)
 
-    # Run B from the resistor's end along B_Y and up to the foot of the first output strip on Metal3
-    foot = -GAP - chain[0][1].finger + 0.1
+    # Run B from the resistor's end along B_Y and up to the foot of the first NMOS drain on Metal3
+    foot = -GAP - chain[0][1].finger
+    drain_via(cell, outputs[0], foot, foot + DRAIN_PAD)
+    box(cell, "m2", outputs[0] - 0.15, foot, outputs[0] + 0.15, foot + DRAIN_PAD)
     box(cell, "m3", b_x - 0.2, B_Y - 0.2, outputs[0] + 0.15, B_Y + 0.2)
-    box(cell, "m3", outputs[0] - 0.15, B_Y - 0.2, outputs[0] + 0.15, foot + 0.4)
-    cuts(cell, "m2", outputs[0] - 0.15, foot, outputs[0] + 0.15, foot + 0.4)
+    box(cell, "m3", outputs[0] - 0.15, B_Y - 0.2, outputs[0] + 0.15, foot + DRAIN_PAD - 0.1)
+    cuts(cell, "m2", outputs[0] - 0.15, foot + 0.1, outputs[0] + 0.15, foot + DRAIN_PAD - 0.1)
 
     # Bring OUT to the right edge
     pin(cell, "OUT", "m2", outputs[-1] - 0.15, -0.2, right, 0.2)
