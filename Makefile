@@ -90,9 +90,10 @@ wiring: all
 
 # shortest bench of each block at the four crossings, every block drawn, outside CI
 CROSSINGS := ff_low_hot_bcs,ss_low_hot_wcs,ss_low_cold_bcs,ff_high_hot_wcs
+CROSSINGS_JOBS ?= 8
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml band swing startup buffer detector prescaler top settle pnoise \
-	  --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 
 # code 0 at VTUNE 0 for 300 ns at slow, against the band run's window
 kick-settle: all
