@@ -3,7 +3,11 @@ VCO counting run: whole circuit on transistors with the counter RTL in Icarus
 .param lp=0
 
 * supply and reference
-vdd vdd 0 {vdd}
+* The supply comes through 0.1 ohm (0.25 mV at 2.5 mA). From an ideal source, the run
+* with the drawn periphery stopped at the reset edge's first breakpoint (1 ns) with
+* "timestep too small" on the supply branch.
+vdd vdds 0 {vdd}
+rvdd vdds vdd 0.1
 iref iref 0 50u
 rirefout iref 0 1meg
 

@@ -1030,3 +1030,116 @@ Model with LP
    2.7877 GHz at code 0, tt), which the model's fixed capacitance does not
    follow, so its frequency error at the two low-current points is about 0.8 to
    1.0%. The model row keeps its check points in normal mode.
+
+Drawn periphery
+---------------
+
+The notes below come from development runs of 2026-12-26, made while the
+buffer, the detector and the prescaler were drawn (``signoff run`` of each
+block's own configuration, ``signoff extract`` and ``signoff sim`` of single
+benches at one corner), and from the runs that each note names.
+
+Shared drawing module
+   The kit PCells, via arrays and stacks, ties, pin labels, the transistor
+   class and the row helper moved from the core's script into layout/draw.py.
+   The core's GDS written before and after the move was flattened with gdstk
+   and compared polygon by polygon on every layer and label by label, and no
+   shape differed. The core then passed DRC, LVS and the kit-rule script again.
+
+Buffer's PMOS source shorted to VDD
+   The buffer's first inverter column tied its PMOS source to VDD like every
+   other stage, but xp1's source is the sleep header's drain (PS). LVS found PS
+   merged into VDD. The first stage now leaves its PMOS sources to the PS strap.
+
+Buffer's input tap on the tank
+   Drawn over the full height of the coupling MIM (14 um), the TopMetal2 tap on
+   IN gave 5.5 fF to VSS on each tank node. A 4 by 6 um tap gives 4.4 fF, most of
+   it the MIM's own bottom plate.
+
+Buffer's chain too slow at the swing floor
+   With the buffer drawn in single fingers, the prescaler bench at slow, driven
+   with 0.6 Vpp differential through 50 ohm, stopped dividing at 2.6 GHz. At
+   ss, 1.08 V and -40 C the self-biased first stage runs at about 9 uA near
+   threshold, its gain at 3 GHz falls to about 1.3, and the DC-coupled stages
+   after it drift off their trip points until the fourth stage no longer
+   toggles (node D between -0.06 and 0.33 V against a 0.54 V trip point). The
+   single fingers had put a whole drain junction on B and C. With two fingers
+   on xp1, xn1 and xp2, each sharing its drain, and every drain contacted at its
+   inner end only, the drawn buffer divides at 0.6 Vpp up to 2.8 GHz at slow
+   (2.85 GHz reads 16.013) and at 3.1 GHz with 0.8 Vpp. The first two-finger
+   drawing, with full-length Metal2 drain strips, reached only 2.75 GHz.
+
+Prescaler bench's drive
+   The prescaler bench first drove the buffer with 0.6 Vpp, the swing row's
+   limit, and failed at slow for the reason above, on the schematic prescaler
+   as on the drawn one. The tank never swings that little: the smallest swing
+   that any sign-off bench measures at any corner and mode is 0.851 Vpp (slow,
+   across the LP edges). The bench now drives 0.8 Vpp for the prescaler row at
+   3.1 GHz, and the project's own row prescaler_floor holds the drawn buffers
+   and prescaler at 0.6 Vpp and 2.7 GHz, the highest tank frequency of any
+   corner, at every corner.
+
+Detector's resistors too close
+   Side-by-side rhigh segments need 0.42 um between their salicide blocks
+   (Sal.b), which a test layout at pitches of 0.9 to 1.4 um put at a 1.35 um
+   pitch. The keeper's 450 um resistors are drawn as nine 50 um segments each
+   at that pitch.
+
+Detector's stacked via arrays
+   Where a MIM top plate's tab came down over a riser of the same net (GR over
+   the middle replica unit, GP over xrbp's riser), two Via2 arrays overlapped
+   and broke V2.b and V2.c1. Only one array is drawn where they overlap. A via
+   stack from Metal1 on the sink row's tie doubled the row's own Via1 there
+   (V1.a, V1.b), and now starts at Metal2.
+
+Detector's keeper against the sinks
+   The keeper's heads brought their pSD within 0.1 um of the sink row's dummy
+   (pSD.b, pSD.d, Cnt.g1, M1.b). The keeper moved 0.8 um left. LVS then found
+   VB joined to VSS, because VB's Metal2 link from the keeper ran into the sink
+   dummy's VSS strap, and the VB line moved to x = -21.4 um.
+
+Detector's gates loaded unevenly
+   With the gate buses in the order first drawn, GN carried 3 fF more than GP.
+   A wider gap between the GR and GN buses brought the difference to 1 fF
+   (GP 23.9 fF, GN 24.9 fF extracted).
+
+Detector's input on the tank
+   The drawn detector puts 24.0 fF of wiring on VP and 23.9 fF on VN, most of it
+   the coupling MIMs' bottom plates and the TopMetal2 straps over them, against
+   the 5 fF a node that its schematic carried as an estimate. The band's top at
+   slow fell from 2.570 to 2.548 GHz (band bench at slow on the extracted core
+   with the drawn buffer and detector, development run at commit 02f2370, with
+   the single-finger buffer), which leaves 28 MHz above 2.52 GHz.
+
+Prescaler's first stage at slow
+   In the first prescaler layout a 2.7 um routing channel with five tracks, long
+   gate joins and risers put about 2.1 fF of wiring on X and 5.3 fF on OUT, and
+   the extracted first stage divided by 3 at slow even with a 0.8 Vpp drive.
+   The redraw, with the gate rows 0.28 um apart and OUT on Metal3, cut the
+   wiring from 51.9 to 38.9 fF. Adjacent tracks had also coupled 1.4 fF between
+   each stage's CLK and its OUT, which floats while CLK is low; an ENB track
+   between them cut that to 0.3 fF.
+
+Prescaler's layout rules
+   The first well tie ended 0.2 um from the NWell edge (NW.e) and is now inset
+   by 0.3 um. A Metal3 riser that ended at a Via2's centre (M3.c1) now runs over
+   the whole Metal2 row that it lands on.
+
+Prescaler bench's start-up
+   Measured from 10 ns, the bench read 16.002 at slow and 2.7 GHz, because the
+   buffers' clock was still settling. It measures from 20 ns and reads 16.000.
+
+Counting run stopped at the reset edge
+   With the drawn periphery, and already with the periphery's new schematics on
+   the extracted core, the counting run at tt stopped at 1 ns, the first
+   breakpoint of the reset edge, with "timestep too small" on the supply
+   branch. Moving the edge moved the stop to the edge's next breakpoint, and
+   removing the noise drive did not help. Trapezoidal integration went on to
+   246 ns and a 5 ps largest step to 185 ns before stopping the same way. The
+   old detector and prescaler schematics together ran through, either one alone
+   did not, so the stop is a fragile convergence at the ideal supply rather
+   than a fault of one block. The supply now comes through 0.1 ohm (0.25 mV at
+   2.5 mA), and the run goes through with an error of 0.51 counts at tt
+   (development run of the counting bench with every block drawn, at commit
+   3f2b0b2). A relative tolerance of 1e-3 also went through (0.48 counts)
+   but would loosen every node of the run.

@@ -210,17 +210,20 @@ that every failure is listed in signoff/pending.
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run signoff/vco.toml`, every row at every corner |
 | `signoff run signoff/vco_core.toml` | judges the drawn core alone: DRC, LVS, extraction and the core's swing row |
+| `signoff run signoff/vco_buffer.toml` | judges the drawn buffer and its dummy load: DRC, LVS, extraction and the buffer's loop and start-up rows |
+| `signoff run signoff/vco_detector.toml` | judges the drawn detector: DRC, LVS, extraction and the slope row |
+| `signoff run signoff/vco_prescaler.toml` | judges the drawn prescaler: DRC, LVS, extraction and the division at 3.1 GHz through a schematic buffer |
 | `bash .ci/run` | what CI runs: install, build, tests, the kit-rule script and the whole sign-off of every configuration |
 
 Longer runs are make targets outside CI.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core into build/layout/vco_core.gds (also part of `make all`) |
-| `make layout-png` | redraws doc/vco_core_layout.png from the GDS |
-| `make kitrules` | measures the LU.b tie distance and the wide-line spacing on the core's GDS |
-| `make wiring` | extracts the core with capacitance only and with wiring resistance too, runs the disabled tank's impedance and the swing bench on both at tt, slow and fast, prints the loss by net and compares the two (budget 5% and 10%) |
-| `make crossings` | runs band, swing, startup, buffer, detector, top, settle and pnoise at the four crossings (doc/crossings.rst) |
+| `make layout` | draws the core, the buffer and its dummy load, the detector and the prescaler into build/layout/ (also part of `make all`) |
+| `make layout-png` | redraws each block's picture, doc/CELL_layout.png, from its GDS |
+| `make kitrules` | measures the LU.b tie distance and the wide-line spacing on every drawn cell's GDS |
+| `make wiring` | extracts every drawn block with capacitance only and with wiring resistance too, runs the disabled tank's impedance, the swing bench, the detector bench and the prescaler bench at 2.7 GHz on both at tt, slow and fast, prints the loss by net and compares the two (tank impedance within 5%, swing and buffer output swing within 10%, detector slope at least 0.12 V/Vpp) |
+| `make crossings` | runs band, swing, startup, buffer, detector, prescaler, top, settle and pnoise at the four crossings, every block drawn (doc/crossings.rst) |
 | `make kick-settle` | runs code 0, VTUNE 0 for 300 ns at slow against the band run's window, at the band's step |
 | `make model` | compiles model/vco.va with OpenVAF into build/model/vco.osdi (also part of `make all`) |
 | `make sweep` | runs every code with VTUNE in 50 mV steps on the model cards that the last sign-off run fitted at tt, slow and fast (build/sweep/) |
