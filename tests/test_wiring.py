@@ -166,7 +166,7 @@ def test_periphery_verdict():
 
 def test_periphery_missing_or_garbled_fails(tmp_path):
     shutil.copytree(CASES / "wiring_periphery_rc", tmp_path / "rc")
-    log = tmp_path / "rc" / "buffer" / "spec" / "prescaler" / "tt" / "run.log"
+    log = tmp_path / "rc" / "buffer" / "spec" / "prescaler" / "tt_fin_2700000000.0" / "run.log"
     log.write_text("div_ratio = 16\nclk_vpp = none\n")
     with pytest.raises(wiring.WiringError, match="not a number"):
         wiring.compare_periphery(CASES / "wiring_periphery_c", tmp_path / "rc", ["tt"])
@@ -175,4 +175,7 @@ def test_periphery_missing_or_garbled_fails(tmp_path):
         wiring.compare_periphery(CASES / "wiring_periphery_c", tmp_path / "rc", ["tt"])
     log.unlink()
     with pytest.raises(wiring.WiringError, match="not found"):
+        wiring.compare_periphery(CASES / "wiring_periphery_c", tmp_path / "rc", ["tt"])
+    log.parent.rmdir()
+    with pytest.raises(wiring.WiringError, match="0 runs at tt"):
         wiring.compare_periphery(CASES / "wiring_periphery_c", tmp_path / "rc", ["tt"])

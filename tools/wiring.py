@@ -264,8 +264,13 @@ def compare(capacitive_dir, resistive_dir, corners=CORNERS):
 def periphery_figures(run_dir, corner):
     """Detector slope from the detector bench and the buffer's output swing from the prescaler bench at 2.7 GHz."""
     run_dir = pathlib.Path(run_dir)
+    # The prescaler runs at 2.7 GHz through --at, which names its folder CORNER_fin_VALUE
+    runs = sorted((run_dir / "buffer" / "spec" / "prescaler").glob(f"{corner}_fin_*"))
+    if len(runs) != 1:
+        raise WiringError(f"{run_dir / 'buffer' / 'spec' / 'prescaler'}: {len(runs)} runs at {corner} with fin set, "
+                          "where one is needed")
     logs = {"slope": (run_dir / "spec" / "detector" / corner / "run.log", "slope_v_per_vpp"),
-            "clk_vpp": (run_dir / "buffer" / "spec" / "prescaler" / corner / "run.log", "clk_vpp")}
+            "clk_vpp": (runs[0] / "run.log", "clk_vpp")}
     result = {}
     for key, (path, name) in logs.items():
         if not path.is_file():
