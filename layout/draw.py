@@ -399,3 +399,13 @@ def resistor(cell, kind, length, x, y, outward, w=0.5):
     else:
         place(cell, device, x - 0.28, y - 0.25, rotation=rotation)
     return x + outward * (length + 0.56)
+
+
+def write(cell, path):
+    """Write cell and every cell below it to a GDS file; returns the cell's width and height."""
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x1 - x0, y1 - y0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import box, cuts, mim, mos, pcell, pin, place, stack, strap, tap, tie
+from draw import box, cuts, mim, mos, pcell, pin, place, stack, strap, tap, tie, write
 
 # Device table (um)
 CHAIN = [
@@ -269,19 +269,11 @@ def load():
     return cell
 
 
-def write(cell):
-    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    path = OUT / f"{cell.name}.gds"
-    library.write_gds(str(path))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    log(f"wrote {path.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
-
-
 def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    write(buffer())
-    write(load())
+    for cell in (buffer(), load()):
+        path = OUT / f"{cell.name}.gds"
+        width, height = write(cell, path)
+        log(f"wrote {path.relative_to(ROOT)}, {width:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":

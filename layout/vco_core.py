@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import Row, box, bus_bands, cuts, mim, mos, pin, place, resistor, snap, stack, tap, tie
+from draw import Row, box, bus_bands, cuts, mim, mos, pin, place, resistor, snap, stack, tap, tie, write
 
 # Device table (um)
 PAIR_P = dict(w=80, l=0.13, ng=8, units=4)
@@ -783,12 +783,8 @@ def main():
         box(top, "m4", side * SPINE_X - 1.0, bottom, side * SPINE_X + 1.0, edge)
         pin(top, net, "m4", side * SPINE_X - 1.0, edge - 2.0, side * SPINE_X + 1.0, edge)
 
-    library = gdstk.Library("vco_core", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    log(f"wrote {OUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    width, height = write(top, OUT)
+    log(f"wrote {OUT.relative_to(ROOT)}, {width:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":

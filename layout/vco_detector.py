@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import Row, box, bus_bands, cuts, mim, mos, pcell, pin, place, resistor, snap, stack, strap, tap, tie
+from draw import Row, box, bus_bands, cuts, mim, mos, pcell, pin, place, resistor, snap, stack, strap, tap, tie, write
 
 # Device table (um)
 COUPLING = 28.0
@@ -454,12 +454,8 @@ def main():
         box(top, "m3", x - 0.15, BOTTOM, x + 0.15, min(lines.spans[net]))
         pin(top, net, "m3", x - 0.15, BOTTOM, x + 0.15, BOTTOM + 1.0)
 
-    library = gdstk.Library("vco_detector", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    log(f"wrote {OUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    width, height = write(top, OUT)
+    log(f"wrote {OUT.relative_to(ROOT)}, {width:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":

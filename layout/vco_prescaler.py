@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import box, cuts, mos, pin, place, stack, tie
+from draw import box, cuts, mos, pin, place, stack, tie, write
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "layout" / "vco_prescaler.gds"
@@ -301,12 +301,8 @@ def main():
     segment(top, "n", 5 * PITCH + 0.405, enb, "m4")
     draw_rails(top)
 
-    library = gdstk.Library("vco_prescaler", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    log(f"wrote {OUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    width, height = write(top, OUT)
+    log(f"wrote {OUT.relative_to(ROOT)}, {width:.1f} x {height:.1f} um")
 
 
 if __name__ == "__main__":
