@@ -1107,9 +1107,14 @@ Detector's input on the tank
    The drawn detector puts 24.0 fF of wiring on VP and 23.9 fF on VN, most of it
    the coupling MIMs' bottom plates and the TopMetal2 straps over them, against
    the 5 fF a node that its schematic carried as an estimate. The band's top at
-   slow fell from 2.570 to 2.548 GHz (band bench at slow on the extracted core
-   with the drawn buffer and detector, development run at commit 02f2370, with
-   the single-finger buffer), which leaves 28 MHz above 2.52 GHz.
+   slow fell from 2.570 to 2.548 GHz (band bench at slow, development run at
+   commit 02f2370 with the buffer's and the detector's layout keys added to
+   signoff/vco.toml, single-finger buffer), which leaves 28 MHz above
+   2.52 GHz. At the crossing ff, 1.32 V, 85 C with wcs passives the top fell
+   from 2.550 to 2.528 GHz (doc/crossings.rst). The detector's coupling MIMs
+   are kept, because a smaller MIM gives the followers less of the swing and
+   the slope row less margin. The top-level wires of the macro come on top,
+   so the macro's band rows at every corner are where this margin is judged.
 
 Prescaler's first stage at slow
    In the first prescaler layout a 2.7 um routing channel with five tracks, long
@@ -1143,3 +1148,11 @@ Counting run stopped at the reset edge
    (development run of the counting bench with every block drawn, at commit
    3f2b0b2). A relative tolerance of 1e-3 also went through (0.48 counts)
    but would loosen every node of the run.
+
+Pair via fault after the move
+   The first CI run after the helpers moved into layout/draw.py (a clean clone
+   at commit 390fd76, stopped once its block configurations had ended) failed
+   signoff/vco_core.toml: the pair via fault's hunk still patched the row
+   helper's drain straps in layout/vco_core.py, where they no longer are, and
+   the patch did not apply. The hunk now patches layout/draw.py, and a copy
+   with it fails LVS as the fault must.
