@@ -7,8 +7,9 @@ specification added four cases (R1 to R4), and a review of the first cut's
 slow corner added findings 10 to 12. A third review, of the landed design as a
 radio team would use it, added findings 13 to 16, and a fourth, of the plan's
 new sections, findings 17 to 21. A review of the landed core, with probes
-run beside it, added findings 26 and 27. Findings 22 to 25 concern the drawn
-periphery and enter this table with it. The table keeps each failing case, its
+run beside it, added findings 26 and 27. Findings 22 to 25, of a fifth review
+of the plan's section on the drawn periphery and the macro, entered this table
+with the drawn periphery. The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
 Figures in the status column of findings 1 to 21 come from the whole sign-off
@@ -16,7 +17,7 @@ run that CI made on a clean clone on 2026-12-25 at commit 6cf0cb5, with the
 core extracted from its layout and the buffer and detector as schematic loads,
 before the tank path was redrawn. The CI run at commit da95ffe, on the redrawn
 core, meets the same rows, and its figures are in the README's results. The
-status of findings 26 and 27 names its own runs.
+status of findings 22 to 27 names its own runs.
 
 Findings
 --------
@@ -307,6 +308,62 @@ Findings
        sleep fault, 12,559 in the CI run at commit e07903e, over the budget
        after three recorded attempts (design notes, Run time with the modes),
        and listed in signoff/pending.
+   * - 22
+     - The locked buffer rows name vco_buffer, and a drawn leaf called
+       vco_buffer_core in its place would fail both rows at every corner with
+       "the row is about vco_buffer".
+     - high
+     - The drawn leaf keeps the name vco_buffer, with FB and GATE as separate
+       pins that every instance joins (core fixture, vco_top, the model's
+       fixture, the buffer bench's start-up copy); vco_buffer_core is gone.
+     - buffer_stability and buffer_startup on the extracted buffer in
+       signoff/vco.toml and signoff/vco_buffer.toml at every corner.
+     - Met in the CI run at commit db19cc9: phase margin 83.3, 79.0 and
+       87.2 deg and start-up 0.98, 1.07 and 2.67 ns at tt, slow and fast in
+       signoff/vco.toml, and the same margins with 0.99, 1.03 and 2.70 ns in
+       signoff/vco_buffer.toml, which ends in SIGNOFF PASS.
+   * - 23
+     - Drawn finger by finger, the periphery would add about a fifth to every
+       bench that holds the core, and the budget had no room for it.
+     - medium
+     - The periphery is drawn in few wide fingers (the detector's followers in
+       4 fingers of 12 um, the buffer in single and double fingers, the
+       prescaler in single fingers), and the README's run-time table carries
+       the extracted leaves and each block's physical checks.
+     - The run-time table of the CI run that lands the drawn periphery.
+     - Drawn in few fingers: the buffer extracts as 23 devices, the detector
+       as 90 (50 MOS, 6 MIM, 34 resistor segments) and the prescaler as 48.
+       The CI run at commit db19cc9 spent about 14,040 core-seconds against
+       12,559 before the periphery was drawn; the core's benches changed by -2
+       to +32%, and the budget stays missed and listed in signoff/pending
+       (README, Run time).
+   * - 24
+     - Band-end rows of the macro at tt alone cannot catch a wrong wiring
+       capacitance in the core fixture, because at slow the band's top has
+       about 48 MHz of margin, which 48 fF across the tank uses up.
+     - medium
+     - The macro's band ends become own rows at every corner, from a short
+       kicked run of each on the whole extracted macro.
+     - Macro band bench in signoff/vco_macro.toml at tt, slow and fast.
+     - Not built yet: the macro is the next step, and signoff/pending lists
+       it (drawn_macro). The drawn detector and buffer now put 24 and 4.4 fF of
+       their own wiring on each tank node, and the band's top at slow is
+       2.548 GHz in the CI run at commit db19cc9, with the top-level
+       wires still the fixture's 9 fF estimate.
+   * - 25
+     - A check on ngspice's redefinition warning could never pass, because the
+       sign-off drops a deck's own copies of listed cells; only a command
+       bench's own decks could give ngspice a second copy.
+     - medium
+     - No such check. The model bench includes the sign-off's netlist before
+       any file of its own, and fails a deck of its own that includes another
+       file ahead of that netlist or defines a subcircuit.
+     - Model bench on the drawn leaves; tests/test_model_bench.py checks the
+       bench's decks and fails an include ahead of the netlist and a
+       subcircuit of the bench's own.
+     - Met in the CI run at commit db19cc9: the model bench ran on the drawn
+       leaves at every corner with its decks in that order (model error
+       0.080, 0.059 and 0.110 %).
    * - 26
      - The total phase noise was taken at the steepest of eight VTUNE steps
        only, while the two varactor sections' gate noises differ. At fast the

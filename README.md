@@ -28,12 +28,15 @@ for a short link.
 
 ## Results
 
-The core (pair, tail, bank and varactor) is simulated as extracted from its
-layout by Magic with capacitance only (the wiring resistance is compared under
-Wiring resistance below), with the buffer, prescaler and detector as schematics
-(transistors with junction areas and estimated wire loads). The sign-off
-report marks these rows "met on the schematic", because part of each bench's
-netlist is schematic. Phase noise is a Leeson estimate from .noise of the
+Every analog block is simulated as extracted from its layout by Magic with
+capacitance only: the core (pair, tail, bank and varactor), both buffers and
+their dummy loads, the detector and the prescaler (the wiring resistance is
+compared under Wiring resistance below). The top level that joins them,
+spice/vco_top.spice for the whole-circuit benches and the core fixture for the
+others, is a schematic, and the wires between the blocks are an estimate
+until the macro is drawn: 9 fF on each tank node (the buffer's 20 um tap and
+the detector's 50 um), 3 fF on each buffer output, 20 fF on DIV and 10 fF on
+DET and DREF. Phase noise is a Leeson estimate from .noise of the
 extracted core at its oscillation bias, because ngspice has no periodic noise
 analysis. The model row compares the Verilog-A model (model/vco.va) with
 transistor runs of the extracted core at codes that were not used to fit it.
@@ -43,28 +46,32 @@ current by block and the main curves.
 
 | Row | Specification | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency, GHz | at most 2.36 | 2.219 | 2.155 | 2.293 | extracted core | band |
-| Highest frequency, GHz | at least 2.52 | 2.630 | 2.570 | 2.698 | extracted core | band |
-| Overlap of adjacent codes, steps | at least 0.3334 | 1.17 | 0.92 | 1.45 | extracted core | band |
-| Start-up, enable to 90%, ns | at most 100 | 8.8 | 16.5 | 6.0 | extracted core | startup |
-| Differential swing, Vpp | at least 0.6 | 1.360 | 1.284 | 1.376 | extracted core | swing |
-| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.353 (worst) | | | extracted core | swing |
-| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.264 (worst) | | | extracted core | carry |
-| Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.4 | -121.0 | -117.9 | extracted core | pnoise |
-| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 16.0009 | 16.0006 | 16.0003 | extracted core | top |
-| Supply current, whole circuit, mA | at most 4 | 2.46 | | | extracted core | top |
-| Counting run, error, counts | at most 1 | 0.178 | | | extracted core | count |
-| Detector slope, V/Vpp | at least 0.12 | 0.168 | 0.181 | 0.155 | schematic | detector |
-| Buffer self-bias loop, phase margin, deg | at least 60 | 84.9 | 78.3 | 88.8 | schematic | buffer |
-| Buffer self-bias start-up, ns | at most 100 | 0.84 | 0.86 | 3.13 | schematic | buffer |
-| Model against transistors, codes 5 and 10 and code 0 at VDD/2, % | at most 1 | 0.082 | 0.062 | 0.112 | model against extracted core | model |
+| Lowest frequency, GHz | at most 2.36 | 2.204 | 2.141 | 2.277 | extracted core and periphery | band |
+| Highest frequency, GHz | at least 2.52 | 2.605 | 2.548 | 2.672 | extracted core and periphery | band |
+| Overlap of adjacent codes, steps | at least 0.3334 | 1.17 | 0.92 | 1.45 | extracted core and periphery | band |
+| Start-up, enable to 90%, ns | at most 100 | 8.4 | 17.1 | 6.1 | extracted core and periphery | startup |
+| Differential swing, Vpp | at least 0.6 | 1.357 | 1.277 | 1.372 | extracted core and periphery | swing |
+| Swing, 10 mismatch samples, Vpp | at least 0.6 | 1.349 (worst) | | | extracted core and periphery | swing |
+| Overlap of codes 7 and 8, 10 mismatch samples, steps | at least 0.3334 | 1.265 (worst) | | | extracted core and periphery | carry |
+| Phase noise at 1 MHz, Leeson estimate from .noise, dBc/Hz | at most -108 | -119.5 | -121.1 | -118.0 | extracted core and periphery | pnoise |
+| Whole circuit, f_osc / f_DIV | 15.99 to 16.01 | 16.0006 | 16.0010 | 16.0003 | extracted core and periphery, schematic top level | top |
+| Supply current, whole circuit, mA | at most 4 | 2.46 | | | extracted core and periphery, schematic top level | top |
+| Counting run, error, counts | at most 1 | 0.507 | | | extracted core and periphery, schematic top level | count |
+| Detector slope, V/Vpp | at least 0.12 | 0.166 | 0.179 | 0.153 | extracted detector | detector |
+| Buffer self-bias loop, phase margin, deg | at least 60 | 83.3 | 79.0 | 87.2 | extracted buffer and prescaler | buffer |
+| Buffer self-bias start-up, ns | at most 100 | 0.98 | 1.07 | 2.67 | extracted buffer and prescaler | buffer |
+| Model against transistors, codes 5 and 10 and code 0 at VDD/2, % | at most 1 | 0.080 | 0.059 | 0.110 | model against extracted core and periphery | model |
 | Counter testbench, failed checks | 0 | 0 | | | RTL, Icarus | logic |
 | Counter testbench, checks made | at least 100 | 276 | | | RTL, Icarus | logic |
 | Counter outputs unknown after reset | 0 | 0 | | | RTL, Icarus | logic |
 | Counter setup slack, worse of slow and fast, 5% derate, ns | at least 0 | 2.744 | | | routed counter | flow |
 | Counter hold slack, worse of slow and fast, 5% derate, ns | at least 0 | 0.123 | | | routed counter | flow |
 | Counter detailed-route violations | 0 | 0 | | | routed counter | flow |
-| Core swing, drawn core alone, Vpp | at least 0.6 | 1.360 | 1.284 | 1.376 | extracted core | swing (vco_core) |
+| Core swing, drawn core alone, Vpp | at least 0.6 | 1.359 | 1.283 | 1.375 | extracted core, schematic loads | swing (vco_core) |
+| Buffer loop phase margin, drawn buffer alone, deg | at least 60 | 83.3 | 79.0 | 87.2 | extracted buffer, schematic prescaler | buffer (vco_buffer) |
+| Buffer start-up, drawn buffer alone, ns | at most 100 | 0.99 | 1.03 | 2.70 | extracted buffer, schematic prescaler | buffer (vco_buffer) |
+| Detector slope, drawn detector alone, V/Vpp | at least 0.12 | 0.166 | 0.179 | 0.153 | extracted detector | detector (vco_detector) |
+| Prescaler, f_in / f_DIV at 3.1 GHz, 0.8 Vpp drive | 15.99 to 16.01 | 15.9999 | 16.0000 | 16.0000 | extracted prescaler, schematic buffer | prescaler (vco_prescaler) |
 
 The project's own rows (signoff/vco.toml) follow. Those of the tuning network
 are taken at code 0, the highest band, where KVCO is largest, and the
@@ -76,21 +83,26 @@ and at the steepest above it (the high knee), and the row reads the worse.
 
 | Own row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Total phase noise at the worse knee, 1 MHz, estimate, dBc/Hz | at most -108 (stretch -114) | -116.28 | -118.50 | -113.17 (stretch missed) | pnoise |
-| Total at the low / high knee, dBc/Hz | | -116.79 / -116.28 | -118.50 / -119.50 | -114.85 / -113.17 | pnoise |
+| Total phase noise at the worse knee, 1 MHz, estimate, dBc/Hz | at most -108 (stretch -114) | -116.44 | -118.67 | -113.39 (stretch missed) | pnoise |
+| Total at the low / high knee, dBc/Hz | | -117.04 / -116.44 | -118.67 / -119.58 | -115.03 / -113.39 | pnoise |
 | VTUNE of the low / high knee, V | | 0.525 / 0.675 | 0.3375 / 0.6075 | 0.2475 / 0.7425 | pnoise |
-| KVCO peak / mean, MHz/V | | 76.5 / 55.7 | 99.0 / 55.9 | 77.6 / 55.1 | pnoise |
-| KVCO peak over mean | at most 2 | 1.373 | 1.772 | 1.407 | pnoise |
+| KVCO peak / mean, MHz/V | | 74.3 / 54.2 | 96.4 / 54.4 | 75.8 / 53.6 | pnoise |
+| KVCO peak over mean | at most 2 | 1.371 | 1.773 | 1.414 | pnoise |
 | VTUNE of the KVCO peak, V | | 0.525 | 0.3375 | 0.2475 | pnoise |
-| Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 24.6 (missed) | 54.9 (missed) | 10.3 | pnoise |
-| Pushing at VTUNE 0 / peak / VDD, MHz/V | | 2.1 / -24.6 / 2.1 | -19.0 / -54.9 / -21.0 | 9.6 / 6.6 / 10.3 | pnoise |
+| Supply pushing, worst of VTUNE 0, the KVCO peak and VDD, MHz/V | at most 20 | 22.1 (missed) | 51.8 (missed) | 11.7 | pnoise |
+| Pushing at VTUNE 0 / peak / VDD, MHz/V | | 3.6 / -22.1 / 3.6 | -16.8 / -51.8 / -18.6 | 10.6 / 7.7 / 11.7 | pnoise |
 | Noise of a gate bias at 1 MHz, the larger, nV/rtHz | at most 5 | 22.5 (missed) | 18.4 (missed) | 37.4 (missed) | pnoise |
-| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0.0058 | 0.0059 | 0.0060 | settle |
-| Sleep current, whole circuit, EN low, VDD less IREF, uA | at most 1 at tt, 10 at every corner | 0.56 | 0.34 | 1.84 | sleep |
+| Settling error, 120 to 140 ns against 180 to 200 ns after EN, % | at most 0.1 | 0 | 0 | 0.0061 | settle |
+| Prescaler at the swing floor, f_in / f_DIV, 2.7 GHz, 0.6 Vpp | 15.99 to 16.01 | 16.0000 | 16.0000 | 16.0001 | prescaler |
+| Sleep current, whole circuit, EN low, VDD less IREF, uA | at most 1 at tt, 10 at every corner | 0.56 | 0.34 | 1.83 | sleep |
 | DIV asleep, highest level, V | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | sleep |
-| Smallest swing across both LP edges, code 15, VTUNE 0, Vpp | at least 0.6 at slow | | 0.851 | | lp |
-| Swing in low current, Vpp | at least 0.6 at slow | | 0.917 | | swing, LP high |
-| Start-up in low current, ns | at most 100 at slow | | 20.3 | | startup, LP high |
+| Smallest swing across both LP edges, code 15, VTUNE 0, Vpp | at least 0.6 at slow | | 0.843 | | lp |
+| Swing in low current, Vpp | at least 0.6 at slow | | 0.909 | | swing, LP high |
+| Start-up in low current, ns | at most 100 at slow | | 21.3 | | startup, LP high |
+
+Every own row runs on the extracted core and periphery, with the schematic top
+level for the sleep row. A settling error of 0 is within the bench's printed
+resolution of 0.0004%.
 
 Supply pushing and the bias noise
 are unmet after three recorded attempts (doc/attempts, and the design notes'
@@ -104,22 +116,48 @@ The model bench fits the varactor's knee at each corner from transistor runs
 at code 0: centre 0.36, 0.30 and 0.41 V and width 0.50, 0.34 and 0.70 V at tt,
 slow and fast.
 
-The core's tail holds at least 0.169 V across the mirror at slow (0.308 V at tt,
-0.445 V at fast), and the smaller loop gain of the two band ends is 2.14 at slow
-(2.10 at tt, 2.05 at fast), both printed by the swing and pnoise benches. At
-1.0 V the band reaches down to 2.293 GHz or lower and up to 2.573 GHz or higher
-at every corner, with at least 0.91 steps of overlap (stretch rows, met).
+The core's tail holds at least 0.170 V across the mirror at slow (0.308 V at tt,
+0.446 V at fast), and the smaller loop gain of the two band ends is 2.13 at slow
+(2.09 at tt, 2.04 at fast), both printed by the swing and pnoise benches. At
+1.0 V the band reaches down to 2.277 GHz or lower and up to 2.551 GHz or higher
+at every corner, with at least 0.92 steps of overlap (stretch rows, met). The
+drawn detector's and buffer's inputs lowered the whole band by about 20 MHz
+against the schematic periphery, so the band's top at slow keeps 28 MHz above
+2.52 GHz (design notes, Detector's input on the tank).
 
-The drawn core measures 72.0 by 467.0 um (33,620 um2, from LVS). It passes the
-kit's DRC deck with no error and matches its schematic in LVS, and the project's
-own kit-rule script finds every N+ area within 13.1 um of a substrate tie
-(LU.b, at most 20 um) and no wide-line spacing violation. Every tank
-connection runs on via arrays and thick metal: the MIMs' plates, the pair's
-drains and the bank's feeds reach the 14 um TopMetal2 lines through via fields,
-the lines are strapped on TopMetal1, and the varactor's gates reach their wide
-buses through via arrays.
+### Drawn blocks
+
+Every analog block is drawn from the kit's PCells by a short gdstk script of its
+own in layout/, and each passes the kit's DRC deck with no error and matches
+its schematic in LVS in its own configuration. The project's kit-rule script
+(`make kitrules`) finds every N+ area within 13.1 um of a substrate tie in the
+core, 12.6 um in the detector and 2.6 um or less in the buffer, its load and
+the prescaler (LU.b, at most 20 um), and no wide-line spacing violation in any
+of them. Areas are the LVS areas, and the kit-rule figures those, of the CI
+run named under Run time.
+
+| Cell | Size, um | Area, um2 | Drawn as | Configuration |
+|---|---|---|---|---|
+| vco_core | 72.0 x 467.0 | 33,620 | pair in the middle, tail and bias above, bank, drivers and varactor below, tank lines on TopMetal2 | signoff/vco_core.toml |
+| vco_buffer | 41.0 x 16.0 | 654 | coupling MIM and folded rhigh self-bias at the input end, the inverter chain in one row, FB and GATE as separate pins | signoff/vco_buffer.toml |
+| vco_load | 4.6 x 7.3 | 34 | the prescaler's four clocked gates with drain and source on their rails | signoff/vco_buffer.toml |
+| vco_detector | 138.0 x 79.0 | 10,904 | five MIMs in one row, followers and replica interdigitated with dummies, sinks interdigitated 8:4:1, keeper folded beside them | signoff/vco_detector.toml |
+| vco_prescaler | 34.9 x 7.7 | 268 | one TSPC cell placed four times with clock wires of equal length, the output NOR and enable inverter at the end | signoff/vco_prescaler.toml |
+
+Every tank connection runs on via arrays and thick metal: in the core the
+MIMs' plates, the pair's drains and the bank's feeds reach the 14 um
+TopMetal2 lines through via fields, the lines are strapped on TopMetal1, and
+the varactor's gates reach their wide buses through via arrays; the buffer's
+and the detector's inputs come in on TopMetal2 and reach their coupling MIMs'
+bottom plates through TopVia2 and TopVia1 arrays. The blocks are drawn in few
+wide fingers, because Magic extracts each finger as a device and every bench
+pays for each one.
 
 ![Core layout](doc/vco_core_layout.png)
+
+| Buffer | Detector | Prescaler |
+|---|---|---|
+| ![Buffer layout](doc/vco_buffer_layout.png) | ![Detector layout](doc/vco_detector_layout.png) | ![Prescaler layout](doc/vco_prescaler_layout.png) |
 
 ### Modes
 
@@ -147,56 +185,71 @@ gives every figure.
 
 ### Wiring resistance
 
-The sign-off extracts the core with capacitance only, so no row sees the
+The sign-off extracts every block with capacitance only, so no row sees the
 resistance of the wires that carry the tank's current. `make wiring` extracts
-the core a second time with its wiring resistance (Magic through `signoff
-extract`, parasitics "rc") and runs the disabled tank's impedance at resonance
-and the swing bench on both netlists. The plan's budget is 5% for the
-impedance and 10% for the swing at every corner and band end. The table gives
-the run of 2026-12-26 at commit e02765d, on the extracted core (capacitive /
-resistive). The impedance is the disabled tank's, with EN low, where each
-sleeping buffer holds its input at VSS through about 2 kohm behind its
-coupling MIM. That load lowers both netlists' impedance alike (446 ohm against
-487 ohm at tt, code 0, before the sleep gating) and leaves the running tank
-untouched.
+every block a second time with its wiring resistance (Magic through `signoff
+extract`, parasitics "rc") and runs on both netlists the disabled tank's
+impedance at resonance, the swing bench, the detector bench, and the
+prescaler bench at 2.7 GHz for the buffers' output swing. The plan's budget is
+5% for the impedance and 10% for the swing at every corner and band end; the
+buffers' output swing keeps the same 10%, and the detector's slope must still
+meet its row. The tables give the run of 2026-12-26 at commit a6a69f6, every
+block drawn (capacitive / resistive). The impedance is the disabled tank's,
+with EN low, where each sleeping buffer holds its input at VSS through about
+2 kohm behind its coupling MIM, which lowers both netlists' impedance alike
+and leaves the running tank untouched.
 
 | Corner, band end | Tank impedance, ohm | Drop | Swing, Vpp | Drop | Frequency, GHz |
 |---|---|---|---|---|---|
-| tt, high | 446.4 / 434.8 | 2.6% | 1.605 / 1.538 | 4.2% | 2.6294 / 2.6231 |
-| tt, low | 342.7 / 327.9 | 4.3% | 1.360 / 1.267 | 6.8% | 2.2184 / 2.2117 |
-| slow, high | 446.7 / 435.3 | 2.6% | 1.578 / 1.503 | 4.7% | 2.5689 / 2.5635 |
-| slow, low | 329.5 / 315.4 | 4.3% | 1.284 / 1.181 | 8.0% | 2.1541 / 2.1469 |
-| fast, high | 454.2 / 441.9 | 2.7% | 1.586 / 1.519 | 4.3% | 2.6985 / 2.6911 |
-| fast, low | 359.1 / 343.3 | 4.4% | 1.376 / 1.285 | 6.7% | 2.2929 / 2.2860 |
+| tt, high | 442.8 / 432.4 | 2.3% | 1.600 / 1.531 | 4.3% | 2.6050 / 2.5992 |
+| tt, low | 340.7 / 327.0 | 4.0% | 1.357 / 1.263 | 6.9% | 2.2038 / 2.1973 |
+| slow, high | 442.8 / 431.9 | 2.5% | 1.571 / 1.495 | 4.8% | 2.5464 / 2.5413 |
+| slow, low | 327.5 / 314.0 | 4.1% | 1.277 / 1.174 | 8.1% | 2.1405 / 2.1336 |
+| fast, high | 450.8 / 439.6 | 2.5% | 1.582 / 1.513 | 4.4% | 2.6723 / 2.6654 |
+| fast, low | 357.1 / 342.4 | 4.1% | 1.372 / 1.280 | 6.7% | 2.2769 / 2.2703 |
 
-The wiring takes 2.7% of the tank's power at code 0 and 4.4% at code 15 at
-tt (a share of a tank that the sleeping buffers load, as above). Before the tank path was redrawn, the same comparison found drops of up to
-26.2% in impedance and 41.8% in swing (design notes, Wiring resistance of the
-tank). The resistive netlist simulates three to five times slower, so the
-sign-off stays on the capacitive one, and the margins that it reports for the
-swing are larger than the resistive netlist's by the drops above.
+| Corner | Detector slope, V/Vpp | Change | Buffer output at 2.7 GHz, 0.8 Vpp drive, Vpp | Drop |
+|---|---|---|---|---|
+| tt | 0.1660 / 0.1635 | -1.5% | 1.284 / 1.284 | 0.05% |
+| slow | 0.1786 / 0.1769 | -1.0% | 1.193 / 1.192 | 0.04% |
+| fast | 0.1528 / 0.1492 | -2.3% | 1.391 / 1.391 | 0.02% |
 
-Every figure above but those of the modes table's low-current and test rows
-and of the wiring table comes from the whole sign-off run
-that CI made on a clean clone on 2026-12-26 at commit e07903e, in which
+The wiring takes 2.7% of the tank's power at code 0 and 4.3% at code 15 at
+tt (a share of a tank that the sleeping buffers load, as above). Before the
+tank path was redrawn, the same comparison found drops of up to 26.2% in
+impedance and 41.8% in swing (design notes, Wiring resistance of the tank).
+The resistive netlist simulates three to five times slower, so the sign-off
+stays on the capacitive one, and the margins that it reports for the swing
+are larger than the resistive netlist's by the drops above. The buffers'
+output swings from rail to rail, so their wiring resistance does not show
+there; the detector loses at most 2.3% of its slope and still meets 0.12 V/Vpp.
+The periphery comparison of that run was printed by `tools/wiring.py
+periphery` at commit 390fd76 from the same run folders, after the tool was
+taught the folder name that the prescaler's 2.7 GHz runs get.
+
+Every figure above but those of the modes table's low-current and test rows,
+of the wiring tables and of the drawn-block sizes comes from the whole sign-off
+run that CI made on a clean clone on 2026-12-26 at commit db19cc9, in which
 signoff/vco.toml ends in SIGNOFF OPEN (every failure is in signoff/pending) and
-signoff/vco_core.toml in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
-passives) and fast (ff, 1.32 V, 85 C, bcs passives). The four crossings of
-process, supply, temperature and passives are recorded in doc/crossings.rst.
+signoff/vco_core.toml, signoff/vco_buffer.toml, signoff/vco_detector.toml and
+signoff/vco_prescaler.toml each end in SIGNOFF PASS. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
+85 C, bcs passives). The four crossings of process, supply, temperature and
+passives are recorded in doc/crossings.rst.
 
 The six planted faults are caught in that CI run. A tail mirror with about a
 quarter of its fingers fails the swing row (no oscillation at any corner), a
 missing via on a pair drain fails LVS, a bank MSB with half its units fails the
-model row (1.31 to 1.47%), a VBB diode drawn at L 0.2 um where 2 um was meant
-fails the KVCO flatness row (2.46 to 2.74), a dummy-side buffer whose EN pin is
+model row (1.29 to 1.44%), a VBB diode drawn at L 0.2 um where 2 um was meant
+fails the KVCO flatness row (2.47 to 2.74), a dummy-side buffer whose EN pin is
 tied to VDD fails the sleep row (147 uA at tt), and a counting window one
 reference cycle long fails the counter testbench (171 failed checks).
 
 Rows still unmet, and parts of the plan not built yet, are listed in
 signoff/pending, which CI prints: supply pushing and the gate-bias noise of
-the tuning network, and the drawn periphery, which is not built in this
-release. The sign-off reports are
-build/signoff/vco/report.json and build/signoff/vco_core/report.json.
+the tuning network, the run-time budget, and the macro drawn as one GDS with
+its LEF abstract, which is not built in this release. The sign-off reports
+are build/signoff/NAME/report.json for each configuration.
 
 ## Commands
 
@@ -243,50 +296,57 @@ klayout module and matplotlib (`requirements.txt`, matplotlib only for
 The sign-off is budgeted in core-seconds, because a later machine may have only
 2 cores: its runs must stay within 11,000 core-seconds, so that CI takes about
 30 minutes on 8 cores and stays well inside CI's 120 minutes on 2. The CI run
-on a clean clone at commit e07903e took 2,869 s in all on 8 cores and spent
-12,559 core-seconds, over the budget. At that rate a 2-core machine would need
-about 105 minutes for the runs and a few more for the build and tests, inside
-CI's 120 minutes but not the budget's 95. signoff/pending lists the miss. The
+on a clean clone at commit db19cc9 took 3,222 s in all on 8 cores and spent
+about 14,040 core-seconds, over the budget. At that rate a 2-core machine
+would need about 117 minutes for the runs alone, so with the build and tests
+CI would pass its 120-minute limit there. signoff/pending lists the miss. CI
+runs the four block configurations first, each on two cores and all at once,
+and then signoff/vco.toml on eight, so that no two runs share a core. The
 table gives each bench's runs (corners, supply points and mismatch samples)
 and their time, as CI prints it with tools/bench_times.py (`make times` after
 `make signoff`), against the plan's budget where the plan gives one. Each time
-is the wall time of one run, from its command file to the end of its log, with
-up to 8 runs at once on 8 cores. Every ngspice run is single-threaded, so its
-time stands for its CPU time. The flow bench runs OpenROAD with two threads.
+is the wall time of one run, from its command file to the end of its log, and
+every ngspice run is single-threaded, so its time stands for its CPU time. The
+flow bench runs OpenROAD with two threads.
 
-| Bench | Plan, transients x ns per run | Runs | Core-seconds, all runs | Longest run, s | Plan's budget | Before the modes (da95ffe) |
+| Bench | Plan, transients x ns per run | Runs | Core-seconds, all runs | Longest run, s | Plan's budget | Before the drawn periphery (e07903e) |
 |---|---|---|---|---|---|---|
-| band | 32 x 28 | 6 | 3,263 | 619 | | 2,535 |
-| startup | 2 x 120, and LP high at slow | 4 | 773 | 225 | | 681 |
-| swing | 2 x 20, and LP high at slow | 14 | 376 | 33 | | 256 |
-| carry | 4 x 28 | 10 | 683 | 80 | | 579 |
-| pnoise | 23 x 20 and .noise | 3 | 1,512 | 561 | 900 (300 a corner) | 1,396 |
-| settle | 1 x 200 after EN | 3 | 458 | 164 | 1,050 (350 a corner) | 540 |
-| top | 2 x 150 | 3 | 793 | 312 | | 1,026 |
-| count | 1 x 445 | 1 | 530 | 530 | | 476 |
-| sleep | 1 x 1,520, EN low from 20 ns | 3 | 70 | 25 | 180 (60 a corner) | |
-| lp | 1 x 80 at slow | 1 | 37 | 37 | 300 (100 a corner) | |
-| detector | 7 x 120 | 3 | 82 | 28 | | 52 |
-| buffer | ac and 1 x 200 | 3 | 26 | 10 | | 30 |
-| model | transistor runs at four codes, the knee and LP high, a sleep run, then the model | 3 | 685 | 232 | | 479 |
-| logic | Icarus, two testbenches | 1 | 8 | 8 | | 6 |
-| flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 79 | 79 | | 77 |
-| swing, signoff/vco_core.toml | 2 x 20 | 3 | 112 | 43 | | 91 |
-| six planted faults (pnoise, model, swing, sleep, logic; LVS) | | 11 | 3,070 | | | 1,659 (five) |
-| total | | 73 | 12,559 | | 11,000 | 9,883 |
+| band | 32 x 28 | 6 | 3,203 | 593 | | 3,263 |
+| startup | 2 x 120, and LP high at slow | 4 | 749 | 218 | | 773 |
+| swing | 2 x 20, and LP high at slow | 14 | 357 | 29 | | 376 |
+| carry | 4 x 28 | 10 | 723 | 77 | | 683 |
+| pnoise | 23 x 20 and .noise | 3 | 1,699 | 614 | 900 (300 a corner) | 1,512 |
+| settle | 1 x 200 after EN | 3 | 603 | 207 | 1,050 (350 a corner) | 458 |
+| top | 2 x 150 | 3 | 825 | 313 | | 793 |
+| count | 1 x 445 | 1 | 580 | 580 | | 530 |
+| sleep | 1 x 1,520, EN low from 20 ns | 3 | 100 | 35 | 180 (60 a corner) | 70 |
+| lp | 1 x 80 at slow | 1 | 48 | 48 | 300 (100 a corner) | 37 |
+| detector | 7 x 120 | 3 | 215 | 73 | | 82 |
+| buffer | ac and 1 x 200 | 3 | 21 | 8 | | 26 |
+| prescaler | 1 x 79 at 2.7 GHz, 0.6 Vpp | 3 | 48 | 19 | | |
+| model | transistor runs at four codes, the knee and LP high, a sleep run, then the model | 3 | 798 | 285 | | 685 |
+| logic | Icarus, two testbenches | 1 | 5 | 5 | | 8 |
+| flow | OpenROAD-flow-scripts and two OpenSTA sessions | 1 | 76 | 76 | | 79 |
+| five planted faults of signoff/vco.toml (pnoise, model, swing, sleep, logic) | | 11 | 3,485 | | | 3,070 (with the LVS fault) |
+| signoff/vco_core.toml: DRC, LVS, extraction, swing and the LVS fault | 2 x 20 | 3 | about 120 | 28 | 150 | 112 |
+| signoff/vco_buffer.toml: DRC, LVS, extraction and buffer | ac and 1 x 200 | 3 | 67 | 20 | 150 | |
+| signoff/vco_detector.toml: DRC, LVS, extraction and detector | 7 x 120 | 3 | 243 | 82 | 150 | |
+| signoff/vco_prescaler.toml: DRC, LVS, extraction and prescaler | 1 x 72 at 3.1 GHz | 3 | 73 | 18 | 150 | |
+| total | | 85 | about 14,040 | | 11,000 | 12,559 |
 
 The faults' times were read with tools/bench_times.py from each fault's run
 folder (build/signoff/vco/faults/NAME/run/spec) of the same CI run; CI prints
-the benches' times only. The VBB-diode fault's three pnoise runs took 1,920
-core-seconds and the bank fault's three model runs 1,037; both run at the end
-beside each other. Each run that holds the core now takes about 30% longer
-than at commit da95ffe, because every such bench also holds both buffers, their
-loads and the detector, and their sleep devices and the core's new switches
-add to each time point (design notes, Run time with the modes). The startup,
-top and settle benches now step their noise source every 50 ps instead of
-20 ps, which a comparison at one corner showed to move no figure by a tenth
-of its margin and which saved about a third of their time. The pnoise bench
-runs over its budget of 300 core-seconds a corner: its twenty-three 20 ns
+the benches' times only. The VBB-diode fault's three pnoise runs took 2,127
+core-seconds and the bank fault's three model runs 1,229. The DRC, LVS and
+extraction times are the sign-off's own, as each block configuration prints
+them, and the LVS fault of the core takes a few seconds. Each run that holds
+the core now also holds the extracted buffers, loads and detector, which
+changes its time against the schematic periphery by -2% (band) to +32%
+(settle, with its 1 us asleep before the edge); pnoise takes 12% and the
+model 16% more. The
+detector bench, with the 90 devices and 440 wiring capacitors of the drawn
+detector, takes 2.6 times as long as on the schematic. The pnoise bench runs
+over its budget of 300 core-seconds a corner: its twenty-three 20 ns
 transients (band ends, nine VTUNE points, the two varactor knees, six pushing
 points and two bias shifts at each knee) are what the rows ask for, and a
 coarser step saved no time there.
@@ -319,8 +379,8 @@ coarser step saved no time there.
 | tank/ | the inductor's element values and the tank budget |
 | tools/ | the tank tool, the gm/ID and delay table scripts, the bank writer, the bench figures, the model bench and sweep, the counter's bench and flow report, and the kit-rule script |
 | tests/ | pytest tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | sign-off configurations (vco.toml for the macro, vco_core.toml for the drawn core), the locked limits and the pending list |
-| layout/ | the core's layout script and the script that draws its picture |
+| signoff/ | sign-off configurations (vco.toml for the macro, and vco_core.toml, vco_buffer.toml, vco_detector.toml and vco_prescaler.toml for the drawn blocks), the locked limits and the pending list |
+| layout/ | one layout script for each drawn block, the drawing module that they share (draw.py) and the script that draws their pictures |
 | model/ | the Verilog-A model of the core with its inductor and loads |
 | flow/ | the counter's OpenROAD-flow-scripts configuration, constraints and flow script |
 | crossings/, sweep/, wiring/ | configurations of the runs outside CI (crossings and settling, the model sweep, the wiring comparison) |
