@@ -30,6 +30,7 @@ SOURCES = {
     "count": "extracted core and periphery, counter RTL",
     "detector": "extracted detector",
     "buffer": "extracted buffer, extracted prescaler",
+    "prescaler": "extracted buffers and prescaler",
     "model": "model against the extracted core and periphery",
     "settle": "extracted core and periphery",
     "sleep": "extracted core and periphery, schematic top level",
