@@ -163,22 +163,22 @@ pays for each one.
 
 EN low puts the whole macro to sleep, LP high cuts 10 of the 30 tail units at
 their drains, and TM high connects the detector to DET and DREF. The sleep and
-normal figures come from the CI run at commit e07903e, and the low-current
-and test-mode figures from `make modes` of 2026-12-26 on the same circuits and
-benches. The sleep figure leaves out the 50 uA that the bench draws out of
-IREF; the others include it.
+normal figures come from the CI run at commit db19cc9, and the low-current
+and test-mode figures from `make modes` of 2026-12-26 at commit f1826ab on
+the same circuits and benches, every block drawn. The sleep figure leaves out
+the 50 uA that the bench draws out of IREF; the others include it.
 
 | Mode | EN | LP | TM | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|
-| Sleep, uA | low | any | any | 0.56 | 0.34 | 1.84 | sleep |
+| Sleep, uA | low | any | any | 0.56 | 0.34 | 1.83 | sleep |
 | Normal, mA | high | low | low | 2.46 | 2.15 | 2.87 | top |
 | Low current, mA | high | high | low | 2.01 | 1.73 | 2.43 | top, LP high |
-| Test, mA | high | low | high | 2.45 | 2.15 | 2.86 | top, TM high |
+| Test, mA | high | low | high | 2.45 | 2.15 | 2.85 | top, TM high |
 
 With LP high every specification row that `make modes` judges still holds at
-every corner: swing at least 0.917 Vpp, start-up within 20.3 ns, the Leeson
-estimate at most -116.8 dBc/Hz and the ratio within 16.0016. The total phase
-noise with the FM term reads -111.9 dBc/Hz at fast, which meets -108 and
+every corner: swing at least 0.909 Vpp, start-up within 21.3 ns, the Leeson
+estimate at most -117.0 dBc/Hz and the ratio within 16.0004. The total phase
+noise with the FM term reads -112.1 dBc/Hz at fast, which meets -108 and
 misses the -114 stretch, and supply pushing and the gate-bias noise miss their
 rows with LP high as they do in normal mode. The datasheet's low-current table
 gives every figure.
