@@ -300,8 +300,10 @@ on a clean clone at commit db19cc9 took 3,222 s in all on 8 cores and spent
 about 14,040 core-seconds, over the budget. At that rate a 2-core machine
 would need about 117 minutes for the runs alone, so with the build and tests
 CI would pass its 120-minute limit there. signoff/pending lists the miss. CI
-runs the four block configurations first, each on two cores and all at once,
-and then signoff/vco.toml on eight, so that no two runs share a core. The
+runs the four block configurations first, each on a quarter of the machine's
+cores (two here) and all at once, and then signoff/vco.toml on all of them
+(eight here), so that no two runs share a core and a 2-core machine runs no
+more benches at once than it has cores. The
 table gives each bench's runs (corners, supply points and mismatch samples)
 and their time, as CI prints it with tools/bench_times.py (`make times` after
 `make signoff`), against the plan's budget where the plan gives one. Each time
