@@ -1156,3 +1156,15 @@ Pair via fault after the move
    helper's drain straps in layout/vco_core.py, where they no longer are, and
    the patch did not apply. The hunk now patches layout/draw.py, and a copy
    with it fails LVS as the fault must.
+
+Limits of the shared row helper
+   Drawing the periphery found three limits of ``Row`` in layout/draw.py, which
+   each block script works around rather than changes, because the core's GDS
+   must stay as it is. Fingers under about 1.5 um leave a source band under
+   0.2 um or a negative drain band, so the small logic devices (0.5 and 1 um)
+   are placed one by one. The dummies are always two fingers, which adds two
+   extracted devices to each row. ``Row.tap`` sizes the NWell from the row's
+   base unit only, so the base unit must be the tallest device of the row. Each
+   block script also carries its own inverter column, vertical net lines,
+   serpentine resistor and gate risers on via arrays for narrow units; they
+   could move into the shared module once the macro's script needs them too.
