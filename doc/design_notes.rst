@@ -1168,3 +1168,17 @@ Limits of the shared row helper
    block script also carries its own inverter column, vertical net lines,
    serpentine resistor and gate risers on via arrays for narrow units; they
    could move into the shared module once the macro's script needs them too.
+
+Wiring of the drawn periphery
+   ``make wiring`` at commit a6a69f6 extracted every block with capacitance
+   only and with wiring resistance too. The tank kept its budgets with the
+   drawn buffers and detector on it (impedance drop at most 4.13% at fast,
+   code 15, swing drop at most 8.07% at slow, code 15). On the resistive
+   netlist the detector's slope fell by 1.5, 1.0 and 2.3% at tt, slow and fast
+   (to 0.1635, 0.1769 and 0.1492 V/Vpp), and the buffers' output swing at
+   2.7 GHz with a 0.8 Vpp drive by at most 0.05%, because it swings from rail
+   to rail. The first periphery step of that target looked for the prescaler's
+   runs in folders named by corner alone, where ``--at`` names them
+   CORNER_fin_VALUE, and stopped; tools/wiring.py now finds the one such folder
+   of each corner, and the comparison was printed again from the same run
+   folders at commit 390fd76.
