@@ -299,7 +299,10 @@ The sign-off is budgeted in core-seconds, because a later machine may have only
 on a clean clone at commit db19cc9 took 3,222 s in all on 8 cores and spent
 about 14,040 core-seconds, over the budget. At that rate a 2-core machine
 would need about 117 minutes for the runs alone, so with the build and tests
-CI would pass its 120-minute limit there. signoff/pending lists the miss. CI
+CI would pass its 120-minute limit there. signoff/pending lists the miss. A
+second CI run on a clean clone at commit 4d89b46, which takes the sign-off's
+cores from nproc, printed the same figures and spent about 14,010
+core-seconds in 3,222 s. CI
 runs the four block configurations first, each on a quarter of the machine's
 cores (two here) and all at once, and then signoff/vco.toml on all of them
 (eight here), so that no two runs share a core and a 2-core machine runs no
