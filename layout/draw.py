@@ -401,6 +401,29 @@ def resistor(cell, kind, length, x, y, outward, w=0.5):
     return x + outward * (length + 0.56)
 
 
+def inverter(top, nmos, pmos, x, y0, pitch_up=4.3, stub=0.9):
+    """NMOS below, PMOS flipped above, gates joined on Metal1 to the left, output on Metal2 at x + 0.66.
+
+    Returns the input pad on Metal2 and the x of the output.
+    """
+    place(top, nmos.cell, x, y0)
+    place(top, pmos.cell, x, y0 + pitch_up, x_reflection=True)
+    n_gate, p_gate = nmos.gate, pmos.gate
+    box(top, "m1", x - 0.55, y0 + n_gate[1], x + n_gate[2], y0 + pitch_up - p_gate[1])
+    pad = (x - 0.35, y0 + n_gate[1] + 0.46)
+    stack(top, *pad, "m1", "m2")
+    source_n, drain_n = nmos.stripes
+    source_p, drain_p = pmos.stripes
+    box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
+    box(top, "m1", x + source_p - 0.08, y0 + pitch_up - 0.2, x + source_p + 0.08, y0 + pitch_up + stub)
+    out = x + drain_n
+    for y_lo, y_hi in ((y0 + 0.1, y0 + nmos.finger - 0.1), (y0 + pitch_up - pmos.finger + 0.1, y0 + pitch_up - 0.1)):
+        box(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
+        cuts(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
+    box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + pitch_up - 0.1)
+    return pad, out
+
+
 def write(cell, path):
     """Write cell and every cell below it to a GDS file; returns the cell's width and height."""
     library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)

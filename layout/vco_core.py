@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import Row, box, bus_bands, cuts, mim, mos, pin, place, resistor, snap, stack, tap, tie, write
+from draw import Row, box, bus_bands, cuts, inverter, mim, mos, pin, place, resistor, snap, stack, tap, tie, write
 
 # Device table (um)
 PAIR_P = dict(w=80, l=0.13, ng=8, units=4)
@@ -296,29 +296,6 @@ def draw_drivers(top, y0, y_top):
     box(top, "m3", GROUND_X - 0.3, y0 - 1.2, GROUND_X + 0.3, y_top)
     stack(top, GROUND_X, y0 - 0.9, "m1", "m3")
     return pads
-
-
-def inverter(top, nmos, pmos, x, y0, pitch_up=4.3, stub=0.9):
-    """NMOS below, PMOS flipped above, gates joined on Metal1 to the left, output on Metal2 at x + 0.66.
-
-    Returns the input pad on Metal2.
-    """
-    place(top, nmos.cell, x, y0)
-    place(top, pmos.cell, x, y0 + pitch_up, x_reflection=True)
-    n_gate, p_gate = nmos.gate, pmos.gate
-    box(top, "m1", x - 0.55, y0 + n_gate[1], x + n_gate[2], y0 + pitch_up - p_gate[1])
-    pad = (x - 0.35, y0 + n_gate[1] + 0.46)
-    stack(top, *pad, "m1", "m2")
-    source_n, drain_n = nmos.stripes
-    source_p, drain_p = pmos.stripes
-    box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
-    box(top, "m1", x + source_p - 0.08, y0 + pitch_up - 0.2, x + source_p + 0.08, y0 + pitch_up + stub)
-    out = x + drain_n
-    for y_lo, y_hi in ((y0 + 0.1, y0 + nmos.finger - 0.1), (y0 + pitch_up - pmos.finger + 0.1, y0 + pitch_up - 0.1)):
-        box(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
-        cuts(top, "m1", out - 0.125, y_lo, out + 0.125, y_hi)
-    box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + pitch_up - 0.1)
-    return pad
 
 
 def draw_varactor(top, y_top):
@@ -720,8 +697,8 @@ def draw_lp_buffer(top, y0, spans):
     """LP pin buffer left of the bias row, LP to LPB to LPG in two inverters on the bias row's tie."""
     x0, x1 = LP_BUFFER_X, LP_BUFFER_X + 2.0
     pitch = LP_BUFFER_PITCH
-    pad_lp = inverter(top, mos("nmos", **LP_BUFFER_N), mos("pmos", **LP_BUFFER_P), x0, y0, pitch_up=pitch)
-    pad_lpb = inverter(top, mos("nmos", **LP_DRIVER_N), mos("pmos", **LP_DRIVER_P), x1, y0, pitch_up=pitch)
+    pad_lp, _ = inverter(top, mos("nmos", **LP_BUFFER_N), mos("pmos", **LP_BUFFER_P), x0, y0, pitch_up=pitch)
+    pad_lpb, _ = inverter(top, mos("nmos", **LP_DRIVER_N), mos("pmos", **LP_DRIVER_P), x1, y0, pitch_up=pitch)
 
     # Tie the well above the PMOS and feed it from the VDD line
     tie_y = (y0 + pitch + 0.6, y0 + pitch + 1.2)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import Row, box, bus_bands, cuts, mim, mos, pcell, pin, place, resistor, snap, stack, strap, tap, tie, write
+from draw import Row, box, bus_bands, cuts, inverter, mim, mos, pcell, pin, place, resistor, snap, stack, strap, tap, tie, write
 
 # Device table (um)
 COUPLING = 28.0
@@ -262,27 +262,6 @@ def draw_divider(top, nb_x):
         stack(top, VB_X, y, "m1", "m3")
         box(top, "m1", VB_X, y - 0.15, DIVIDER_X, y + 0.15)
     return {"DVS": (dvs, upper), "NB": (nb_x, middle), "VDD": (vdd, middle), "VT": (vt, lower)}
-
-
-def inverter(top, nmos, pmos, x, y0, rise=4.3):
-    """NMOS at y0 and PMOS flipped above, gates joined at the left. Returns the input pad and the output x."""
-    place(top, nmos.cell, x, y0)
-    place(top, pmos.cell, x, y0 + rise, x_reflection=True)
-    box(top, "m1", x - 0.55, y0 + nmos.gate[1], x + nmos.gate[2], y0 + rise - pmos.gate[1])
-    pad = (x - 0.35, y0 + nmos.gate[1] + 0.46)
-    stack(top, *pad, "m1", "m2")
-
-    # Drop sources, join drains
-    source_n, drain_n = nmos.stripes[:2]
-    source_p = pmos.stripes[0]
-    box(top, "m1", x + source_n - 0.08, y0 - 0.9, x + source_n + 0.08, y0 + 0.2)
-    box(top, "m1", x + source_p - 0.08, y0 + rise - 0.2, x + source_p + 0.08, y0 + rise + 0.9)
-    out = x + drain_n
-    for low, high in ((y0 + 0.1, y0 + nmos.finger - 0.1), (y0 + rise - pmos.finger + 0.1, y0 + rise - 0.1)):
-        box(top, "m1", out - 0.125, low, out + 0.125, high)
-        cuts(top, "m1", out - 0.125, low, out + 0.125, high)
-    box(top, "m2", out - 0.15, y0 + 0.1, out + 0.15, y0 + rise - 0.1)
-    return pad, out
 
 
 def draw_logic(top, lines):
