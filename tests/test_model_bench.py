@@ -380,6 +380,12 @@ def test_deck_order_rejects_an_include_ahead_of_the_netlist(deck):
         mb.check_deck_order({"transistor.sp": deck})
 
 
+def test_deck_order_names_the_file_ahead_of_the_netlist():
+    deck = ".include fixture.inc\n.include header.spice\n.include cells.spice\n"
+    with pytest.raises(MeasureError, match="includes fixture.inc before"):
+        mb.check_deck_order({"transistor.sp": deck})
+
+
 def test_deck_order_rejects_a_subcircuit_of_its_own():
     fixture = "* fixture\n.subckt vco_buffer IN FB GATE OUT EN VDD VSS\n.ends\n"
     with pytest.raises(MeasureError, match="defines a subcircuit"):

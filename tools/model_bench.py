@@ -286,9 +286,9 @@ def check_deck_order(decks):
         if any(line.lower().lstrip().startswith(".subckt") for line in text.splitlines()):
             raise MeasureError(f"{name} defines a subcircuit, which could shadow a listed cell")
         if "cells.spice" in includes:
-            before = includes[:includes.index("cells.spice")]
-            if any(path != "header.spice" for path in before):
-                raise MeasureError(f"{name} includes {before[-1]} before the sign-off's netlist")
+            early = [path for path in includes[:includes.index("cells.spice")] if path != "header.spice"]
+            if early:
+                raise MeasureError(f"{name} includes {early[0]} before the sign-off's netlist")
 
 
 def setup(folder):
