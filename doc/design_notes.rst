@@ -1182,3 +1182,11 @@ Wiring of the drawn periphery
    CORNER_fin_VALUE, and stopped; tools/wiring.py now finds the one such folder
    of each corner, and the comparison was printed again from the same run
    folders at commit 390fd76.
+
+Two make targets at once
+   ``make sweep`` started beside ``make modes`` stopped in its build step:
+   both ran ``make all``, and the tank tool's temporary file under
+   build/generated was renamed by one build while the other still wrote it.
+   The sweep was started again once the other build had ended. Run the long
+   make targets one after another, or let the first one's build end before
+   the next starts.
