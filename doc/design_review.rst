@@ -9,7 +9,8 @@ radio team would use it, added findings 13 to 16, and a fourth, of the plan's
 new sections, findings 17 to 21. A review of the landed core, with probes
 run beside it, added findings 26 and 27. Findings 22 to 25, of a fifth review
 of the plan's section on the drawn periphery and the macro, entered this table
-with the drawn periphery. The table keeps each failing case, its
+with the drawn periphery, and a reading of the datasheet added finding 28.
+The table keeps each failing case, its
 severity, the fix, and the test or run that covers it, with its status in this
 release. Status names the run that was made, or says plainly that none was.
 Figures in the status column of findings 1 to 21 come from the whole sign-off
@@ -17,7 +18,7 @@ run that CI made on a clean clone on 2026-12-25 at commit 6cf0cb5, with the
 core extracted from its layout and the buffer and detector as schematic loads,
 before the tank path was redrawn. The CI run at commit da95ffe, on the redrawn
 core, meets the same rows, and its figures are in the README's results. The
-status of findings 22 to 27 names its own runs.
+status of findings 22 to 28 names its own runs.
 
 Findings
 --------
@@ -397,6 +398,13 @@ Findings
        4.61% and swing within 8.30% at every corner and band end, against
        26.2% and 41.8% on the landed core (design notes, Wiring resistance of
        the tank).
+   * - 28
+     - Datasheet omitted the swing dip and DIV upset at a band-code change,
+       and misstated when win is sampled.
+     - low
+     - Count after a code change; hold win until the third clk_ref edge.
+     - RTL read; no run.
+     - Datasheet corrected.
 
 No limit of the specification was eased by the review.
 
